@@ -3,7 +3,7 @@
 from nepreg.schematic import nfet, pfet
 
 NAME = "nepreg_ea"
-PORTS = ["vin", "vss", "ref", "fb", "gate", "pbias", "pcasc", "nbias", "ncasc"]
+PORTS = ["vin", "vss", "ref", "fb", "gate", "fa", "pbias", "pcasc", "nbias", "ncasc"]
 
 
 DEVICES = [

@@ -15,6 +15,7 @@ block cout    3 1 build/xschem/nepreg_cout.spice    floorplan/nepreg_cout.fp
 route gate  metal2 1.0 ea comp pass bias
 route out   metal3 5.0 pass comp divider bias cout
 route fb    metal1 0.5 divider ea
+route fa    metal2 0.5 comp ea
 
 # bias lines
 route pbias metal2 0.5 bias ea
@@ -30,6 +31,7 @@ ports vss
 ports gate gate__ea gate__comp gate__pass gate__bias
 ports out out__pass out__comp out__divider out__bias out__cout
 ports fb fb__divider fb__ea
+ports fa fa__comp fa__ea
 ports pbias pbias__bias pbias__ea
 ports pcasc pcasc__bias pcasc__ea
 ports nbias nbias__bias nbias__ea
