@@ -32,13 +32,20 @@ DEVICES = [
     nfet("MSN", "su", "nb", "vss", W=20, L=1, nf=1, mult=1,
          why="copy of MN1, 2 uA pulls su low once the core runs"),
 
-    # pass gate pull-up while the bias is down
-    pfet("MIP", "en", "su", "vin", W=1, L=1, nf=1, mult=1,
-         why="inverter, en high once su is low"),
+    # pass gate pull-up, released a delay after the core current runs; en starts at 0 V and
+    # only an NMOS copy of the core current can charge it, so a fast ramp can't release it
+    nfet("MSM", "sd", "nb", "vss", W=20, L=1, nf=1, mult=1,
+         why="copy of MN1, senses the core current"),
+    pfet("MSD", "sd", "sd", "vin", W=8, L=4, nf=1, mult=1,
+         why="diode, turns the sensed current to a PMOS gate"),
+    pfet("MSE", "en", "sd", "vin", W=8, L=4, nf=1, mult=1,
+         why="copy of MSD, charges en at the core current"),
+    Device("CEN", "cap_mim_m3_1", {"c0": "en", "c1": "vss"}, W=32, L=32, MF=1,
+           why="2 pF, releases the pull-up 2 to 3 us after the bias runs"),
     nfet("MIN", "en", "su", "vss", W=1, L=1, nf=1, mult=1,
-         why="inverter, en low while su is high"),
+         why="empties en while su is high, so the pull-up returns if the bias dies"),
     pfet("MPU", "gate", "en", "vin", W=4, L=0.5, nf=1, mult=1,
-         why="holds the pass gate at vin while the bias is down"),
+         why="holds the pass gate at vin until en rises"),
 
     # sink bias
     pfet("MP5", "nbias", "pbias", "vin", W=8, L=4, nf=1, mult=1,
@@ -53,8 +60,8 @@ DEVICES = [
          why="weak diode, Vgs one sink saturation above the NMOS cascodes"),
     nfet("MN7", "pcasc", "nbias", "vss", W=2, L=8, nf=1, mult=1,
          why="copy of MN5"),
-    pfet("MP7", "pcasc", "pcasc", "vin", W=4, L=4, nf=1, mult=1,
-         why="diode, leaves about 0.2 V across the top mirror"),
+    pfet("MP7", "pcasc", "pcasc", "vin", W=2.5, L=4, nf=1, mult=1,
+         why="diode, leaves at least Vdsat plus 50 mV across the top mirror"),
 
     # output floor
     nfet("MNF", "out", "nbias", "vss", W=20, L=8, nf=1, mult=1,

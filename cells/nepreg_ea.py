@@ -30,14 +30,14 @@ DEVICES = [
          why="NMOS cascode, output side"),
     nfet("MCB", "md", "ncasc", "fbf", W=10, L=1, nf=1, mult=1,
          why="NMOS cascode, mirror side"),
-    pfet("MQA", "gate", "pcasc", "ta", W=20, L=1, nf=1, mult=1,
+    pfet("MQA", "gate", "pcasc", "ta", W=40, L=1, nf=1, mult=1,
          why="PMOS cascode, output side"),
-    pfet("MQB", "md", "pcasc", "tb", W=20, L=1, nf=1, mult=1,
+    pfet("MQB", "md", "pcasc", "tb", W=40, L=1, nf=1, mult=1,
          why="PMOS cascode, mirror side"),
 
     # top mirror, diode on the fb side so gate rises with fb
-    pfet("MLA", "ta", "md", "vin", W=40, L=4, nf=1, mult=1,
+    pfet("MLA", "ta", "md", "vin", W=80, L=4, nf=1, mult=1,
          why="160 um2, moderate inversion leaves the output within 0.3 V of vin"),
-    pfet("MLB", "tb", "md", "vin", W=40, L=4, nf=1, mult=1,
+    pfet("MLB", "tb", "md", "vin", W=80, L=4, nf=1, mult=1,
          why="matches MLA"),
 ]

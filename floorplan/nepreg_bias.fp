@@ -5,14 +5,15 @@ spacing 0.5
 # NMOS row
 group core    1 1 MN1 MN2a MN2b MN2c MN2d
 group rs      1 2 RS
-group startup 1 3 MSU MSN
+group startup 1 3 MSU MSN MSM
 group sinks   1 4 MN5 MN6 MN7
 group floor   1 5 MNF
 
 # PMOS row
 group mirror  2 1 MP3 MP4 MP5 MP6 MP7
 group weak    2 2 MSP1 MSP2 MSP3
-group pullup  2 3 MIP MIN MPU
+group pullup  2 3 MSD MSE MIN MPU
+group delay   2 4 CEN
 
 # core loop
 route nb     metal1 0.5 core mirror startup
@@ -21,6 +22,8 @@ route pbias  metal2 0.5 mirror core startup
 
 # start-up and pull-up
 route su     metal1 0.5 weak startup pullup
+route sd     metal1 0.5 startup pullup
+route en     metal1 0.5 pullup delay
 route gate   metal2 1.0 pullup
 
 # bias outputs
