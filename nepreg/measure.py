@@ -13,6 +13,9 @@ MIN_POINTS = 5
 SETTLE_TAIL = 0.05
 SETTLE_WINDOW = 1e-6
 LOADS = ("light", "heavy")
+VOUT_NOMINAL = 1.8
+VOUT_TOLERANCE = 0.02
+POWER_UP_TAIL = 5e-6
 
 
 class MeasureError(Exception):
@@ -349,6 +352,24 @@ def quiescent_current(time, i_supply, i_load, start, stop):
     return window_mean(time, i_supply - i_load, start, stop)
 
 
+# power-up
+
+def check_settled(time, v_out, nominal=VOUT_NOMINAL, tolerance=VOUT_TOLERANCE,
+                  tail=POWER_UP_TAIL):
+    """Mean output over the last tail seconds, which must lie within tolerance of nominal."""
+    settled = window_mean(time, v_out, time[-1] - tail, time[-1])
+    if abs(settled - nominal) > tolerance * nominal:
+        raise MeasureError(f"output averages {settled:.4f} V over the last {tail * 1e6:g} us, "
+                           f"not within {tolerance * 100:g}% of {nominal:g} V")
+    return settled
+
+
+def power_up_peak(time, v_out):
+    """Highest output of a settled power-up run, in V."""
+    check_settled(time, v_out)
+    return float(v_out.max())
+
+
 # command line
 
 def plain(value):
@@ -512,6 +533,32 @@ def run_iq(args, report):
         table.scale, i_supply, i_load, getattr(args, "from"), args.to))
 
 
+def run_power_up(args, report):
+    cases = [f"{ramp}_{load}" for ramp in args.ramps for load in LOADS]
+    peaks = {}
+    for case in cases:
+        name = f"peak_{case}_v"
+        try:
+            table = load_table(report, args.dir, f"power_up_{case}.dat", "time")
+            v_out = table.vector("v(out)", False)
+        except MeasureError as error:
+            report.fail([name], f"case {case}: {error}")
+            continue
+        found = report.figures([name], lambda: power_up_peak(table.scale, v_out),
+                               f" (case {case})")
+        if found:
+            peaks[case] = found[0]
+
+    # the worst peak stands only when every case was measured
+    if len(peaks) < len(cases):
+        report.fail(["power_up_peak_v"], f"{len(cases) - len(peaks)} of {len(cases)} cases "
+                    "have no peak")
+        return
+    worst = max(peaks, key=peaks.get)
+    report.note(f"highest peak in case {worst}")
+    report.figures(["power_up_peak_v"], lambda: peaks[worst])
+
+
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python3 -m nepreg.measure",
                                      description="Measure Nepreg bench results.")
@@ -535,11 +582,19 @@ def parse_args(argv):
     iq.add_argument("--from", type=float, required=True, metavar="SECONDS")
     iq.add_argument("--to", type=float, required=True, metavar="SECONDS")
 
+    power_up = kinds.add_parser("power_up", help="output peak over supply ramps at both loads")
+    power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
+                          help="ramp names of the case files, power_up_RAMP_LOAD.dat")
+
     # accept --dir after the kind as well
     for sub in kinds.choices.values():
         sub.add_argument("--dir", dest="sub_dir", help=argparse.SUPPRESS)
 
     args = parser.parse_args(argv)
+    for listed in ("ramps",):
+        names = getattr(args, listed, [])
+        if len(set(names)) < len(names):
+            parser.error(f"--{listed} names an entry twice")
     args.dir = args.sub_dir or args.dir or os.environ.get("SIGNOFF_DIR")
     if not args.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
@@ -550,7 +605,7 @@ def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
     report = Report(args.kind)
     runners = {"loop": run_loop, "psrr": run_psrr, "step": run_step,
-               "startup": run_startup, "iq": run_iq}
+               "startup": run_startup, "iq": run_iq, "power_up": run_power_up}
     runners[args.kind](args, report)
     if report.failures:
         report.note(f"{report.failures} item(s) failed")

@@ -524,6 +524,114 @@ def test_iq_time_average(tmp_path):
     assert abs(values["iq_ua"] - 37.0) < 1e-4
 
 
+# power-up
+
+POWER_UP_RAMPS = ["2u", "1m"]
+
+
+def power_up_file(path, peak, settled=1.8, rise=2e-6, tail=None):
+    """Power-up record with a known peak at the ramp end, settling 5 us later.
+
+    tail, as (time before the end, value) points, replaces the last part of the output.
+    """
+    stop = rise + 30e-6
+    time = np.linspace(0, stop, 3001)
+    v_vin = ramp(time, [(0.0, 0.0), (rise, 3.3)])
+    points = [(0.0, 0.0), (0.6 * rise, 1.5), (rise, peak), (rise + 5e-6, settled)]
+    if tail:
+        points += [(stop - before, value) for before, value in tail]
+    time = np.union1d(time, [point for point, _ in points])
+    write_wrdata(path, "time", time, [("v(out)", ramp(time, points)),
+                                      ("v(vin)", ramp(time, [(0.0, 0.0), (rise, 3.3)]))])
+
+
+def power_up_cases(directory, peaks):
+    """One file a case, peaks given as {case: peak}, others at 1.85 V."""
+    for ramp_name in POWER_UP_RAMPS:
+        for load in measure.LOADS:
+            case = f"{ramp_name}_{load}"
+            power_up_file(directory / f"power_up_{case}.dat", peaks.get(case, 1.85))
+    return ["--ramps", *POWER_UP_RAMPS]
+
+
+def test_power_up_known_peaks(tmp_path):
+    peaks = {"2u_light": 1.91, "2u_heavy": 1.87, "1m_light": 1.83, "1m_heavy": 1.805}
+    options = power_up_cases(tmp_path, peaks)
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"power-up peaks {peaks}: measured {values}, exit {code}")
+    assert code == 0, stderr
+    assert set(values) == {f"peak_{case}_v" for case in peaks} | {"power_up_peak_v"}
+    for case, peak in peaks.items():
+        assert abs(values[f"peak_{case}_v"] - peak) < 1e-6
+    assert abs(values["power_up_peak_v"] - 1.91) < 1e-6
+    assert "highest peak in case 2u_light" in stderr
+
+
+@pytest.mark.parametrize("first, second", [(1.95, 1.90), (1.90, 1.95)])
+def test_power_up_worst_case(tmp_path, first, second):
+    options = power_up_cases(tmp_path, {"2u_light": first, "1m_heavy": second})
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    worst = "2u_light" if first > second else "1m_heavy"
+    print(f"power-up peaks {first} V (2u_light) and {second} V (1m_heavy): worst "
+          f"{values.get('power_up_peak_v')} V, expected {max(first, second)} V in {worst}")
+    assert code == 0, stderr
+    assert abs(values["power_up_peak_v"] - max(first, second)) < 1e-6
+    assert f"highest peak in case {worst}" in stderr
+
+
+def test_power_up_missing_case(tmp_path):
+    options = power_up_cases(tmp_path, {"1m_heavy": 1.97})
+    (tmp_path / "power_up_1m_heavy.dat").unlink()
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"power-up with the 1m_heavy file missing: exit {code}, printed {sorted(values)}")
+    assert code != 0
+    assert "power_up_peak_v" not in values and "peak_1m_heavy_v" not in values
+    assert {"peak_2u_light_v", "peak_2u_heavy_v", "peak_1m_light_v"} == set(values)
+    assert "case 1m_heavy" in stderr and "missing" in stderr
+
+
+def test_power_up_garbled_case(tmp_path):
+    options = power_up_cases(tmp_path, {})
+    garble(tmp_path / "power_up_2u_heavy.dat", "text")
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"power-up with the 2u_heavy file garbled: exit {code}, printed {sorted(values)}")
+    assert code != 0
+    assert "power_up_peak_v" not in values and "peak_2u_heavy_v" not in values
+    assert "case 2u_heavy" in stderr and "not numeric" in stderr
+
+
+@pytest.mark.parametrize("tail, passes", [
+    ([], True),
+    ([(20e-6, 1.83)], True),
+    ([(20e-6, 1.84)], False),
+    ([(20e-6, 1.77)], True),
+    ([(20e-6, 1.76)], False),
+    ([(20e-6, 0.3)], False),
+    # rising through the last 5 us to 1.8 V averages 1.75 V
+    ([(5e-6, 1.7), (0.0, 1.8)], False),
+    # low until 5.5 us before the end, then settled
+    ([(20e-6, 1.5), (5.5e-6, 1.5), (5.4e-6, 1.8)], True),
+])
+def test_power_up_settled(tmp_path, tail, passes):
+    options = power_up_cases(tmp_path, {})
+    power_up_file(tmp_path / "power_up_1m_light.dat", 1.85, tail=tail)
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"power-up with the 1m_light output ending as {tail}: exit {code}, "
+          f"peak printed {'peak_1m_light_v' in values}")
+    if passes:
+        assert code == 0, stderr
+        assert "power_up_peak_v" in values
+    else:
+        assert code != 0
+        assert "peak_1m_light_v" not in values and "power_up_peak_v" not in values
+        assert "case 1m_light" in stderr and "not within 2% of 1.8 V" in stderr
+
+
 def test_no_run_folder():
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
@@ -555,6 +663,8 @@ def write_valid(kind, directory):
         for load in measure.LOADS:
             startup_file(directory / f"startup_{load}.dat", OUT_CLEAN, BIAS)
         return RAMP
+    if kind == "power_up":
+        return power_up_cases(directory, {})
     time = np.linspace(0, 100e-6, 101)
     write_wrdata(directory / "iq.dat", "time", time,
                  [("isupply", np.full_like(time, 1.03e-3)), ("iload", np.full_like(time, 1e-3))])
@@ -576,7 +686,7 @@ def garble(path, mode):
     path.write_text("\n".join(lines) + "\n")
 
 
-KINDS = ["loop", "psrr", "step", "startup", "iq"]
+KINDS = ["loop", "psrr", "step", "startup", "iq", "power_up"]
 
 
 @pytest.mark.parametrize("kind", KINDS)
