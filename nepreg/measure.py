@@ -16,6 +16,8 @@ LOADS = ("light", "heavy")
 VOUT_NOMINAL = 1.8
 VOUT_TOLERANCE = 0.02
 POWER_UP_TAIL = 5e-6
+SHOW_ROWS = ("vds", "vdsat", "vgs", "id")
+DUMMY_LIMIT = 1e-3
 
 
 class MeasureError(Exception):
@@ -370,6 +372,121 @@ def power_up_peak(time, v_out):
     return float(v_out.max())
 
 
+# saturation headroom
+
+def device_key(name):
+    """Block and device of a MOS name from show, m.xdut.xbias.xmsp1.ms giving xbias.msp1.
+
+    The name may be cut short after the device, never inside it, so the model
+    instance that follows (m...) must be started or the name is refused.
+    """
+    match = re.fullmatch(r"m\.(?:[^.]+\.)+?(x[^.]+)\.x([^.]+)\.(?:m[^.]*)?", name.lower())
+    if not match:
+        raise MeasureError(f"device name {name} does not read as m.<path>.<block>.<device>.m...")
+    return f"{match.group(1)}.{match.group(2)}"
+
+
+def read_show(path):
+    """Read the table of ngspice's show command into {device name: {row: value}}.
+
+    show prints blocks of a few device columns each, with a title line for the
+    model, a row of device names, a row of model names and a row for each
+    requested parameter.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    devices = {}
+    block = None
+
+    def close(block):
+        missing = [row for row in SHOW_ROWS if row not in block["rows"]]
+        if missing:
+            raise MeasureError(f"{path.name}: no {', '.join(missing)} row for "
+                               f"{', '.join(block['names'])}")
+        for column, name in enumerate(block["names"]):
+            devices[name] = {row: values[column] for row, values in block["rows"].items()}
+
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].endswith(":"):
+            continue
+        label = fields[0].lower()
+
+        # start a block at its device names
+        if label == "device":
+            if block:
+                close(block)
+            names = fields[1:]
+            if not names:
+                raise MeasureError(f"{path.name}: line {number} names no device")
+            for name in names:
+                if name in devices or names.count(name) > 1:
+                    raise MeasureError(f"{path.name}: device {name} appears twice "
+                                       "(names cut short alike?)")
+            block = {"names": names, "rows": {}}
+            continue
+
+        if block is None:
+            raise MeasureError(f"{path.name}: line {number} comes before any device row")
+        if len(fields) != len(block["names"]) + 1:
+            raise MeasureError(f"{path.name}: line {number} has {len(fields) - 1} values "
+                               f"for {len(block['names'])} devices")
+        if label == "model":
+            continue
+        if label not in SHOW_ROWS:
+            raise MeasureError(f"{path.name}: line {number} is an unexpected row {fields[0]}")
+        if label in block["rows"]:
+            raise MeasureError(f"{path.name}: line {number} repeats the {label} row")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"{path.name}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name}: line {number} holds values that are not finite")
+        block["rows"][label] = values
+
+    if block is None:
+        raise MeasureError(f"{path.name}: no device table")
+    close(block)
+    return devices
+
+
+class Headroom:
+    """Smallest vds - vdsat of one table, the device that sets it, and what was left out."""
+
+    def __init__(self, devices, exclude):
+        keys = {name: device_key(name) for name in devices}
+        seen = set(keys.values())
+        unmatched = [key for key in exclude if key not in seen]
+        if unmatched:
+            raise MeasureError(f"excluded {', '.join(unmatched)} match no device")
+
+        self.excluded = [name for name in devices if keys[name] in exclude]
+        self.dummies = []
+        candidates = []
+        for name, values in devices.items():
+            if keys[name] in exclude:
+                continue
+            if abs(values["vds"]) < DUMMY_LIMIT and abs(values["vgs"]) < DUMMY_LIMIT:
+                self.dummies.append(name)
+                continue
+            candidates.append((values["vds"] - values["vdsat"], name))
+        if not candidates:
+            raise MeasureError("no device is left once exclusions and dummies are dropped")
+
+        self.value, self.name = min(candidates)
+        self.key = keys[self.name]
+        self.vds = devices[self.name]["vds"]
+        self.vdsat = devices[self.name]["vdsat"]
+        self.count = len(devices)
+
+
 # command line
 
 def plain(value):
@@ -559,6 +676,33 @@ def run_power_up(args, report):
     report.figures(["power_up_peak_v"], lambda: peaks[worst])
 
 
+def run_headroom(args, report):
+    exclude = [key.lower() for key in args.exclude]
+    found = {}
+    for load in LOADS:
+        name = f"headroom_{load}_mv"
+        try:
+            path = Path(args.dir) / f"headroom_{load}.txt"
+            report.note(f"reading {path}")
+            result = Headroom(read_show(path), exclude)
+        except MeasureError as error:
+            report.fail([name], f"{load}: {error}")
+            continue
+        report.note(f"{load}: worst device {result.key} ({result.name}), vds "
+                    f"{result.vds * 1e3:.1f} mV, vdsat {result.vdsat * 1e3:.1f} mV; "
+                    f"{result.count} devices, {len(result.excluded)} excluded, "
+                    f"{len(result.dummies)} shorted dummies skipped")
+        if report.figures([name], lambda: 1e3 * result.value):
+            found[load] = result
+
+    if len(found) < len(LOADS):
+        report.fail(["headroom_mv"], "a load has no headroom")
+        return
+    worst = min(found, key=lambda load: found[load].value)
+    report.note(f"smallest headroom at {worst} load, {found[worst].key}")
+    report.figures(["headroom_mv"], lambda: 1e3 * found[worst].value)
+
+
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python3 -m nepreg.measure",
                                      description="Measure Nepreg bench results.")
@@ -586,12 +730,16 @@ def parse_args(argv):
     power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
                           help="ramp names of the case files, power_up_RAMP_LOAD.dat")
 
+    headroom = kinds.add_parser("headroom", help="smallest vds - vdsat at both loads")
+    headroom.add_argument("--exclude", nargs="+", default=[], metavar="BLOCK.DEVICE",
+                          help="switches and start-up devices left out, such as xbias.msu")
+
     # accept --dir after the kind as well
     for sub in kinds.choices.values():
         sub.add_argument("--dir", dest="sub_dir", help=argparse.SUPPRESS)
 
     args = parser.parse_args(argv)
-    for listed in ("ramps",):
+    for listed in ("ramps", "exclude"):
         names = getattr(args, listed, [])
         if len(set(names)) < len(names):
             parser.error(f"--{listed} names an entry twice")
@@ -605,7 +753,8 @@ def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
     report = Report(args.kind)
     runners = {"loop": run_loop, "psrr": run_psrr, "step": run_step,
-               "startup": run_startup, "iq": run_iq, "power_up": run_power_up}
+               "startup": run_startup, "iq": run_iq, "power_up": run_power_up,
+               "headroom": run_headroom}
     runners[args.kind](args, report)
     if report.failures:
         report.note(f"{report.failures} item(s) failed")

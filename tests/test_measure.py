@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -630,6 +631,207 @@ def test_power_up_settled(tmp_path, tail, passes):
         assert code != 0
         assert "peak_1m_light_v" not in values and "power_up_peak_v" not in values
         assert "case 1m_light" in stderr and "not within 2% of 1.8 V" in stderr
+
+
+# saturation headroom
+
+SHOW_WIDTH = 21
+
+
+def mos(vds, vdsat, vgs=1.0, current=1e-6):
+    return {"vds": vds, "vdsat": vdsat, "vgs": vgs, "id": current}
+
+
+def write_show(path, devices, per_block=3):
+    """Write a table as ngspice's show does, names cut to 21 characters."""
+    lines = []
+    items = list(devices.items())
+    for start in range(0, len(items), per_block):
+        block = items[start:start + per_block]
+        lines.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4")
+        lines.append(f"{'device':>11} " + " ".join(f"{name[:SHOW_WIDTH]:>21}" for name, _ in block))
+        lines.append(f"{'model':>11} " + " ".join(f"{'nhv_model':>21}" for _ in block))
+        for row in measure.SHOW_ROWS:
+            lines.append(f"{row:>11} " + " ".join(f"{values[row]:>21.6g}" for _, values in block))
+        lines.append("")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def project_exclusions():
+    """The --exclude list of the headroom bench in the sign-off configuration."""
+    config = tomllib.loads((ROOT / "signoff" / "nepreg.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "headroom")
+    words = post.split()
+    return words[words.index("--exclude") + 1:]
+
+
+def copy_tt_tables(directory):
+    for load in measure.LOADS:
+        shutil.copy(CASES / f"headroom_tt_{load}.txt", directory / f"headroom_{load}.txt")
+
+
+def test_headroom_known_tables(tmp_path):
+    copy_tt_tables(tmp_path)
+    exclusions = project_exclusions()
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", *exclusions)
+    values = figure_map(figures)
+    print(f"headroom of the tt tables, {len(exclusions)} exclusions: {values} "
+          "(expected 16.336 and 18.117 mV, xea.mla)")
+    assert code == 0, stderr
+    assert abs(values["headroom_light_mv"] - 16.336) < 1e-6
+    assert abs(values["headroom_heavy_mv"] - 18.117) < 1e-6
+    assert abs(values["headroom_mv"] - 16.336) < 1e-6
+    assert stderr.count("worst device xea.mla") == 2
+    assert "40 devices, 8 excluded, 0 shorted dummies skipped" in stderr
+
+    # without exclusions the start-up branch sets the figure
+    code, figures, stderr = run_cli("headroom", tmp_path)
+    values = figure_map(figures)
+    print(f"headroom of the tt tables without exclusions: {values} (expected -1595.19 mV)")
+    assert code == 0, stderr
+    assert abs(values["headroom_light_mv"] - (358.761 - 1953.35)) < 1e-6
+    assert "worst device xbias.msp3" in stderr
+
+
+def test_headroom_ngspice_table(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = subprocess.run(["ngspice", "-b", str(CASES / "measure_show.cir")], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # collect what print gave for each pass
+    printed = []
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"@m\.xdut\.(\w+)\.x(\w+)\.mmain\[(\w+)\] = (\S+)", line.strip())
+        if match:
+            block, device, row, value = match.groups()
+            if not printed or (f"{block}.{device}", row) in printed[-1]:
+                printed.append({})
+            printed[-1][(f"{block}.{device}", row)] = float(value)
+    assert len(printed) == 2 and all(len(run) == 15 for run in printed)
+
+    expected = {}
+    for load, run in zip(measure.LOADS, printed):
+        table = measure.read_show(tmp_path / f"headroom_{load}.txt")
+        keys = {measure.device_key(name): values for name, values in table.items()}
+        assert len(keys) == 5
+        error = max(abs(keys[key][row] / value - 1) if value else abs(keys[key][row])
+                    for (key, row), value in run.items())
+        print(f"show table at {load} load against print: worst relative error {error:.1e}")
+        assert error < 1e-5
+        expected[load] = min(run[(key, "vds")] - run[(key, "vdsat")]
+                             for key in ("xstage.mn", "xstage.mp", "xbias.moff"))
+
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", "xbias.md")
+    values = figure_map(figures)
+    print(f"ngspice tables with xbias.md excluded: {values}, expected "
+          f"{expected['light'] * 1e3:.3f} and {expected['heavy'] * 1e3:.3f} mV (xstage.mp)")
+    assert code == 0, stderr
+    for load in measure.LOADS:
+        assert abs(values[f"headroom_{load}_mv"] - 1e3 * expected[load]) < 0.01
+    assert stderr.count("worst device xstage.mp") == 2
+    assert stderr.count("1 shorted dummies skipped") == 2
+
+    code, figures, stderr = run_cli("headroom", tmp_path)
+    values = figure_map(figures)
+    print(f"ngspice tables, nothing excluded: {values} (the weak diode xbias.md, about -11 mV)")
+    assert code == 0, stderr
+    assert -12.0 < values["headroom_mv"] < -10.0
+    assert "worst device xbias.md" in stderr
+
+
+def ordered_table(worst_mv, worst_first):
+    """Three blocks of devices with the one at worst_mv first or last."""
+    devices = {f"m.xdut.xea.xm{unit}.msky130": mos(0.9, 0.3) for unit in "abcde"}
+    devices["m.xdut.xbias.xmn1.msky130"] = mos(0.5, 0.2)
+    worst = ("m.xdut.xpass.xmp.msky130", mos(0.2 + worst_mv * 1e-3, 0.2))
+    items = list(devices.items())
+    items = [worst] + items if worst_first else items + [worst]
+    return dict(items)
+
+
+@pytest.mark.parametrize("light_mv, heavy_mv", [(40.0, 70.0), (70.0, 40.0)])
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_headroom_worst(tmp_path, light_mv, heavy_mv, worst_first):
+    write_show(tmp_path / "headroom_light.txt", ordered_table(light_mv, worst_first))
+    write_show(tmp_path / "headroom_heavy.txt", ordered_table(heavy_mv, worst_first))
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", "xbias.mn1")
+    values = figure_map(figures)
+    worst_load = "light" if light_mv < heavy_mv else "heavy"
+    print(f"headroom {light_mv}/{heavy_mv} mV, worst device {'first' if worst_first else 'last'}: "
+          f"{values}, exit {code}")
+    assert code == 0, stderr
+    assert abs(values["headroom_light_mv"] - light_mv) < 1e-3
+    assert abs(values["headroom_heavy_mv"] - heavy_mv) < 1e-3
+    assert abs(values["headroom_mv"] - 40.0) < 1e-3
+    assert stderr.count("worst device xpass.mp") == 2
+    assert f"smallest headroom at {worst_load} load" in stderr
+
+
+def test_headroom_exclusion_matches_nothing(tmp_path):
+    copy_tt_tables(tmp_path)
+    exclusions = project_exclusions() + ["xbias.msp4"]
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", *exclusions)
+    print(f"headroom with xbias.msp4 excluded, a device that does not exist: exit {code}, "
+          f"{len(figures)} figures")
+    assert code != 0 and not figures
+    assert stderr.count("excluded xbias.msp4 match no device") == 2
+
+
+@pytest.mark.parametrize("vds, vgs, skipped", [(0.0004, 0.0002, True), (0.0005, 0.9, False),
+                                               (0.32, 0.0005, False)])
+def test_headroom_dummy(tmp_path, vds, vgs, skipped):
+    devices = ordered_table(60.0, False)
+    devices["m.xdut.xea.xmdummy1.msky"] = mos(vds, 0.3, vgs)
+    for load in measure.LOADS:
+        write_show(tmp_path / f"headroom_{load}.txt", devices)
+    code, figures, stderr = run_cli("headroom", tmp_path)
+    values = figure_map(figures)
+    expected = 60.0 if skipped else min(60.0, (vds - 0.3) * 1e3)
+    print(f"headroom with a device at vds {vds} V, vgs {vgs} V: {values.get('headroom_mv')} mV "
+          f"(expected {expected:g})")
+    assert code == 0, stderr
+    assert abs(values["headroom_mv"] - expected) < 1e-3
+    assert stderr.count(f"{1 if skipped else 0} shorted dummies skipped") == 2
+
+
+def garble_show(path, mode):
+    text = path.read_text()
+    lines = text.splitlines()
+    if mode == "text":
+        text = text.replace("0.177409", "0.17x409")
+    elif mode == "short":
+        index = next(k for k, line in enumerate(lines) if "0.177409" in line)
+        lines[index] = lines[index].replace("0.177409", "")
+        text = "\n".join(lines)
+    elif mode == "no_row":
+        index = [k for k, line in enumerate(lines) if line.split()[:1] == ["vdsat"]][3]
+        text = "\n".join(lines[:index] + lines[index + 1:])
+    elif mode == "cut_name":
+        text = text.replace("m.xdut.xea.xmla.msky1", "m.xdut.xea.xmla")
+    elif mode == "twice":
+        text = text.replace("m.xdut.xea.xmlb.msky1", "m.xdut.xea.xmla.msky1")
+    elif mode == "empty":
+        text = ""
+    elif mode == "no_table":
+        text = "\n".join(line for line in lines if not line.split()[:1] == ["device"])
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("mode", ["text", "short", "no_row", "cut_name", "twice", "empty",
+                                  "no_table", "missing"])
+def test_headroom_garbled(tmp_path, mode):
+    copy_tt_tables(tmp_path)
+    if mode == "missing":
+        (tmp_path / "headroom_light.txt").unlink()
+    else:
+        garble_show(tmp_path / "headroom_light.txt", mode)
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", *project_exclusions())
+    values = figure_map(figures)
+    reason = next(line for line in stderr.splitlines() if "FAIL headroom_light_mv" in line)
+    print(f"headroom, light table garbled ({mode}): exit {code}, printed {sorted(values)}; {reason}")
+    assert code != 0
+    assert set(values) == {"headroom_heavy_mv"}
 
 
 def test_no_run_folder():
