@@ -2,6 +2,14 @@
 
 .include $ROOT/spice/nepreg.spice
 
+* leaves with their estimated wires; sign-off replaces the cells that it lists
+.include $ROOT/build/wired/nepreg_bias.spice
+.include $ROOT/build/wired/nepreg_ea.spice
+.include $ROOT/build/wired/nepreg_comp.spice
+.include $ROOT/build/wired/nepreg_pass.spice
+.include $ROOT/build/wired/nepreg_divider.spice
+.include $ROOT/build/wired/nepreg_cout.spice
+
 * supply rail resistance, the bench drives node supply
 Rsupply supply vin 1
 
