@@ -8,7 +8,7 @@ SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 
-.PHONY: all netlists wired typical test pytest signoff schematics check-startup clean
+.PHONY: all netlists wired typical test pytest signoff schematics check-startup size mismatch300 clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -47,6 +47,15 @@ typical: wired $(SCHEMATICS)
 STARTUP_RUN := build/signoff/nepreg.sim.startup/spec/startup/slow_cold
 check-startup: wired
 	signoff sim signoff/nepreg.toml startup --corner slow_cold || { cat $(STARTUP_RUN)/post.log; exit 1; }
+
+# sizing sweep of the error amplifier, each candidate in its own copy under build/size;
+# outside CI, writes doc/sizing.rst
+size:
+	$(PYTHON) -m nepreg.size $(SIZE_ARGS)
+
+# 300 mismatch samples of the dc bench at typical; outside CI, writes doc/mismatch300.rst
+mismatch300: wired
+	$(PYTHON) -m nepreg.mismatch --samples 300 --doc doc/mismatch300.rst
 
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests

@@ -1,0 +1,731 @@
+"""Error amplifier sizing sweep."""
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from nepreg.estimate import device_key, spice_number, token_spans
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+
+# Candidates
+PAIR_UNITS = [(0.5, 80), (1, 40), (2, 20)]   # input pair unit (L, W) in um, nf stays 2
+CC_LENGTHS = [90, 110, 133]                  # Miller capacitor length in um, W stays 30
+CF_SIDES = [25, 30, 35]                      # fast-path capacitor side in um
+
+PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
+
+# Figures and the project's own targets, tighter than the locked limits
+FIGURES = ["phase_margin_light", "phase_margin_heavy", "load_step_undershoot", "psrr_10k",
+           "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
+TARGETS = {
+    "phase_margin_light": 50,
+    "phase_margin_heavy": 50,
+    "load_step_undershoot": 130,
+    "psrr_10k": 37,
+}
+MISMATCH_ROW = "mismatch_error"
+
+CONFIG = "signoff/nepreg.toml"
+LIMITS = "signoff/nepreg.limits.toml"
+BENCHES = ["loop", "step", "psrr", "dc"]
+MISMATCH_CORNER = "tt"
+MISMATCH_SAMPLES = 50
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Run bounds
+MOST_PARALLEL = 3
+MOST_CORES = 2
+
+
+class SizeError(Exception):
+    pass
+
+
+# Candidates
+
+def number_text(value):
+    return f"{value:g}"
+
+
+def name_part(value):
+    return number_text(value).replace(".", "p")
+
+
+@dataclass
+class Candidate:
+    pair_length: float
+    pair_width: float
+    cc_length: float
+    cf_side: float
+
+    @property
+    def name(self):
+        return (f"l{name_part(self.pair_length)}_cc{name_part(self.cc_length)}"
+                f"_cf{name_part(self.cf_side)}")
+
+    def edits(self):
+        pair = {"L": self.pair_length, "W": self.pair_width}
+        return {
+            "nepreg_ea": {device: dict(pair) for device in PAIR_DEVICES},
+            "nepreg_comp": {"CC": {"L": self.cc_length},
+                            "CF": {"W": self.cf_side, "L": self.cf_side}},
+        }
+
+
+def candidates():
+    return [Candidate(length, width, cc, cf)
+            for length, width in PAIR_UNITS for cc in CC_LENGTHS for cf in CF_SIDES]
+
+
+# Netlist edits
+
+def device_lines(lines, subckt, source):
+    """Physical line numbers of each device of one subcircuit, by device key."""
+    members = {}
+    inside = found = False
+    current = None
+    for index, raw in enumerate(lines):
+        stripped = raw.strip()
+        if stripped.startswith("+"):
+            if current is not None:
+                members[current].append(index)
+            continue
+        current = None
+        words = stripped.split()
+        if not words or stripped.startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head.startswith("."):
+            continue
+        key = device_key(words[0])
+        if key in members:
+            raise SizeError(f"{source}: device {words[0]} appears twice in {subckt}")
+        members[key] = [index]
+        current = key
+    if not found:
+        raise SizeError(f"{source}: no subcircuit {subckt}")
+    return members
+
+
+def param_spans(lines, indices, param):
+    hits = []
+    for index in indices:
+        for start, stop in token_spans(lines[index]):
+            word = lines[index][start:stop]
+            if "=" in word and word.split("=", 1)[0].lower() == param.lower():
+                hits.append((index, start, stop))
+    return hits
+
+
+def set_params(text, subckt, edits, source="netlist"):
+    """Set device parameters by device name; every device and parameter must exist once."""
+    lines = text.split("\n")
+    members = device_lines(lines, subckt, source)
+    for device, values in edits.items():
+        indices = members.get(device_key(device))
+        if indices is None:
+            raise SizeError(f"{source}: no device {device} in {subckt}")
+        for param, value in values.items():
+            hits = param_spans(lines, indices, param)
+            if not hits:
+                raise SizeError(f"{source}: device {device} has no parameter {param}")
+            if len(hits) > 1:
+                raise SizeError(f"{source}: device {device} has parameter {param} twice")
+            index, start, stop = hits[0]
+            old = lines[index][start:stop]
+            new = f"{old.split('=', 1)[0]}={number_text(value)}"
+            lines[index] = lines[index][:start] + new + lines[index][stop:]
+    return "\n".join(lines)
+
+
+def get_params(text, subckt, device, params, source="netlist"):
+    lines = text.split("\n")
+    indices = device_lines(lines, subckt, source).get(device_key(device))
+    if indices is None:
+        raise SizeError(f"{source}: no device {device} in {subckt}")
+    found = {}
+    for param in params:
+        hits = param_spans(lines, indices, param)
+        if len(hits) != 1:
+            raise SizeError(f"{source}: device {device} has parameter {param} {len(hits)} times")
+        index, start, stop = hits[0]
+        found[param] = lines[index][start:stop].split("=", 1)[1]
+    return found
+
+
+def edit_netlist(path, subckt, edits):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: netlist not found")
+    path.write_text(set_params(path.read_text(), subckt, edits, str(path)))
+
+
+def check_netlist(path, subckt, edits):
+    """Check that a netlist carries the edited sizes."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: netlist not found")
+    text = path.read_text()
+    for device, values in edits.items():
+        found = get_params(text, subckt, device, values, str(path))
+        for param, value in values.items():
+            try:
+                number = spice_number(found[param])
+            except ValueError:
+                raise SizeError(f"{path}: {device} {param}={found[param]} is not a number") from None
+            if not math.isclose(number, value, rel_tol=1e-9):
+                raise SizeError(f"{path}: {device} {param}={found[param]}, "
+                                f"{number_text(value)} expected")
+
+
+# Configuration
+
+def drop_layout_keys(text, source="configuration"):
+    """Drop every `layout` key of [library] and [[cell]] tables."""
+    kept, dropped = [], []
+    table = None
+    for raw in text.splitlines(keepends=True):
+        stripped = raw.strip()
+        header = re.match(r"^\[\[?\s*([A-Za-z0-9_.]+)\s*\]\]?", stripped)
+        if header:
+            table = header.group(1)
+        elif table in ("library", "cell") and re.match(r"^layout\s*=", stripped):
+            dropped.append(stripped)
+            continue
+        kept.append(raw)
+    result = "".join(kept)
+
+    # Check the result against the parsed original
+    try:
+        before = tomllib.loads(text)
+        after = tomllib.loads(result)
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{source}: {error}") from None
+    before.get("library", {}).pop("layout", None)
+    for cell in before.get("cell", []):
+        cell.pop("layout", None)
+    left = "layout" in after.get("library", {}) or any("layout" in cell
+                                                       for cell in after.get("cell", []))
+    if after != before or left:
+        raise SizeError(f"{source}: cannot drop the layout keys line by line")
+    return result, dropped
+
+
+def config_files(path):
+    path = Path(path)
+    files = [path]
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        files += config_files(PROJECT_ROOT / name if not Path(name).is_absolute() else name)
+    return files
+
+
+def config_corners(path):
+    names = []
+    for file in config_files(path):
+        for corner in tomllib.loads(file.read_text()).get("corner", []):
+            names.append(corner["name"])
+    if not names:
+        raise SizeError(f"{path}: no corners")
+    return names
+
+
+@dataclass
+class Limit:
+    low: float = None
+    high: float = None
+    unit: str = ""
+
+    def text(self):
+        if self.low is not None and self.high is not None and self.low == -self.high:
+            return f"±{number_text(self.high)}"
+        if self.low is not None and self.high is not None:
+            return f"{number_text(self.low)} to {number_text(self.high)}"
+        if self.low is not None:
+            return f"at least {number_text(self.low)}"
+        return f"at most {number_text(self.high)}"
+
+
+def read_limits(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: limits file not found")
+    rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    limits = {}
+    for name in names:
+        row = rows.get(name)
+        if row is None:
+            raise SizeError(f"{path}: no row {name}")
+        if "min" not in row and "max" not in row:
+            raise SizeError(f"{path}: row {name} has no limit")
+        limits[name] = Limit(row.get("min"), row.get("max"), row.get("unit", ""))
+    for name, target in TARGETS.items():
+        limit = limits[name]
+        if (limit.low is None) == (limit.high is None):
+            raise SizeError(f"{path}: row {name} needs a single bound for its target")
+    return limits
+
+
+# Figures
+
+@dataclass
+class Worst:
+    value: float
+    where: str
+    margin: float
+    share: float
+
+
+def margin(value, limit):
+    """Margin to the nearer bound and its share of that bound."""
+    found = []
+    if limit.low is not None:
+        found.append((value - limit.low, limit.low))
+    if limit.high is not None:
+        found.append((limit.high - value, limit.high))
+    amount, bound = min(found)
+    if bound == 0:
+        raise SizeError("a margin cannot be shared out of a zero limit")
+    return amount, amount / abs(bound)
+
+
+def worst(values, limit):
+    """The value of least margin, from (where, value) pairs."""
+    if not values:
+        raise SizeError("no values")
+    best = None
+    for where, value in values:
+        amount, share = margin(value, limit)
+        if best is None or amount < best.margin:
+            best = Worst(value, where, amount, share)
+    return best
+
+
+def read_values(path):
+    """Read spec/values.csv into {row: [(where, value)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: values file not found")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise SizeError(f"{path}: header {header}, {','.join(VALUES_HEADER)} expected")
+        for line, record in enumerate(reader, 2):
+            if len(record) != len(VALUES_HEADER):
+                raise SizeError(f"{path}:{line}: {len(record)} fields, {len(VALUES_HEADER)} expected")
+            try:
+                value = float(record[2])
+            except ValueError:
+                raise SizeError(f"{path}:{line}: value '{record[2]}' is not a number") from None
+            if not math.isfinite(value):
+                raise SizeError(f"{path}:{line}: value {record[2]} is not finite")
+            rows.setdefault(record[0], []).append((record[1], value))
+    return rows
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+
+
+def corner_figure(rows, name, limit, corners, path):
+    values = rows.get(name)
+    if not values:
+        raise SizeError(f"{path}: no values for {name}")
+    missing = [corner for corner in corners if corner not in {corner_of(w) for w, _ in values}]
+    if missing:
+        raise SizeError(f"{path}: {name} has no value at {', '.join(missing)}")
+    return worst(values, limit)
+
+
+def mismatch_figure(rows, name, limit, samples, path):
+    """3 sigma about the mean, from the mean - 3 sigma and mean + 3 sigma that signoff writes."""
+    values = rows.get(name)
+    if not values:
+        raise SizeError(f"{path}: no values for {name}")
+    label = f"3sigma of {samples} samples"
+    if len(values) != 2 or any(label not in where for where, _ in values):
+        found = "; ".join(f"{where} = {value:g}" for where, value in values)
+        raise SizeError(f"{path}: {name} needs two values for {label}, found {found}")
+    low, high = sorted(value for _, value in values)
+    three_sigma = (high - low) / 2
+    amount, share = margin(three_sigma, limit)
+    return Worst(three_sigma, values[0][0], amount, share)
+
+
+def candidate_figures(corner_values, mismatch_values, limits, corners, samples):
+    rows = read_values(corner_values)
+    figures = {name: corner_figure(rows, name, limits[name], corners, corner_values)
+               for name in FIGURES if name != MISMATCH_ROW}
+    rows = read_values(mismatch_values)
+    figures[MISMATCH_ROW] = mismatch_figure(rows, MISMATCH_ROW, limits[MISMATCH_ROW], samples,
+                                            mismatch_values)
+    return figures
+
+
+# Choice
+
+def meets_target(name, figure, limit):
+    target = TARGETS.get(name)
+    if target is None:
+        return figure.margin >= 0
+    if limit.low is not None:
+        return figure.value >= target
+    return figure.value <= target
+
+
+def smallest_share(result):
+    return min(figure.share for figure in result.figures.values())
+
+
+def pick(results, limits):
+    """Among the candidates that meet every target, the one of largest smallest margin."""
+    chosen = None
+    for result in results:
+        if result.failure or not result.figures:
+            continue
+        if not all(meets_target(name, figure, limits[name])
+                   for name, figure in result.figures.items()):
+            continue
+        if chosen is None or smallest_share(result) > smallest_share(chosen):
+            chosen = result
+    return chosen
+
+
+# Runs
+
+@dataclass
+class Result:
+    candidate: Candidate
+    figures: dict = field(default_factory=dict)
+    failure: str = ""
+    seconds: float = 0.0
+
+
+class Sweep:
+    def __init__(self, root, out, corners, limits, parallel, cores):
+        self.root = Path(root)
+        self.out = Path(out)
+        self.corners = corners
+        self.limits = limits
+        self.parallel = parallel
+        self.cores = cores
+        self.build_lock = threading.Lock()
+        self.print_lock = threading.Lock()
+        self.files = tracked_files(self.root)
+
+    def say(self, candidate, text):
+        with self.print_lock:
+            print(f"{candidate.name}: {text}", flush=True)
+
+    def run(self, folder, log, command):
+        with log.open("a") as handle:
+            handle.write(f"$ {' '.join(command)}\n")
+            handle.flush()
+            status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
+        if status != 0:
+            tail = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
+            last = tail[-1].strip() if tail else "no output"
+            raise SizeError(f"'{' '.join(command)}' exited with status {status} ({last})")
+
+    def copy(self, folder):
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        for name in self.files:
+            target = folder / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(self.root / name, target, follow_symlinks=False)
+
+    def candidate(self, candidate):
+        start = time.monotonic()
+        result = Result(candidate)
+        folder = self.out / candidate.name
+        log = folder / "size.log"
+        try:
+            # Copy the tracked files
+            self.say(candidate, "copying the project")
+            self.copy(folder)
+
+            # Build, size, and regenerate the wires from the floorplans
+            edits = candidate.edits()
+            with self.build_lock:
+                self.say(candidate, "building")
+                self.run(folder, log, ["make", "wired"])
+                for cell, cell_edits in edits.items():
+                    edit_netlist(folder / "build" / "xschem" / f"{cell}.spice", cell, cell_edits)
+                shutil.rmtree(folder / "build" / "wired")
+                self.run(folder, log, ["make", "wired"])
+            for cell, cell_edits in edits.items():
+                check_netlist(folder / "build" / "wired" / f"{cell}.spice", cell, cell_edits)
+
+            # Simulate the wired netlists even where a cell has a layout
+            config = folder / CONFIG
+            text, dropped = drop_layout_keys(config.read_text(), str(config))
+            if dropped:
+                config.write_text(text)
+                self.say(candidate, f"dropped {len(dropped)} layout keys")
+
+            # Simulate every corner, then mismatch at typical
+            self.say(candidate, "simulating the corners")
+            corners_out = "build/sweep/corners"
+            self.run(folder, log, ["signoff", "sim", CONFIG, *BENCHES,
+                                   "--corner", ",".join(self.corners), "--samples", "0",
+                                   "-j", str(self.cores), "--out", corners_out])
+            self.say(candidate, f"simulating {MISMATCH_SAMPLES} mismatch samples")
+            mismatch_out = "build/sweep/mismatch"
+            self.run(folder, log, ["signoff", "sim", CONFIG, "dc",
+                                   "--corner", MISMATCH_CORNER,
+                                   "--samples", str(MISMATCH_SAMPLES),
+                                   "-j", str(self.cores), "--out", mismatch_out])
+
+            result.figures = candidate_figures(
+                folder / corners_out / "spec" / "values.csv",
+                folder / mismatch_out / "spec" / "values.csv",
+                self.limits, self.corners, MISMATCH_SAMPLES)
+        except (SizeError, OSError, ValueError) as error:
+            result.failure = str(error)
+        result.seconds = time.monotonic() - start
+        state = f"failed, {result.failure}" if result.failure else "done"
+        self.say(candidate, f"{state} in {result.seconds:.0f} s")
+        return result
+
+    def sweep(self, chosen):
+        with ThreadPoolExecutor(max_workers=self.parallel) as pool:
+            return list(pool.map(self.candidate, chosen))
+
+
+def tracked_files(root):
+    output = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True,
+                            check=True).stdout.decode()
+    files = [name for name in output.split("\0") if name]
+    missing = [name for name in files if not (Path(root) / name).exists()]
+    if missing:
+        raise SizeError(f"tracked files missing from the tree: {' '.join(missing)}")
+    return files
+
+
+def tree_state(root):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return f"{commit} with uncommitted changes" if dirty else commit
+
+
+# Document
+
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+def cell_text(figure):
+    return f"{figure.value:.4g} ({figure.margin:+.3g})"
+
+
+def write_document(path, results, chosen, limits, info):
+    names = {
+        "phase_margin_light": "PM light",
+        "phase_margin_heavy": "PM heavy",
+        "load_step_undershoot": "Undershoot",
+        "psrr_10k": "PSRR 10 kHz",
+        "systematic_error_light": "Error light",
+        "systematic_error_heavy": "Error heavy",
+        "mismatch_error": "Mismatch 3σ",
+    }
+    lines = [
+        ".. Generated by nepreg/size.py (make size). Do not edit: run the sweep again.",
+        "",
+        "Error amplifier sizing sweep",
+        "============================",
+        "",
+        "The error amplifier is sized with its estimated wires in the loop. Every candidate sets "
+        "the unit length and width of the input pair (``MA1`` to ``MA4``, ``MB1`` to ``MB4`` in "
+        "``nepreg_ea``, at equal area and nf = 2), the length of the Miller capacitor ``CC`` "
+        "(W = 30 um) and the side of the fast-path capacitor ``CF`` of ``nepreg_comp``. The "
+        "sizes are written into a fresh copy of the tracked files for each candidate, the wired "
+        "netlists are regenerated from the floorplans, and the benches are run at every corner "
+        "with a further mismatch run at typical. You rerun the sweep with ``make size``.",
+        "",
+        "Run",
+        "---",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Item",
+        "     - Value",
+    ]
+    for key, value in info:
+        lines += [f"   * - {key}", f"     - {value}"]
+
+    lines += [
+        "",
+        "Limits and targets",
+        "------------------",
+        "",
+        "The limits are read from ``signoff/nepreg.limits.toml``. The targets are the project's "
+        "own and leave room for the drawn layout. A figure without a target aims at its limit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Row",
+        "     - Limit",
+        "     - Target",
+        "     - Unit",
+    ]
+    for name in FIGURES:
+        limit = limits[name]
+        target = TARGETS.get(name)
+        if target is None:
+            target_text = "the limit"
+        else:
+            target_text = f"at least {target}" if limit.low is not None else f"at most {target}"
+        lines += [f"   * - {names[name]}", f"     - ``{name}``", f"     - {limit.text()}",
+                  f"     - {target_text}", f"     - {limit.unit}"]
+
+    lines += [
+        "",
+        "Candidates",
+        "----------",
+        "",
+        "Each figure is the worst over the corners, with its margin to the limit in parentheses. "
+        "The mismatch figure is 3 sigma about the mean of the samples at typical. The least "
+        "margin column gives the smallest margin of the row as a share of its limit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Candidate",
+        "     - Pair L/W (um)",
+        "     - CC L (um)",
+        "     - CF side (um)",
+    ]
+    lines += [f"     - {names[name]}" for name in FIGURES]
+    lines += ["     - Least margin", "     - Status"]
+    for result in results:
+        candidate = result.candidate
+        lines += [
+            f"   * - ``{candidate.name}``",
+            f"     - {number_text(candidate.pair_length)} / {number_text(candidate.pair_width)}",
+            f"     - {number_text(candidate.cc_length)}",
+            f"     - {number_text(candidate.cf_side)}",
+        ]
+        if result.failure:
+            lines += ["     -"] * len(FIGURES)
+            lines += ["     -", f"     - failed: {result.failure}"]
+            continue
+        lines += [f"     - {cell_text(result.figures[name])}" for name in FIGURES]
+        missed = [names[name] for name, figure in result.figures.items()
+                  if not meets_target(name, figure, limits[name])]
+        if result is chosen:
+            status = "**picked**"
+        elif missed:
+            status = f"misses {', '.join(missed)}"
+        else:
+            status = "meets every target"
+        lines += [f"     - {smallest_share(result):.1%}", f"     - {status}"]
+
+    lines.append("")
+    rule = ("The script picks, among the candidates that meet every target, the one whose "
+            "smallest margin as a share of its limit is the largest.")
+    if chosen is None:
+        lines.append(f"{rule} No candidate meets every target, so none is picked.")
+    else:
+        lines.append(f"{rule} It picks ``{chosen.candidate.name}``, whose smallest margin is "
+                     f"{smallest_share(chosen):.1%} of its limit.")
+    failed = sum(1 for result in results if result.failure)
+    if failed:
+        lines += ["", f"{failed} of {len(results)} candidates failed to run and are listed with "
+                  "the reason."]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nepreg.size",
+                                     description="Sweep the error amplifier sizes.")
+    parser.add_argument("--parallel", type=int, default=MOST_PARALLEL,
+                        help=f"candidates run at once (at most {MOST_PARALLEL})")
+    parser.add_argument("--cores", type=int, default=1,
+                        help=f"cores of each signoff run (at most {MOST_CORES})")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="these candidates alone")
+    parser.add_argument("--out", default="build/size")
+    parser.add_argument("--doc", default="doc/sizing.rst")
+    args = parser.parse_args(argv)
+    if not 1 <= args.parallel <= MOST_PARALLEL:
+        parser.error(f"--parallel must be from 1 to {MOST_PARALLEL}")
+    if not 1 <= args.cores <= MOST_CORES:
+        parser.error(f"--cores must be from 1 to {MOST_CORES}")
+
+    try:
+        chosen = candidates()
+        if args.only:
+            unknown = sorted(set(args.only) - {candidate.name for candidate in chosen})
+            if unknown:
+                raise SizeError(f"unknown candidates: {' '.join(unknown)}")
+            chosen = [candidate for candidate in chosen if candidate.name in args.only]
+        root = PROJECT_ROOT
+        corners = config_corners(root / CONFIG)
+        limits = read_limits(root / LIMITS, FIGURES)
+        sweep = Sweep(root, root / args.out, corners, limits, args.parallel, args.cores)
+        tree = tree_state(root)
+    except (SizeError, OSError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+
+    print(f"size: {len(chosen)} candidates, {args.parallel} at once, -j {args.cores} each, "
+          f"corners {', '.join(corners)}", flush=True)
+    date = datetime.date.today().isoformat()
+    start = time.monotonic()
+    results = sweep.sweep(chosen)
+    minutes = (time.monotonic() - start) / 60
+
+    best = pick(results, limits)
+    command = " ".join(["python3 -m nepreg.size", *(sys.argv[1:] if argv is None else argv)])
+    info = [
+        ("Date", date),
+        ("Command", f"``{command}``"),
+        ("Tree", tree),
+        ("Candidates", str(len(chosen))),
+        ("Run time", f"{minutes:.1f} min, {plural(args.parallel, 'candidate')} at once, "
+                     f"each signoff run on {plural(args.cores, 'core')}"),
+        ("Corners", ", ".join(corners)),
+        ("Benches", f"{' '.join(BENCHES)} at every corner, dc with {MISMATCH_SAMPLES} mismatch "
+                    f"samples at {MISMATCH_CORNER}, signoff's default seed"),
+    ]
+    write_document(PROJECT_ROOT / args.doc, results, best, limits, info)
+    failed = [result for result in results if result.failure]
+    print(f"size: {len(results) - len(failed)} of {len(results)} candidates ran, "
+          f"picked {best.candidate.name if best else 'none'}, {minutes:.1f} min, "
+          f"wrote {args.doc}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

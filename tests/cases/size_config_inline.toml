@@ -1,0 +1,4 @@
+cell = [{name = "amp", layout = "mag/amp.mag"}]
+
+[library]
+cells = ["amp"]
