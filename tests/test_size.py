@@ -154,7 +154,7 @@ def test_bad_values_file_fails(name, message):
 
 # choice
 
-def result(name, **shares):
+def result(**shares):
     figures = {}
     for figure in size.FIGURES:
         limit = LIMITS[figure]
@@ -177,8 +177,8 @@ LIMITS = {
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_pick_largest_smallest_margin(order):
-    narrow = result("narrow", mismatch_error=0.10)
-    wide = result("wide", psrr_10k=0.2)
+    narrow = result(mismatch_error=0.10)
+    wide = result(psrr_10k=0.2)
     found = size.pick([narrow, wide] if order == 0 else [wide, narrow], LIMITS)
     assert found is wide
 
@@ -186,8 +186,8 @@ def test_pick_largest_smallest_margin(order):
 @pytest.mark.parametrize("order", [0, 1])
 def test_pick_needs_every_target(order):
     # undershoot 140 mV meets its limit but not its 130 mV target
-    missed = result("missed", load_step_undershoot=10 / 150)
-    met = result("met", systematic_error_light=0.05)
+    missed = result(load_step_undershoot=10 / 150)
+    met = result(systematic_error_light=0.05)
     assert size.smallest_share(missed) > size.smallest_share(met)
     found = size.pick([missed, met] if order == 0 else [met, missed], LIMITS)
     assert found is met
@@ -195,7 +195,7 @@ def test_pick_needs_every_target(order):
 
 def test_pick_skips_failed_and_may_find_none():
     failed = Result(size.Candidate(1, 40, 110, 30), failure="make wired exited with status 2")
-    missed = result("missed", phase_margin_light=3 / 45)
+    missed = result(phase_margin_light=3 / 45)
     assert size.pick([failed, missed], LIMITS) is None
 
 
