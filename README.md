@@ -91,6 +91,12 @@ fresh clone on 8 cores, with an empty HOME, the whole of `.ci/run` took 44 to 54
 apt and pip included: about 25 s for pytest and 20 s for the sign-off run, of which 14 s is the
 spec check over seven corners and 5 s the two planted faults.
 
+Two longer runs stay outside CI. `make size` sweeps the input pair's unit size and the two
+compensation capacitors, each candidate in its own copy under `build/size/` with the wires
+regenerated from the floorplans, and writes the table and the pick to `doc/sizing.rst`.
+`make mismatch300` runs the `dc` bench at tt with 300 mismatch samples and writes the spread of
+the output error to `doc/mismatch300.rst`.
+
 ## Tools
 
 | Tool | Used for |
@@ -114,4 +120,4 @@ spec check over seven corners and 5 s the two planted faults.
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures and the floorplan format |
+| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep and the 300-sample mismatch run |
