@@ -21,7 +21,8 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
 PAIR_UNITS = [(0.5, 80), (1, 40), (2, 20)]   # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [90, 110, 133]                  # Miller capacitor length in um, W stays 30
+CC_LENGTHS = [70, 80, 90, 110]               # Miller capacitor length in um, W stays 30
+CC_UNITS = 4                                 # the length is shared by four parallel units
 CF_SIDES = [25, 30, 35]                      # fast-path capacitor side in um
 
 PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
@@ -79,7 +80,7 @@ class Candidate:
         pair = {"L": self.pair_length, "W": self.pair_width}
         return {
             "nepreg_ea": {device: dict(pair) for device in PAIR_DEVICES},
-            "nepreg_comp": {"CC": {"L": self.cc_length},
+            "nepreg_comp": {"CC": {"L": self.cc_length / CC_UNITS, "MF": CC_UNITS},
                             "CF": {"W": self.cf_side, "L": self.cf_side}},
         }
 
@@ -622,7 +623,7 @@ def write_document(path, results, chosen, limits, info):
         "",
         "   * - Candidate",
         "     - Pair L/W (um)",
-        "     - CC L (um)",
+        "     - CC L (um, four units)",
         "     - CF side (um)",
     ]
     lines += [f"     - {names[name]}" for name in FIGURES]

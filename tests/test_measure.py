@@ -676,20 +676,21 @@ def test_headroom_known_tables(tmp_path):
     code, figures, stderr = run_cli("headroom", tmp_path, "--exclude", *exclusions)
     values = figure_map(figures)
     print(f"headroom of the tt tables, {len(exclusions)} exclusions: {values} "
-          "(expected 16.336 and 18.117 mV, xea.mla)")
+          "(expected 154.671 mV, xea.mla, and 156.163 mV, xea.mlb)")
     assert code == 0, stderr
-    assert abs(values["headroom_light_mv"] - 16.336) < 1e-6
-    assert abs(values["headroom_heavy_mv"] - 18.117) < 1e-6
-    assert abs(values["headroom_mv"] - 16.336) < 1e-6
-    assert stderr.count("worst device xea.mla") == 2
-    assert "40 devices, 8 excluded, 0 shorted dummies skipped" in stderr
+    assert abs(values["headroom_light_mv"] - 154.671) < 1e-6
+    assert abs(values["headroom_heavy_mv"] - 156.163) < 1e-6
+    assert abs(values["headroom_mv"] - 154.671) < 1e-6
+    assert "light: worst device xea.mla" in stderr
+    assert "heavy: worst device xea.mlb" in stderr
+    assert stderr.count("42 devices, 10 excluded, 0 shorted dummies skipped") == 2
 
     # without exclusions the start-up branch sets the figure
     code, figures, stderr = run_cli("headroom", tmp_path)
     values = figure_map(figures)
-    print(f"headroom of the tt tables without exclusions: {values} (expected -1595.19 mV)")
+    print(f"headroom of the tt tables without exclusions: {values} (expected -1594.565 mV)")
     assert code == 0, stderr
-    assert abs(values["headroom_light_mv"] - (358.761 - 1953.35)) < 1e-6
+    assert abs(values["headroom_light_mv"] - (358.755 - 1953.32)) < 1e-6
     assert "worst device xbias.msp3" in stderr
 
 
@@ -799,10 +800,10 @@ def garble_show(path, mode):
     text = path.read_text()
     lines = text.splitlines()
     if mode == "text":
-        text = text.replace("0.177409", "0.17x409")
+        text = text.replace("0.273236", "0.27x236")
     elif mode == "short":
-        index = next(k for k, line in enumerate(lines) if "0.177409" in line)
-        lines[index] = lines[index].replace("0.177409", "")
+        index = next(k for k, line in enumerate(lines) if "0.273236" in line)
+        lines[index] = lines[index].replace("0.273236", "")
         text = "\n".join(lines)
     elif mode == "no_row":
         index = [k for k, line in enumerate(lines) if line.split()[:1] == ["vdsat"]][3]

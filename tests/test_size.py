@@ -78,11 +78,17 @@ def test_candidates_cover_the_grid():
     names = {candidate.name for candidate in found}
     areas = {length * width for length, width in size.PAIR_UNITS}
     print(f"{len(found)} candidates, pair areas {areas}")
-    assert len(found) == len(names) == 27
+    expected = len(size.PAIR_UNITS) * len(size.CC_LENGTHS) * len(size.CF_SIDES)
+    assert len(found) == len(names) == expected
     assert len(areas) == 1
     edits = found[0].edits()
     assert sorted(edits["nepreg_ea"]) == sorted(f"M{s}{u}" for s in "AB" for u in "1234")
     assert edits["nepreg_comp"]["CF"] == {"W": found[0].cf_side, "L": found[0].cf_side}
+
+    # the Miller capacitor's length is shared by its parallel units
+    cc = edits["nepreg_comp"]["CC"]
+    assert cc["MF"] == size.CC_UNITS
+    assert cc["L"] * cc["MF"] == pytest.approx(found[0].cc_length)
 
 
 # worst and margin
