@@ -440,13 +440,13 @@ class Sweep:
         with self.print_lock:
             print(f"{candidate.name}: {text}", flush=True)
 
-    def run(self, folder, log, command):
+    def run(self, folder, log, command, allowed=(0,)):
         with log.open("a") as handle:
             handle.write(f"$ {' '.join(command)}\n")
             handle.flush()
             status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL).returncode
-        if status != 0:
+        if status not in allowed:
             tail = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
             last = tail[-1].strip() if tail else "no output"
             raise SizeError(f"'{' '.join(command)}' exited with status {status} ({last})")
@@ -489,18 +489,19 @@ class Sweep:
                 config.write_text(text)
                 self.say(candidate, f"dropped {len(dropped)} layout keys")
 
-            # Simulate every corner, then mismatch at typical
+            # Simulate every corner, then mismatch at typical. signoff sim exits with 1 when a
+            # row is missed, so that status is kept and every figure is checked at every corner
             self.say(candidate, "simulating the corners")
             corners_out = "build/sweep/corners"
             self.run(folder, log, ["signoff", "sim", CONFIG, *BENCHES,
                                    "--corner", ",".join(self.corners), "--samples", "0",
-                                   "-j", str(self.cores), "--out", corners_out])
+                                   "-j", str(self.cores), "--out", corners_out], allowed=(0, 1))
             self.say(candidate, f"simulating {MISMATCH_SAMPLES} mismatch samples")
             mismatch_out = "build/sweep/mismatch"
             self.run(folder, log, ["signoff", "sim", CONFIG, "dc",
                                    "--corner", MISMATCH_CORNER,
                                    "--samples", str(MISMATCH_SAMPLES),
-                                   "-j", str(self.cores), "--out", mismatch_out])
+                                   "-j", str(self.cores), "--out", mismatch_out], allowed=(0, 1))
 
             result.figures = candidate_figures(
                 folder / corners_out / "spec" / "values.csv",
