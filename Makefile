@@ -1,14 +1,17 @@
 # Nepreg build and checks
 
 CELLS := nepreg_bias nepreg_ea nepreg_comp nepreg_pass nepreg_divider nepreg_cout
+DRAWN := nepreg_ea nepreg_comp nepreg_divider
 PYTHON ?= python3
 TECH ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired typical test pytest signoff schematics check-startup size mismatch300 clean
+.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -37,6 +40,18 @@ build/wired/%.spice: build/xschem/%.spice floorplan/%.fp nepreg/estimate.py
 build/wired/nepreg_wires.spice: floorplan/nepreg.fp $(NETLISTS) $(CELLS:%=floorplan/%.fp) nepreg/estimate.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m nepreg.estimate top --floorplan $< --out $@ --tech $(TECH)
+
+# drawn cells, each script run in a clean folder of its own because Magic reads a stale
+# generated cell of the same hashed name in place of generating it
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null \
+	  || { cat magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # main bench at the typical corner
 typical: wired $(SCHEMATICS)
