@@ -12,10 +12,10 @@ DEVICES = [
          why="six core units, 12 uA"),
 
     # input pair, each side four units so every unit gets its own mismatch draw
-    *[pfet(f"MA{unit}", "fa", "ref", "tail", body="tail", W=40, L=1, nf=2, mult=1,
+    *[pfet(f"MA{unit}", "fa", "ref", "tail", body="tail", W=20, L=2, nf=2, mult=1,
            why="ref side unit, 160 um2 a side for 1.4 mV pair sigma, weak inversion")
       for unit in "1234"],
-    *[pfet(f"MB{unit}", "fbf", "fb", "tail", body="tail", W=40, L=1, nf=2, mult=1,
+    *[pfet(f"MB{unit}", "fbf", "fb", "tail", body="tail", W=20, L=2, nf=2, mult=1,
            why="fb side unit, same as the ref side")
       for unit in "1234"],
 
