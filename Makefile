@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 clean
+.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -67,6 +67,16 @@ check-startup: wired
 # outside CI, writes doc/sizing.rst
 size:
 	$(PYTHON) -m nepreg.size $(SIZE_ARGS)
+
+# estimated against extracted wiring of the drawn cells, and the loop on both; outside CI,
+# writes doc/extraction.rst and doc/phase_margins.rst
+compare: wired layout
+	$(PYTHON) -m nepreg.compare
+
+# one picture of each drawn cell for the documentation, with KLayout's Python module
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+pictures: layout
+	$(PYTHON_KLAYOUT) -m nepreg.pictures $(DRAWN)
 
 # 300 mismatch samples of the dc bench at typical; outside CI, writes doc/mismatch300.rst
 mismatch300: wired

@@ -1,0 +1,297 @@
+"""Estimated against extracted wiring."""
+
+import argparse
+import csv
+import datetime
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+CONFIG = "signoff/nepreg.toml"
+DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
+LOOP_FIGURES = ["pm_light_deg", "fc_light_hz", "pm_heavy_deg", "fc_heavy_hz"]
+DIFFERENCE_NOTED = 0.30
+SMALLEST_NOTED_FF = 1.0
+
+
+class CompareError(Exception):
+    pass
+
+
+# Capacitance by net
+
+def spice_value(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise CompareError(f"'{text}' is not a number")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise CompareError(f"'{text}' has an unknown unit")
+    return float(match.group(1)) * scale[suffix]
+
+
+def logical_lines(path):
+    """Lines of a SPICE file with continuations joined, comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise CompareError(f"{path}: continuation before any line")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt_capacitors(path, name):
+    """Capacitors of one subcircuit as (node, node, farads)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: netlist not found")
+    found, inside, capacitors = False, False, []
+    for line in logical_lines(path):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == name
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise CompareError(f"{path}: capacitor line '{line}' is short")
+            capacitors.append((words[1], words[2], spice_value(words[3])))
+    if not found:
+        raise CompareError(f"{path}: no subcircuit {name}")
+    return capacitors
+
+
+def net_totals(capacitors, net_of=lambda node: node):
+    """Total capacitance on each net, each capacitor counted on both of its nets."""
+    totals = {}
+    for first, second, value in capacitors:
+        for node in (first, second):
+            net = net_of(node)
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def estimated_nets(wired_path, cell):
+    """Per-net totals of the estimator's wire subcircuit; NET__GROUP nodes belong to NET."""
+    capacitors = subckt_capacitors(wired_path, f"{cell}__wires")
+    return net_totals(capacitors, lambda node: node.split("__", 1)[0])
+
+
+def extracted_nets(extracted_path, cell):
+    return net_totals(subckt_capacitors(extracted_path, cell))
+
+
+def capacitance_rows(estimated, extracted, ground):
+    """(net, estimated fF, extracted fF, ratio or None) for every net but the ground."""
+    rows = []
+    for net in sorted(set(estimated) | set(extracted)):
+        if net == ground:
+            continue
+        low, high = estimated.get(net, 0.0) * 1e15, extracted.get(net, 0.0) * 1e15
+        ratio = low / high if high > 0 else None
+        rows.append((net, low, high, ratio))
+    return rows
+
+
+def needs_note(row):
+    _, estimated, extracted, ratio = row
+    if max(estimated, extracted) < SMALLEST_NOTED_FF:
+        return False
+    return ratio is None or abs(ratio - 1) > DIFFERENCE_NOTED
+
+
+# Loop figures
+
+def bench_figures(path):
+    """name = value lines of a post.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: file not found")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CompareError(f"{path}: '{line}' is not a figure") from None
+    return figures
+
+
+def loop_figures(run_folder, corners):
+    table = {}
+    for corner in corners:
+        figures = bench_figures(Path(run_folder) / "spec" / "loop" / corner / "post.log")
+        missing = [name for name in LOOP_FIGURES if name not in figures]
+        if missing:
+            raise CompareError(f"{run_folder}: {corner} has no {', '.join(missing)}")
+        table[corner] = {name: figures[name] for name in LOOP_FIGURES}
+    return table
+
+
+def netlist_tags(values_path):
+    """The netlist column of a values file, which says what was simulated."""
+    tags = {tag for found in read_values_with_netlist(values_path).values() for tag in found}
+    return ", ".join(sorted(tags))
+
+
+def read_values_with_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: values file not found")
+    rows = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], set()).add(record["netlist"])
+    return rows
+
+
+# Configuration without the drawn cells
+
+def wired_configuration(text):
+    """The configuration with every [[cell]] table dropped, so each cell runs its wired netlist."""
+    kept, skipping = [], False
+    for raw in text.splitlines(keepends=True):
+        stripped = raw.strip()
+        if re.match(r"^\[\[?\s*[A-Za-z0-9_.]+\s*\]\]?", stripped):
+            skipping = stripped.replace(" ", "") == "[[cell]]"
+        if not skipping:
+            kept.append(raw)
+    result = "".join(kept)
+    before, after = tomllib.loads(text), tomllib.loads(result)
+    before.pop("cell", None)
+    if after != before or "layout" in after.get("library", {}):
+        raise CompareError("the configuration's cells can't be dropped line by line")
+    return result
+
+
+# Commands
+
+def run(command, log):
+    print("compare:", " ".join(command), flush=True)
+    with open(log, "a") as handle:
+        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    # signoff sim exits with 1 when a row is missed; the figures are checked afterwards
+    if status not in (0, 1):
+        raise CompareError(f"'{' '.join(command)}' exited with status {status}, see {log}")
+
+
+def format_ff(value):
+    return f"{value:.2f}"
+
+
+def capacitance_document(cells, out_dir):
+    lines = [".. Generated by nepreg/compare.py (make compare). Do not edit: run it again.", "",
+             "Estimated and extracted wiring capacitance", "=" * 42, ""]
+    lines += [
+        "For each drawn cell, the table sets the wiring capacitance that ``nepreg/estimate.py`` "
+        "gives each net (to the substrate and to its neighbours) beside the capacitance that "
+        "Magic extracts from the layout (``signoff extract``, capacitance only). Each "
+        "capacitor is counted on both of its nets, and device capacitances are in neither "
+        f"column. Nets that differ by more than {DIFFERENCE_NOTED:.0%} and carry at least "
+        f"{SMALLEST_NOTED_FF:g} fF are marked and explained in ``doc/extraction_notes.rst``.", ""]
+    for cell in cells:
+        extracted_path = Path("build/extracted") / f"{cell}.spice"
+        run(["signoff", "extract", f"signoff/{cell}.toml", cell], out_dir / "extract.log")
+        ground = "vss"
+        estimated = estimated_nets(Path("build/wired") / f"{cell}.spice", cell)
+        rows = capacitance_rows(estimated, extracted_nets(extracted_path, cell), ground)
+        lines += [f"``{cell}``", "-" * (len(cell) + 4), "", ".. list-table::",
+                  "   :header-rows: 1", "", "   * - Net", "     - Estimated (fF)",
+                  "     - Extracted (fF)", "     - Estimated / extracted", "     - Over 30%"]
+        for row in rows:
+            net, low, high, ratio = row
+            lines += [f"   * - ``{net}``", f"     - {format_ff(low)}", f"     - {format_ff(high)}",
+                      f"     - {ratio:.2f}" if ratio is not None else "     - no extraction",
+                      "     - yes" if needs_note(row) else "     -"]
+            print(f"compare: {cell} {net}: estimated {low:.2f} fF, extracted {high:.2f} fF",
+                  flush=True)
+        lines.append("")
+    return lines
+
+
+def margins_document(corners, out_dir, cores):
+    config = Path(CONFIG)
+    wired = out_dir / "estimated.toml"
+    wired.write_text(wired_configuration(config.read_text()))
+    tables = {}
+    for name, path in (("extracted", config), ("estimated", wired)):
+        run_folder = out_dir / name
+        run(["signoff", "sim", str(path), "loop", "--corner", ",".join(corners), "--samples", "0",
+             "-j", str(cores), "--out", str(run_folder)], out_dir / "loop.log")
+        tables[name] = loop_figures(run_folder, corners)
+        tables[name + "_netlists"] = netlist_tags(run_folder / "spec" / "values.csv")
+
+    lines = [".. Generated by nepreg/compare.py (make compare). Do not edit: run it again.", "",
+             "Phase margins, estimated and extracted", "=" * 38, ""]
+    lines += [
+        "The ``loop`` bench (Tian's method) was run at every corner of ``signoff/nepreg.toml`` "
+        "twice: on the configuration as it is, where the drawn cells run their extracted "
+        f"layouts (netlists: {tables['extracted_netlists']}), and on a copy without the drawn "
+        "cells' entries, where every cell runs its schematic with estimated wires (netlists: "
+        f"{tables['estimated_netlists']}). Both runs include the estimated top-level wires.", "",
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - Corner", "     - PM 0.05 mA, estimated (deg)", "     - PM 0.05 mA, extracted (deg)",
+        "     - fc 0.05 mA, estimated (MHz)", "     - fc 0.05 mA, extracted (MHz)",
+        "     - PM 5 mA, estimated (deg)", "     - PM 5 mA, extracted (deg)",
+        "     - fc 5 mA, estimated (MHz)", "     - fc 5 mA, extracted (MHz)"]
+    for corner in corners:
+        estimated, extracted = tables["estimated"][corner], tables["extracted"][corner]
+        lines.append(f"   * - {corner}")
+        for load in ("light", "heavy"):
+            pm, fc = f"pm_{load}_deg", f"fc_{load}_hz"
+            lines += [f"     - {estimated[pm]:.1f}", f"     - {extracted[pm]:.1f}",
+                      f"     - {estimated[fc] / 1e6:.3f}", f"     - {extracted[fc] / 1e6:.3f}"]
+            print(f"compare: {corner} {load}: PM {estimated[pm]:.1f} estimated, "
+                  f"{extracted[pm]:.1f} extracted deg", flush=True)
+    lines.append("")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nepreg.compare",
+                                     description="Compare estimated and extracted wiring.")
+    parser.add_argument("--cells", nargs="+", default=DRAWN)
+    parser.add_argument("--out", default="build/compare")
+    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--capacitance-doc", default="doc/extraction.rst")
+    parser.add_argument("--margins-doc", default="doc/phase_margins.rst")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    out_dir = Path(args.out)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        corners = [corner["name"] for corner in
+                   tomllib.loads(Path("signoff/nepreg.limits.toml").read_text())["corner"]]
+        corners += [corner["name"] for corner in
+                    tomllib.loads(Path(CONFIG).read_text()).get("corner", [])]
+        capacitance = capacitance_document(args.cells, out_dir)
+        margins = margins_document(corners, out_dir, args.cores)
+    except (CompareError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+
+    stamp = (f"Made on {datetime.date.today().isoformat()} by ``make compare`` in "
+             f"{(time.monotonic() - start) / 60:.1f} min.")
+    Path(args.capacitance_doc).write_text("\n".join(capacitance + [stamp, ""]))
+    Path(args.margins_doc).write_text("\n".join(margins + [stamp, ""]))
+    print(f"compare: wrote {args.capacitance_doc} and {args.margins_doc}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+# Comparison of estimated and extracted wiring
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nepreg import compare
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_estimated_nets_known_answer():
+    totals = compare.estimated_nets(CASES / "compare_wired.spice", "tiny")
+    print(f"estimated nets: { {net: value * 1e15 for net, value in totals.items()} } fF")
+    # a: 1 + 1 + 0.5 to ground, 0.25 to b; b: 2 to ground, 0.25 to a
+    assert totals["a"] == pytest.approx(2.75e-15)
+    assert totals["b"] == pytest.approx(2.25e-15)
+    assert totals["vss"] == pytest.approx(4.5e-15)
+
+
+def test_extracted_nets_known_answer():
+    totals = compare.extracted_nets(CASES / "compare_extracted.spice", "tiny")
+    print(f"extracted nets: { {net: value * 1e15 for net, value in totals.items()} } fF")
+    assert totals["a"] == pytest.approx(1.5e-15)
+    assert totals["b"] == pytest.approx(4.5e-15)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_rows_mark_differences_both_ways(order):
+    estimated = {order[0]: 2.0e-15, order[1]: 1.0e-15, "c": 1.1e-15, "vss": 9e-15}
+    extracted = {order[0]: 1.0e-15, order[1]: 2.0e-15, "c": 1.0e-15, "vss": 9e-15}
+    rows = compare.capacitance_rows(estimated, extracted, "vss")
+    marked = sorted(row[0] for row in rows if compare.needs_note(row))
+    print(f"rows {rows}, marked {marked}")
+    assert [row[0] for row in rows] == ["a", "b", "c"]
+    assert marked == ["a", "b"]
+
+
+def test_rows_net_missing_from_extraction():
+    rows = compare.capacitance_rows({"a": 3e-15}, {}, "vss")
+    print(f"rows {rows}")
+    assert rows == [("a", pytest.approx(3.0), 0.0, None)]
+    assert compare.needs_note(rows[0])
+
+
+def test_small_nets_are_not_marked():
+    rows = compare.capacitance_rows({"a": 0.2e-15}, {"a": 0.6e-15}, "vss")
+    assert not compare.needs_note(rows[0])
+
+
+@pytest.mark.parametrize("problem", ["missing", "no_subckt", "garbled", "short"])
+def test_bad_netlists_fail(tmp_path, problem):
+    path = tmp_path / "tiny.spice"
+    text = (CASES / "compare_extracted.spice").read_text()
+    if problem == "no_subckt":
+        path.write_text(text.replace(".subckt tiny", ".subckt other"))
+    elif problem == "garbled":
+        path.write_text(text.replace("4.0e-15", "4.0x-15"))
+    elif problem == "short":
+        path.write_text(text.replace("Cw1 vss b 4.0e-15", "Cw1 vss b"))
+    with pytest.raises(compare.CompareError) as error:
+        compare.extracted_nets(path, "tiny")
+    print(f"{problem}: {error.value}")
+
+
+def test_bench_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("measure loop: reading x\npm_light_deg = 52.5\nfc_light_hz = 1.02e6\n")
+    assert compare.bench_figures(log) == {"pm_light_deg": 52.5, "fc_light_hz": 1.02e6}
+    log.write_text("pm_light_deg = 52x5\n")
+    with pytest.raises(compare.CompareError):
+        compare.bench_figures(log)
+    with pytest.raises(compare.CompareError):
+        compare.bench_figures(tmp_path / "absent.log")
+
+
+def test_loop_figures_missing_figure(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("pm_light_deg = 52.5\nfc_light_hz = 1e6\npm_heavy_deg = 80\n")
+    with pytest.raises(compare.CompareError) as error:
+        compare.loop_figures(tmp_path, ["tt"])
+    print(error.value)
+    assert "fc_heavy_hz" in str(error.value)
+
+
+def test_wired_configuration_drops_cells():
+    text = ('include = "x.toml"\n[library]\ncells = ["a", "b"]\nnetlist = "w/{cell}.spice"\n\n'
+            '[[cell]]\nname = "a"\nlayout = "l/a.gds"\nnetlist = ""\n\n[[bench]]\nname = "dc"\n')
+    result = compare.wired_configuration(text)
+    print(result)
+    assert "[[cell]]" not in result and "l/a.gds" not in result
+    assert 'netlist = "w/{cell}.spice"' in result and 'name = "dc"' in result
+
+
+def test_wired_configuration_library_layout_fails():
+    with pytest.raises(compare.CompareError):
+        compare.wired_configuration('[library]\ncells = ["a"]\nlayout = "l/{cell}.gds"\n')
