@@ -122,3 +122,77 @@ Cases from the second reading
        R and C) and slow_cold_rc_low (ss, 2.7 V, -40 C, low R and C), so every row runs there.
      - Every row at both crossings. In the run of the README the undershoot was 141.0 mV at
        fast_hot_rc_high and 78.4 mV at slow_cold_rc_low, and every row was met at both.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read at its worst corners, and cases that its benches did not run were
+simulated on the wired netlists. The rows below keep those cases in the order of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - At ff, 125 C, a supply ramp from 0 to 3.6 V in 1 us let ``en`` follow ``vin`` from
+       0.3 us while the core current was zero, so the pull-up of the pass gate let go and the
+       output peaked at 2.85 V.
+     - loses margin
+     - ``en`` starts at 0 V on a 2 pF MIM and is charged only by a PMOS mirror of an NMOS copy
+       of the core current, so the pull-up holds until the bias runs and lets go 2 to 3 us
+       later. Two earlier attempts are in ``doc/failures.rst``.
+     - Project row ``power_up_peak`` (at most 1.98 V) at every corner, worst over ramps of 1,
+       2, 3, 4, 5, 7 and 10 us and 1 ms at both loads (``benches/power_up.sp``).
+   * - 14
+     - With an ideal release the loop still trails a rising supply by about its slope over
+       2 pi fc, so a 4 us ramp peaked near 2.0 V.
+     - loses margin
+     - The delayed release keeps the pass gate at ``vin`` until ramps of up to about 5 us have
+       ended, so the loop starts on a settled supply. An over-voltage clamp was tried and not
+       kept (too slow at its current).
+     - ``power_up_peak``, as above.
+   * - 15
+     - At ss, 2.7 V, 125 C the load-step undershoot was 142.6 mV, 5% short of its limit, before
+       any extraction.
+     - loses margin
+     - A 1.8 pF fast path from ``out`` into the folding node ``fa`` (``CF``), then Cc, Cf and
+       the pair sized by ``make size`` against every corner.
+     - load_step_undershoot at every corner on the extracted core.
+   * - 16
+     - At ss, 2.7 V, -40 C and 5 mA the load mirror ``MLA``/``MLB`` sat at Vds 0.122 V against
+       a Vdsat of 0.129 V.
+     - loses margin
+     - ``MP7`` of W = 2.5 um with ``MQA``/``MQB`` of 40 um and ``MLA``/``MLB`` of 80 um.
+     - Project row ``saturation_headroom`` (at least 50 mV) at every corner, both loads
+       (``benches/headroom.sp``).
+   * - 17
+     - A ``[[goal]]`` sees only the rows' worst figures, so it can't bound a figure at every
+       corner.
+     - blocks the own rows
+     - ``power_up_peak`` and ``saturation_headroom`` are ``[[spec]]`` rows of
+       ``signoff/nepreg.toml`` outside the locked file.
+     - ``signoff run signoff/nepreg.toml``.
+   * - 18
+     - Once ``nepreg_comp`` is extracted, a patch of its schematic alone no longer reaches the
+       simulation, so ``cc_tenth`` would escape.
+     - blocks the faults check
+     - ``cc_tenth`` patches the description, the schematic and ``layout/nepreg_comp.tcl``
+       alike, a slip carried into the layout.
+     - The faults check of ``signoff/nepreg.toml`` on the extracted core.
+   * - 19
+     - The whole systematic error is within 0.25 mV, so ``model_dc_agreement`` passes for a
+       model that returns twice the reference.
+     - minor
+     - The model's own 3 sigma from the blocks' matching, held against ``mismatch_error``.
+     - Not built yet: the model is listed in ``signoff/pending``.
+   * - 20
+     - The leaf schematics are typed out by a writer from Python descriptions, so they show no
+       topology.
+     - minor
+     - Schematics drawn by hand.
+     - Not done yet: listed in ``signoff/pending``.

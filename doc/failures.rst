@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and the fix that was taken.
-The runs were scratch ngspice runs of the transistor netlist at the corner named, unless a
-sign-off bench is named.
+Each failure met while the design was built, with its cause and the fix that was taken. The
+runs were scratch ngspice runs of the transistor netlist with estimated wires at the corner
+named, unless a sign-off bench is named. The first table holds the first cut, the second the
+work for margin, power-up and the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +68,78 @@ sign-off bench is named.
        ``out`` route in place of its branch end.
      - ``Xpass`` connects to ``out_pass``. The sign-off figures moved only in their fourth or
        fifth digit.
+
+Margin, power-up and the drawn core
+-----------------------------------
+
+The three power-up entries are the recorded attempts at ``power_up_peak`` (at most 1.98 V). The
+scratch runs used a 10 ns time step at the default tolerance and 0.05 mA unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff, 125 C, high R and C, a supply ramp of 1 us let the output rise to 2.89 V.
+     - ``su`` starts at 0 V and its pull-up gives a few hundred nA, so the inverter read "bias
+       up" from 0.3 us, while the core current was still zero, and released the pull-up of the
+       pass gate. The gate then followed the output, 0.85 V below ``vin``.
+     - The third attempt below.
+   * - Attempt 1: a 200 fF MIM from ``vin`` to ``su``, and an over-voltage clamp (a PMOS pair of
+       ratio 1 to 4 comparing ``fb`` with ``ref``, 2 uA tail, 1 uA trip current, a PMOS that
+       pulls the gate to ``vin``). The output still peaked at 2.04, 2.11 and 2.03 V for ramps of
+       1, 2 and 3 us.
+     - Once the pull-up lets go mid-ramp, the loop trails the supply by about the slope over
+       2 pi fc and the output rises with ``vin``. The clamp had 1 uA of overdrive, so its
+       output took about 150 ns to fall the 0.8 V that turns its PMOS on, while the output rose
+       another 0.2 V.
+     - Not kept. A faster clamp would need several times the current, and its trip level moves
+       with the thermal voltage (about 1.87 V at -40 C, 1.93 V at 125 C).
+   * - Attempt 2: the MIM from ``vin`` to ``su`` raised to 2 pF, so that a fast ramp holds
+       ``su`` at ``vin`` until the ramp ends. The 1 us ramp peaked at 2.14 V.
+     - The start-up kick drove 13 uA through ``MSN``, more than the 7 uA that the MIM couples
+       at 3.6 V/us, so ``su`` settled near 0.96 V, which the inverter read as "bias up".
+     - Not kept. A large MIM on ``su`` would also let a fast supply step turn the pull-up on.
+   * - Attempt 3, kept: ``en`` (the gate of ``MPU``) starts at 0 V on a 2 pF MIM to ``vss``
+       (``CEN``), and only a PMOS mirror (``MSD``, ``MSE``) of an NMOS copy of the core current
+       (``MSM``) can charge it. ``MIN`` empties it while ``su`` is high.
+     - A PMOS copy driven from ``pbias`` would read a false current while ``pbias`` lags a fast
+       ramp, so the release is sensed on the NMOS side. The pull-up then lets go about
+       Cen (vin - Vth) / Icore, 2 to 3 us after the bias runs, and for ramps up to about 5 us
+       the loop starts only after the ramp ends.
+     - ``power_up_peak`` at most 1.944 V (fast_hot, 5 us ramp, 0.05 mA); the start-up rows
+       still hold (t90 at most 10.0 us at slow_cold).
+   * - The load-step undershoot was 142.6 mV at ss, 2.7 V, 125 C, and the dip bottomed 156 ns
+       into the edge with the amplifier far from slewing (its output current had moved by
+       6 uA of its 11 uA).
+     - The dip is set by the loop's small-signal speed while the pass device is in weak
+       inversion, not by slew, so more tail current alone changes little.
+     - A 1.8 pF MIM from ``out`` into the output-side folding node ``fa`` (``CF``), a fast
+       path through the NMOS cascode that pulls the gate down as the output dips. It gave
+       125 mV with Cc at 8 pF and raised the phase margin, so Cc could fall (the sizing sweep
+       picked 4.2 pF).
+   * - A fast-path capacitor of 5 pF left the loop stable with Cc at a tenth of its size
+       (62.7 deg at fast_hot), so the planted fault ``cc_tenth`` would escape.
+     - A fast path as large as Cc turns the loop into a cascode-compensated one, in which the
+       Miller capacitor no longer sets the crossover.
+     - The sweep's CF candidates stop at 35 um square (2.45 pF), so the Miller network still
+       sets the loop, as the specification's compensation does. With the picked design, Cc at
+       a tenth fails phase_margin_light.
+   * - A narrower PMOS cascode-bias diode (``MP7`` of W = 2 um) put the load mirror 63 mV into
+       saturation at slow_cold, but left ``MQA`` only 25 mV at fast_hot and 0.05 mA.
+     - Vds of the mirror and of the cascode share vin less the gate voltage, which at fast_hot
+       and light load is only about 0.6 V.
+     - ``MP7`` of W = 2.5 um, ``MQA``/``MQB`` of W = 40 um and ``MLA``/``MLB`` of W = 80 um:
+       at least 75.6 mV at every corner and load (``saturation_headroom``).
+   * - The power-up bench's first peaks were wrong by up to 0.5 V at the default tolerance.
+     - ngspice's own step grew past the release of the pass gate.
+     - ``.option reltol=1e-4`` in ``benches/power_up.sp``; every case is then within 1 mV of a
+       fixed 1 ns step at tt.
+   * - The first sizing sweep marked every candidate that missed a row as failed and dropped
+       its figures.
+     - ``signoff sim`` exits with 1 when a row is missed, as well as on an error.
+     - ``nepreg/size.py`` accepts that status and checks that every figure exists at every
+       corner instead.
