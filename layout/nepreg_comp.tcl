@@ -1,0 +1,81 @@
+# Nepreg compensation network
+
+units microns
+load nepreg_comp
+box values 0 0 0 0
+
+# The fast-path capacitor sits at the bottom, the Miller array at the top, and the nulling
+# resistor lies across the gap between them, so the gate plate faces only the far edge.
+set gap 2.5
+set cf_top 30.4
+set cc_bottom [expr {$cf_top + $gap}]
+set rz_x 15.93
+set rz_y [expr {$cf_top + $gap / 2.0}]
+
+# Place the fast-path capacitor
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w 30 l 30 nx 1 ny 1
+
+# Place the Miller capacitor, four units in a column
+# The generator's box is that of the top unit, so the array hangs 57.3 um below the position.
+box position 0 [expr {$cc_bottom + 57.3}]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 30 l 17.5 nx 1 ny 4
+
+# Place the nulling resistor and turn it to lie along the gap
+# The turn keeps the lower left of the instance, so the position is offset to centre it.
+box position [expr {$rz_x - 3.645}] [expr {$rz_y - 1.27}]
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rz l 2 nx 1 m 1 viagr 100
+select cell rz
+clockwise 90
+select clear
+
+# Join the left head (mid) up to the Miller capacitor's bottom plate
+set left [expr {$rz_x - 2.9}]
+set right [expr {$rz_x - 1.1}]
+box values [expr {$left + 0.1}] [expr {$rz_y + 0.2}] [expr {$right - 0.1}] [expr {$rz_y + 0.55}]
+paint via1
+box values $left [expr {$rz_y + 0.1}] $right [expr {$rz_y + 1.25}]
+paint metal2
+box values [expr {$left + 0.1}] [expr {$rz_y + 0.75}] [expr {$right - 0.1}] [expr {$rz_y + 1.15}]
+paint via2
+box values $left [expr {$rz_y + 0.65}] $right [expr {$cc_bottom + 0.5}]
+paint metal3
+
+# Join the right head (out) down to the fast-path capacitor's bottom plate
+set left [expr {$rz_x + 1.1}]
+set right [expr {$rz_x + 2.9}]
+box values [expr {$left + 0.1}] [expr {$rz_y - 0.55}] [expr {$right - 0.1}] [expr {$rz_y - 0.2}]
+paint via1
+box values $left [expr {$rz_y - 1.25}] $right [expr {$rz_y - 0.1}]
+paint metal2
+box values [expr {$left + 0.1}] [expr {$rz_y - 1.15}] [expr {$right - 0.1}] [expr {$rz_y - 0.75}]
+paint via2
+box values $left [expr {$cf_top - 0.5}] $right [expr {$rz_y - 0.65}]
+paint metal3
+
+# Label gate and fa at the far ends of the stack
+box values 14.5 105.0 16.5 107.0
+paint metal4
+label gate c metal4
+port make
+box values 14.5 1.0 16.5 3.0
+paint metal4
+label fa c metal4
+port make
+
+# Label out on the fast-path capacitor's bottom-plate strip
+box values 31.36 1.0 31.84 3.0
+paint metal4
+label out c metal4
+port make
+
+# Label vss on the resistor's guard ring
+box values [expr {$rz_x - 1.0}] [expr {$rz_y - 1.385}] [expr {$rz_x + 1.0}] [expr {$rz_y - 1.155}]
+paint metal1
+label vss c metal1
+port make
+
+# Write the cell
+writeall force
+gds write nepreg_comp.gds
+quit -noprompt
