@@ -8,7 +8,10 @@ box values 0 0 0 0
 # resistor lies across the gap between them, so the gate plate faces only the far edge.
 set gap 2.5
 set cf_top 30.4
+set cc_l 17.5
+set cc_pitch [expr {$cc_l + 1.6}]
 set cc_bottom [expr {$cf_top + $gap}]
+set cc_top [expr {$cc_bottom + 4 * $cc_pitch - 1.2}]
 set rz_x 15.93
 set rz_y [expr {$cf_top + $gap / 2.0}]
 
@@ -17,9 +20,9 @@ box position 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w 30 l 30 nx 1 ny 1
 
 # Place the Miller capacitor, four units in a column
-# The generator's box is that of the top unit, so the array hangs 57.3 um below the position.
-box position 0 [expr {$cc_bottom + 57.3}]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 30 l 17.5 nx 1 ny 4
+# The generator's box is that of the top unit, so the array hangs three unit pitches below it.
+box position 0 [expr {$cc_bottom + 3 * $cc_pitch}]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 30 l $cc_l nx 1 ny 4
 
 # Place the nulling resistor and turn it to lie along the gap
 # The turn keeps the lower left of the instance, so the position is offset to centre it.
@@ -54,7 +57,7 @@ box values $left [expr {$cf_top - 0.5}] $right [expr {$rz_y - 0.65}]
 paint metal3
 
 # Label gate and fa at the far ends of the stack
-box values 14.5 105.0 16.5 107.0
+box values 14.5 [expr {$cc_top - 1.4}] 16.5 [expr {$cc_top - 0.4}]
 paint metal4
 label gate c metal4
 port make
