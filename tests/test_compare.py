@@ -97,3 +97,9 @@ def test_wired_configuration_drops_cells():
 def test_wired_configuration_library_layout_fails():
     with pytest.raises(compare.CompareError):
         compare.wired_configuration('[library]\ncells = ["a"]\nlayout = "l/{cell}.gds"\n')
+
+
+def test_drawn_cells():
+    text = ('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "b"\nlayout = "l/b.gds"\n'
+            '[[cell]]\nname = "a"\nlayout = "l/a.gds"\n[[cell]]\nname = "c"\nnetlist = "x"\n')
+    assert compare.drawn_cells(text) == ["a", "b"]
