@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.tcl)))
 
 .PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures clean
 .DELETE_ON_ERROR:
@@ -41,7 +41,7 @@ build/wired/nepreg_wires.spice: floorplan/nepreg.fp $(NETLISTS) $(CELLS:%=floorp
 	@mkdir -p $(@D)
 	$(PYTHON) -m nepreg.estimate top --floorplan $< --out $@ --tech $(TECH)
 
-# drawn cells, each script run in a clean folder of its own because Magic reads a stale
+# drawn cells that have a script, each run in a clean folder of its own because Magic reads a stale
 # generated cell of the same hashed name in place of generating it
 layout: $(LAYOUTS)
 
