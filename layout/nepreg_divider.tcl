@@ -4,14 +4,19 @@ units microns
 load nepreg_divider
 box values 0 0 0 0
 
-# Row of unit resistors, left to right. Each half is mirror symmetric about the centre, and
-# each chain runs from the centre outwards, across on one long strap, and back to the centre.
+# List the row left to right. Each half is mirror symmetric about the centre, and each chain
+# runs from the centre outwards, across on one long strap, and back to the centre.
 set row {DUMMY_LEFT RT3 RB4 RT2 RB5 RT1 RB6 RB1 RT6 RB2 RT5 RB3 RT4 DUMMY_RIGHT}
+set last [expr {[llength $row] - 1}]
 set length 65
+
+# Take the generated unit's outline: 1.41 um wide, 69.16 um tall with both heads, and the
+# 0.48 um gap that the generator leaves between the units of an array
 set pitch 1.89
 set width 1.41
 set height 69.16
 
+# Return a column's centre
 proc center {column} {
     global pitch width
     return [expr {$column * $pitch + $width / 2.0}]
@@ -26,7 +31,7 @@ foreach name $row {
 }
 box values 0 0 0 0
 
-# Strap bands over the heads' metal1, near to and far from the bodies
+# Set the strap bands over the heads, near to and far from the bodies
 set top_near {67.2 67.8}
 set top_far {68.3 68.9}
 set bottom_near [list [expr {$height - 67.8}] [expr {$height - 67.2}]]
@@ -70,9 +75,9 @@ strap metal3 $bottom_near 2 11
 strap metal2 $top_far 2 4
 strap metal2 $bottom_near 4 6
 
-# Guard ring on the row's outline, as the generator would draw it around an array
+# Ring the row with a substrate tap where the generator puts an array's guard ring
 set left -0.565
-set right [expr {13 * $pitch + $width + 0.565}]
+set right [expr {$last * $pitch + $width + 0.565}]
 set bottom -0.565
 set top [expr {$height + 0.565}]
 box values [expr {$left - 0.265}] [expr {$bottom - 0.265}] [expr {$right + 0.265}] [expr {$top + 0.265}]
@@ -94,18 +99,18 @@ foreach side [list \
 }
 
 # Tie the dummies' heads and the foot of RB6 to the ring on locali
-foreach column {0 13} {
+foreach column [list 0 $last] {
     set x [expr {$column * $pitch}]
     box values $x [expr {$bottom + 0.085}] [expr {$x + $width}] 0
     paint locali
     box values $x $height [expr {$x + $width}] [expr {$top - 0.085}]
     paint locali
 }
-set x [expr {6 * $pitch}]
+set x [expr {[lsearch $row RB6] * $pitch}]
 box values $x $height [expr {$x + $width}] [expr {$top - 0.085}]
 paint locali
 
-# Ports on metal2 over the top heads at the centre
+# Label the ports on metal2 over the top heads at the centre
 foreach {name from to} {out 5 5 vss 6 6 fb 7 8} {
     box values [expr {[center $from] - 0.5}] [lindex $top_near 0] \
         [expr {[center $to] + 0.5}] [lindex $top_far 1]
