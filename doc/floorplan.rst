@@ -183,6 +183,23 @@ C l / (s + OFFSET). For ``metal1`` (C = 44, OFFSET = 0.25) at s = 0.3 um this is
 capacitance is split into two halves at the ends of the common run. Coupling elements below 1 aF
 are dropped.
 
+MIM plates
+----------
+
+The model of ``cap_mim_m3_1`` holds only its area capacitance, while Magic's extraction adds the
+plates' own parasitics. The tool adds the same two terms for every MIM of a leaf, as capacitors
+named ``Cplate_DEVICE_top`` and ``Cplate_DEVICE_bottom`` inside the cell, on the device's pins
+after renaming:
+
+- between the plates, the ``defaultoverlap`` and ``defaultsideoverlap`` records of ``allm4`` over
+  ``allm3`` times the plate area and perimeter (84.03 aF/um² and 70.52 aF/um in the kit's file);
+- from the bottom plate to the ground node, the ``metal3`` area and fringe figures times the same
+  area and perimeter.
+
+Area and perimeter are those of W by L, times the multiplicity. A capacitor whose two nodes are
+the same (a bottom plate on the ground node) is left out. Another MIM model stops the tool with
+a message that names the netlist line.
+
 Top-level floorplans
 --------------------
 

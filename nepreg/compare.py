@@ -83,8 +83,10 @@ def net_totals(capacitors, net_of=lambda node: node):
 
 
 def estimated_nets(wired_path, cell):
-    """Per-net totals of the estimator's wire subcircuit; NET__GROUP nodes belong to NET."""
+    """Per-net totals of the estimator's wires and MIM plate capacitors; NET__GROUP nodes
+    belong to NET."""
     capacitors = subckt_capacitors(wired_path, f"{cell}__wires")
+    capacitors += subckt_capacitors(wired_path, cell)
     return net_totals(capacitors, lambda node: node.split("__", 1)[0])
 
 

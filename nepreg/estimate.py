@@ -30,6 +30,11 @@ LAYER_TYPES = {
     "metal5": ("allm5", "allm5"),
 }
 
+# MIM model -> (top plate types, bottom plate types, bottom layer) in the tech file
+MIM_PLATES = {
+    "cap_mim_m3_1": ("allm4", "allm3", "metal3"),
+}
+
 NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 NUMBER_PATTERN = re.compile(
     r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -88,6 +93,8 @@ class Tech:
     style: str
     side_halo: float
     layers: dict
+    overlap: dict = field(default_factory=dict)       # (upper, lower) types -> aF/um2
+    side_overlap: dict = field(default_factory=dict)  # (upper, lower) types -> aF/um
 
 
 def read_tech(path):
@@ -114,6 +121,7 @@ def read_tech(path):
     active = True
     values = {"cscale": None, "units": None, "sidehalo": None}
     area, fringe, sidewall, resist = {}, {}, {}, {}
+    overlap, side_overlap = {}, {}
     for number, text in records:
         text = text.strip()
         if not text or text.startswith("#"):
@@ -150,6 +158,9 @@ def read_tech(path):
             elif key == "defaultsidewall" and len(words) in (4, 5):
                 offset = float(words[4]) if len(words) == 5 else 0.0
                 sidewall[words[1]] = (float(words[3]), offset)
+            elif key in ("defaultoverlap", "defaultsideoverlap") and len(words) == 6:
+                table = overlap if key == "defaultoverlap" else side_overlap
+                table[(words[1], words[3])] = float(words[5])
             elif key == "resist" and len(words) in (3, 4) and "/" in words[1]:
                 types = words[1].split("/")[0].strip("()")
                 resist[types] = float(words[2]) / 1000.0
@@ -174,7 +185,7 @@ def read_tech(path):
     if not layers:
         raise EstimateError(f"{path}: extract style {style} has no routing layer figures")
     halo = values["sidehalo"] if values["sidehalo"] is not None else float("inf")
-    return Tech(path, style, halo, layers)
+    return Tech(path, style, halo, layers, overlap, side_overlap)
 
 
 def default_tech_path():
@@ -207,6 +218,28 @@ def plate(layer, dx, dy, axis="x", free_ends=2):
 
 def coupling(layer, overlap, spacing):
     return layer.sidewall_cap * overlap / (spacing + layer.sidewall_offset) * 1e-18
+
+
+def mim_plates(tech, model, width, length, copies):
+    """Capacitance between the plates and from the bottom plate to ground, in F.
+
+    Magic adds both to the MIM device: the top plate's overlap and edge over the bottom plate,
+    and the bottom plate's area and fringe to the substrate.
+    """
+    key = next((name for name in MIM_PLATES if name in model.lower()), None)
+    if key is None:
+        raise EstimateError(f"no plate figures for MIM model {model}")
+    top, bottom, layer_name = MIM_PLATES[key]
+    if (top, bottom) not in tech.overlap or (top, bottom) not in tech.side_overlap:
+        raise EstimateError(f"{tech.path}: no overlap records of {top} over {bottom}")
+    if layer_name not in tech.layers:
+        raise EstimateError(f"{tech.path}: no figures for {layer_name}")
+    area = width * length * copies
+    perimeter = 2 * (width + length) * copies
+    between = tech.overlap[(top, bottom)] * area + tech.side_overlap[(top, bottom)] * perimeter
+    layer = tech.layers[layer_name]
+    to_ground = layer.area_cap * area + layer.fringe_cap * perimeter
+    return between * 1e-18, to_ground * 1e-18
 
 
 # Netlist
@@ -734,6 +767,7 @@ class Result:
     text: str
     plan: Floorplan
     ideal: list = field(default_factory=list)
+    plates: list = field(default_factory=list)
 
 
 def floorplan_leaf(netlist_path, floorplan_path, tech):
@@ -761,6 +795,26 @@ def estimate_leaf(netlist_path, floorplan_path, tech):
         device = netlist.devices[key]
         lines[device.index] = rename_line(netlist, device, mapping)
 
+    # Add the MIM plate parasitics on the renamed pins
+    plates = []
+    for key, device in netlist.devices.items():
+        if "cap_mim" not in device.model.lower():
+            continue
+        mapping = renames.get(key, {})
+        top, bottom = (mapping.get(node, node) for node in device.nodes)
+        copies = device_number(device, netlist, "m", "mult", "mf", default=1.0)
+        try:
+            between, to_ground = mim_plates(tech, device.model, device_number(device, netlist, "w"),
+                                            device_number(device, netlist, "l"), copies)
+        except EstimateError as error:
+            raise EstimateError(f"{where(netlist.path, device.line)}: {error}") from None
+        plates.append((f"Cplate_{device.name}_top", top, bottom, between))
+        plates.append((f"Cplate_{device.name}_bottom", bottom, plan.ground, to_ground))
+    plates = [plate for plate in plates if plate[1] != plate[2]]
+    plate_lines = [f"{name} {a} {b} {value:.6g}" for name, a, b, value in plates]
+    if plate_lines:
+        plate_lines.insert(0, "* MIM plate parasitics")
+
     # Instantiate the wire subcircuit inside the cell
     ends = [node for wire in wires for node in [wire.route.net] + wire.ends]
     ports = unique([plan.ground] + ends)
@@ -768,8 +822,8 @@ def estimate_leaf(netlist_path, floorplan_path, tech):
     instance = "xwires"
     if device_key(instance) in netlist.devices:
         raise EstimateError(f"{netlist.path}: instance name {instance} is already used")
-    body = lines[:netlist.ends_index] + [f"{instance} {' '.join(ports)} {subckt}",
-                                         lines[netlist.ends_index]]
+    body = lines[:netlist.ends_index] + plate_lines + [f"{instance} {' '.join(ports)} {subckt}",
+                                                       lines[netlist.ends_index]]
     tail = lines[netlist.ends_index + 1:]
     header = (f"* Generated by nepreg/estimate.py from {netlist.path}, {plan.path} and "
               f"{tech.path} (extract style {tech.style})")
@@ -777,7 +831,7 @@ def estimate_leaf(netlist_path, floorplan_path, tech):
                      + tail) + "\n"
     routed = {wire.route.net for wire in wires}
     ideal = sorted(netlist.nodes() - routed - {plan.ground})
-    return Result(wires, caps, ports, text, plan, ideal)
+    return Result(wires, caps, ports, text, plan, ideal, plates)
 
 
 def rename_line(netlist, device, mapping):
@@ -877,6 +931,8 @@ def main(argv=None):
 
     for wire in result.wires:
         print(wire.summary())
+    for name, first, second, value in result.plates:
+        print(f"plate {name:<24} {first} to {second}  C {value * 1e15:9.3f} fF")
     if result.ideal:
         print(f"nets left ideal: {' '.join(result.ideal)}")
     out = Path(args.out)

@@ -13,9 +13,9 @@ CASES = Path(__file__).parent / "cases"
 def test_estimated_nets_known_answer():
     totals = compare.estimated_nets(CASES / "compare_wired.spice", "tiny")
     print(f"estimated nets: { {net: value * 1e15 for net, value in totals.items()} } fF")
-    # a: 1 + 1 + 0.5 to ground, 0.25 to b; b: 2 to ground, 0.25 to a
-    assert totals["a"] == pytest.approx(2.75e-15)
-    assert totals["b"] == pytest.approx(2.25e-15)
+    # a: 1 + 1 + 0.5 to ground, 0.25 and a 0.5 plate to b; b: 2 to ground and the same two
+    assert totals["a"] == pytest.approx(3.25e-15)
+    assert totals["b"] == pytest.approx(2.75e-15)
     assert totals["vss"] == pytest.approx(4.5e-15)
 
 

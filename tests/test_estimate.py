@@ -276,3 +276,38 @@ print v(out) v(x1.tail__pair) v(x1.tail)
     assert set(found) == {"v(out)", "v(x1.tail__pair)", "v(x1.tail)"}
     assert all(math.isfinite(float(value)) for value in found.values())
     assert 0.0 < float(found["v(out)"]) < 3.3
+
+
+def test_mim_plates_by_hand(tmp_path):
+    # Figures of sky130A.tech, extract style ngspice(): "defaultoverlap allm4 metal4 allm3
+    # metal3 84.03", "defaultsideoverlap allm4 metal4 allm3 metal3 70.52", "defaultareacap
+    # allm3 metal3 12.37" and "defaultperimeter allm3 metal3 40.99"
+    area, perimeter = 2 * 10.0 * 20.0, 2 * 2 * (10.0 + 20.0)
+    between = (84.03 * area + 70.52 * perimeter) * 1e-18
+    to_ground = (12.37 * area + 40.99 * perimeter) * 1e-18
+    out = tmp_path / "estimate_mim.spice"
+    result = run_tool("leaf", "--netlist", CASES / "estimate_mim.spice",
+                      "--floorplan", CASES / "estimate_mim.fp", "--out", out)
+    assert result.returncode == 0, result.stderr
+    plates = {}
+    for line in logical_lines(out.read_text()):
+        words = line.split()
+        if words and words[0].startswith("Cplate_"):
+            plates[words[0]] = (words[1], words[2], float(words[3]))
+    print(f"plates {plates}; by hand {between * 1e15:.3f} fF between, "
+          f"{to_ground * 1e15:.3f} fF to ground")
+    assert plates["Cplate_XC1_top"][:2] == ("top__cap", "bottom__cap")
+    assert plates["Cplate_XC1_bottom"][:2] == ("bottom__cap", "vss")
+    assert plates["Cplate_XC1_top"][2] == pytest.approx(between, rel=1e-5)
+    assert plates["Cplate_XC1_bottom"][2] == pytest.approx(to_ground, rel=1e-5)
+
+
+def test_mim_plates_unknown_model(tmp_path):
+    netlist = tmp_path / "estimate_mim.spice"
+    netlist.write_text((CASES / "estimate_mim.spice").read_text().replace(
+        "cap_mim_m3_1", "cap_mim_m3_2"))
+    result = run_tool("leaf", "--netlist", netlist, "--floorplan", CASES / "estimate_mim.fp",
+                      "--out", tmp_path / "out.spice")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "estimate_mim.spice:3:" in result.stderr and "cap_mim_m3_2" in result.stderr

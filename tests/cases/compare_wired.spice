@@ -1,6 +1,7 @@
 * Wired cell for the comparison tests
 .subckt tiny a b vss
 XM1 a__m1 b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
+Cplate_XC1_top a b 0.5f
 xwires vss a a__m1 b tiny__wires
 .ends
 
