@@ -9,9 +9,12 @@ import time
 import tomllib
 from pathlib import Path
 
+from nepreg.estimate import EstimateError, read_netlist
+
 CONFIG = "signoff/nepreg.toml"
 DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
 LOOP_FIGURES = ["pm_light_deg", "fc_light_hz", "pm_heavy_deg", "fc_heavy_hz"]
+UNNAMED = "(nets without a schematic name)"
 DIFFERENCE_NOTED = 0.30
 SMALLEST_NOTED_FF = 1.0
 
@@ -94,10 +97,20 @@ def extracted_nets(extracted_path, cell):
     return net_totals(subckt_capacitors(extracted_path, cell))
 
 
-def capacitance_rows(estimated, extracted, ground):
-    """(net, estimated fF, extracted fF, ratio or None) for every net but the ground."""
+def capacitance_rows(estimated, extracted, ground, named=None):
+    """(net, estimated fF, extracted fF, ratio or None) for every net but the ground.
+
+    Extracted nets outside the named ones (strap nodes between series resistors, which the
+    extraction names by position) are summed into one row.
+    """
+    if named is not None:
+        gathered = dict(extracted)
+        extracted = {net: value for net, value in gathered.items() if net in named}
+        other = sum(value for net, value in gathered.items() if net not in named)
+        if other:
+            extracted[UNNAMED] = other
     rows = []
-    for net in sorted(set(estimated) | set(extracted)):
+    for net in sorted(set(estimated) | set(extracted), key=lambda net: (net == UNNAMED, net)):
         if net == ground:
             continue
         low, high = estimated.get(net, 0.0) * 1e15, extracted.get(net, 0.0) * 1e15
@@ -197,13 +210,18 @@ def capacitance_document(cells, out_dir):
         run(["signoff", "extract", f"signoff/{cell}.toml", cell], out_dir / "extract.log")
         ground = "vss"
         estimated = estimated_nets(Path("build/wired") / f"{cell}.spice", cell)
-        rows = capacitance_rows(estimated, extracted_nets(extracted_path, cell), ground)
+        try:
+            named = read_netlist(Path("build/xschem") / f"{cell}.spice").nodes()
+        except EstimateError as error:
+            raise CompareError(str(error)) from None
+        rows = capacitance_rows(estimated, extracted_nets(extracted_path, cell), ground, named)
         lines += [f"``{cell}``", "-" * (len(cell) + 4), "", ".. list-table::",
                   "   :header-rows: 1", "", "   * - Net", "     - Estimated (fF)",
                   "     - Extracted (fF)", "     - Estimated / extracted", "     - Over 30%"]
         for row in rows:
             net, low, high, ratio = row
-            lines += [f"   * - ``{net}``", f"     - {format_ff(low)}", f"     - {format_ff(high)}",
+            label = net if net == UNNAMED else f"``{net}``"
+            lines += [f"   * - {label}", f"     - {format_ff(low)}", f"     - {format_ff(high)}",
                       f"     - {ratio:.2f}" if ratio is not None else "     - no extraction",
                       "     - yes" if needs_note(row) else "     -"]
             print(f"compare: {cell} {net}: estimated {low:.2f} fF, extracted {high:.2f} fF",

@@ -103,3 +103,13 @@ def test_drawn_cells():
     text = ('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "b"\nlayout = "l/b.gds"\n'
             '[[cell]]\nname = "a"\nlayout = "l/a.gds"\n[[cell]]\nname = "c"\nnetlist = "x"\n')
     assert compare.drawn_cells(text) == ["a", "b"]
+
+
+def test_rows_gather_unnamed_nets():
+    extracted = {"out": 1.2e-15, "fb": 1.7e-15, "net_1_89_0": 5.0e-15, "net_3_78_0": 3.0e-15,
+                 "vss": 20e-15}
+    rows = compare.capacitance_rows({"out": 1.0e-15, "fb": 1.8e-15}, extracted, "vss",
+                                    named={"out", "fb", "vss", "t1"})
+    print(rows)
+    assert [row[0] for row in rows] == ["fb", "out", compare.UNNAMED]
+    assert rows[-1][1:3] == (0.0, pytest.approx(8.0))
