@@ -85,7 +85,7 @@ mismatch300: wired
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests
 
-signoff: wired $(SCHEMATICS)
+signoff: wired layout $(SCHEMATICS)
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
