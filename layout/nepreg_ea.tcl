@@ -1,0 +1,337 @@
+# Error amplifier layout
+
+units microns
+load nepreg_ea
+box values 0 0 0 0
+
+set pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
+set nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Drop a via1 with its metal1 and metal2 pads
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Drop a via2 with its metal2 and metal3 pads
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Run a horizontal or vertical wire of given width between two points
+proc hwire {layer width x1 x2 y} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer width x y1 y2} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Place a generated MOS device by its centre
+# The guard ring's centre line is the fixed bounding box, so devices abut ring on ring.
+proc device {kind name x y w l nf args} {
+    set halfwidth [expr {$nf * ($l + 0.29) / 2.0 + 0.67}]
+    if {[string match *pfet* $kind]} {
+        set halfheight [expr {$w / 2.0 + 1.01}]
+    } else {
+        set halfheight [expr {$w / 2.0 + 0.965}]
+    }
+    box position [format %.3f [expr {$x - $halfwidth}]] [format %.3f [expr {$y - $halfheight}]]
+    magic::gencell $kind $name w $w l $l nf $nf {*}$args
+    select clear
+}
+
+# Find diffusion columns and gates of a device centred at x
+proc strip {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
+proc gate {x nf l g} { expr {$x + ($g - ($nf + 1) / 2.0) * ($l + 0.29)} }
+
+# Cover the gate contact pads of fingers first..last on one side
+# side is 1 for the top pads and -1 for the bottom ones; pmos pads start 0.205 um past the
+# diffusion, nmos pads 0.16 um.
+proc padbar {x y nf l w first last side {start 0.205}} {
+    set half [expr {$l / 2.0 - 0.02}]
+    set y1 [expr {$y + $side * ($w / 2.0 + $start)}]
+    set y2 [expr {$y + $side * ($w / 2.0 + $start + 0.23)}]
+    rect metal1 [expr {[gate $x $nf $l $first] - $half}] [expr {min($y1, $y2)}] \
+        [expr {[gate $x $nf $l $last] + $half}] [expr {max($y1, $y2)}]
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+set yMT 0.0
+set yP0 14.5
+set yR2 26.52
+set yR1 38.54
+set yP3 50.56
+set yN1 62.5
+set yN2 69.43
+set yL 86.43
+
+# Place the tail source
+device $pfet MT 0 $yMT 8 4 6 viagl 100
+
+# Place the input pair, dummy rows above and below
+device $pfet PD0 0 $yP0 10 2 12 viagb 100
+device $pfet PR2 0 $yR2 10 2 12 viagl 80 viagr 80
+device $pfet PR1 0 $yR1 10 2 12 viagl 80 viagr 80
+device $pfet PD3 0 $yP3 10 2 12 viagt 100
+
+# Place the folding sinks, two rows crossed, and the nmos cascodes
+# Neighbouring nmos rings are offset by 0.34 um, which keeps their n-tip implants 0.7 um
+# apart while the two rings still share one diffusion.
+device $nfet SD1 -14.955 $yN1 5 8 1 viagb 80
+device $nfet SB1 -4.985 $yN1 5 8 1 viagb 80
+device $nfet SA1 4.985 $yN1 5 8 1 viagb 80
+device $nfet SD2 14.955 $yN1 5 8 1 viagb 80
+device $nfet MCA -22.07 $yN2 5 1 2 viagt 80
+device $nfet SD3 -14.955 $yN2 5 8 1 viagt 80
+device $nfet SA2 -4.985 $yN2 5 8 1 viagt 80
+device $nfet SB2 4.985 $yN2 5 8 1 viagt 80
+device $nfet SD4 14.955 $yN2 5 8 1 viagt 80
+device $nfet MCB 22.07 $yN2 5 1 2 viagt 80
+
+# Fill the notch between offset rings with tap diffusion
+set nmosBottom [expr {$yN1 - 3.61}]
+set nmosTop [expr {$yN2 + 3.61}]
+foreach x {-10.14 -0.17 9.8} {
+    rect mvpsubdiff [expr {$x - 0.145}] $nmosBottom [expr {$x + 0.485}] $nmosTop
+}
+rect mvpsubdiff -20.255 [expr {$yN2 - 3.61}] -19.625 $nmosTop
+rect mvpsubdiff 19.625 [expr {$yN2 - 3.61}] 20.255 $nmosTop
+
+# Place the pmos cascodes and the load mirror
+device $pfet MQA -24.08 $yL 20 1 2 viagt 80
+device $pfet ML 0 $yL 20 4 10 viagt 80
+device $pfet MQB 24.08 $yL 20 1 2 viagt 80
+
+# ---------------------------------------------------------------------------
+# Tail source
+
+# Join the bottom gate pads for pbias and run pbias to the left edge
+padbar 0 $yMT 6 4 8 1 6 -1
+via1 0 [expr {$yMT - 4.365}]
+hwire metal2 0.32 -26.04 0.16 [expr {$yMT - 4.365}]
+
+# Collect the sources and the well tap on a vin bus
+foreach k {0 2 4 6} { via1 [strip 0 6 4 $k] [expr {$yMT - 2}] }
+via1 -13.54 [expr {$yMT - 2}]
+hwire metal2 0.32 -25.9 13.03 [expr {$yMT - 2}]
+
+# Collect the drains and carry tail up to the bottom dummy row
+foreach k {1 3 5} { via1 [strip 0 6 4 $k] [expr {$yMT + 2}] }
+hwire metal2 0.32 -8.74 8.74 [expr {$yMT + 2}]
+foreach x {-8.58 0 8.58} {
+    vwire metal2 0.32 $x [expr {$yMT + 1.84}] [expr {$yP0 - 5.74}]
+    via1 $x [expr {$yP0 - 5.9}]
+}
+
+# ---------------------------------------------------------------------------
+# Input pair
+
+# Short every terminal of the dummy rows to their tail ring
+rect metal1 -13.855 [expr {$yP0 - 6.125}] 13.855 [expr {$yP0 - 4.7}]
+rect metal1 -13.855 [expr {$yP3 + 4.7}] 13.855 [expr {$yP3 + 6.125}]
+
+# Run metal1 up both sides of the tail ring
+rect metal1 -14.525 [expr {$yP0 - 6.125}] -14.295 [expr {$yP3 + 6.125}]
+rect metal1 14.295 [expr {$yP0 - 6.125}] 14.525 [expr {$yP3 + 6.125}]
+
+# Wire one active row of the pair
+# Units A go to ref and units B to fb. The gates are taken out on the side given, ref and fb
+# run on two lines there, and the end dummies are tied on the other side.
+proc pairrow {y pattern side inner} {
+    set w 10
+    set l 2
+    set nf 12
+
+    # Tie sources and dummy drains to the tail bus and the ring
+    foreach k {0 1 2 4 6 8 10 11 12} { via1 [strip 0 $nf $l $k] $y }
+    via1 -14.41 $y
+    via1 14.41 $y
+    hwire metal2 0.32 -14.57 14.57 $y
+
+    # Take each unit's drain to fa or fbf and its gate to ref or fb
+    foreach unit {1 2 3 4} {
+        set letter [lindex $pattern $unit]
+        set drain [strip 0 $nf $l [expr {2 * $unit + 1}]]
+        if {$letter eq "A"} {
+            via1 $drain [expr {$y + 3}]
+        } else {
+            via1 $drain [expr {$y - 3}]
+        }
+        padbar 0 $y $nf $l $w [expr {2 * $unit + 1}] [expr {2 * $unit + 2}] $side
+        if {$letter eq $inner} {
+            via1 $drain [expr {$y + $side * 5.55}]
+        } else {
+            vwire metal1 0.32 $drain [expr {$y + $side * 5.205}] [expr {$y + $side * 6.15}]
+            via1 $drain [expr {$y + $side * 6.15}]
+        }
+    }
+    hwire metal2 0.32 -11.7 11.7 [expr {$y + 3}]
+    hwire metal2 0.32 -11.7 11.7 [expr {$y - 3}]
+    hwire metal2 0.32 -15.7 15.7 [expr {$y + $side * 5.55}]
+    hwire metal2 0.32 -15.7 15.7 [expr {$y + $side * 6.15}]
+
+    # Tie the end dummies' gates to their outer columns
+    set near [expr {$y - $side * 5.205}]
+    set far [expr {$y - $side * 5.435}]
+    set edge [expr {$y - $side * 4.9}]
+    set left [strip 0 $nf $l 0]
+    set right [strip 0 $nf $l $nf]
+    rect metal1 [expr {$left - 0.115}] [expr {min($near, $far)}] \
+        [expr {[gate 0 $nf $l 2] + 0.98}] [expr {max($near, $far)}]
+    rect metal1 [expr {$left - 0.115}] [expr {min($edge, $far)}] \
+        [expr {$left + 0.115}] [expr {max($edge, $far)}]
+    rect metal1 [expr {[gate 0 $nf $l 11] - 0.98}] [expr {min($near, $far)}] \
+        [expr {$right + 0.115}] [expr {max($near, $far)}]
+    rect metal1 [expr {$right - 0.115}] [expr {min($edge, $far)}] \
+        [expr {$right + 0.115}] [expr {max($edge, $far)}]
+}
+pairrow $yR1 {D A B B A D} 1 A
+pairrow $yR2 {D B A A B D} -1 B
+
+# Join the ref lines on the left and the fb lines on the right
+vwire metal3 0.4 -15.5 [expr {$yR2 - 6.35}] [expr {$yR1 + 5.75}]
+via2 -15.5 [expr {$yR2 - 6.15}]
+via2 -15.5 [expr {$yR1 + 5.55}]
+vwire metal3 0.4 15.5 [expr {$yR2 - 5.75}] [expr {$yR1 + 6.35}]
+via2 15.5 [expr {$yR2 - 5.55}]
+via2 15.5 [expr {$yR1 + 6.15}]
+
+# Run fa and fbf up to the sinks on twin trunks of equal length
+foreach x {-11.45 11.45} {
+    vwire metal3 0.4 $x [expr {$yR2 - 3.2}] [expr {$yN2 + 0.2}]
+    via2 $x $yN2
+}
+foreach y [list [expr {$yR1 + 3}] [expr {$yR2 + 3}] [expr {$yN1 + 1.5}]] { via2 -11.45 $y }
+foreach y [list [expr {$yR1 - 3}] [expr {$yR2 - 3}] [expr {$yN1 - 1.5}]] { via2 11.45 $y }
+
+# ---------------------------------------------------------------------------
+# Sinks and nmos cascodes
+
+# Short the dummies to the substrate ring
+foreach x {-14.955 14.955} {
+    rect metal1 [expr {$x - 4.26}] [expr {$yN1 - 3.4}] [expr {$x + 4.26}] [expr {$yN1 - 2.4}]
+    rect metal1 [expr {$x - 4.26}] [expr {$yN2 + 2.4}] [expr {$x + 4.26}] [expr {$yN2 + 3.4}]
+}
+rect metal1 -19.885 [expr {$yN1 - 3.58}] 19.885 [expr {$yN1 - 3.35}]
+rect metal1 -24.145 [expr {$yN2 + 3.35}] 24.145 [expr {$yN2 + 3.58}]
+
+# Tie the sink sources to vss through the dummies
+foreach y [list $yN1 [expr {$yN2 - 1.5}]] {
+    foreach x {-10.81 -0.84 0.84 10.81} { via1 $x $y }
+    hwire metal2 0.32 -10.97 10.97 $y
+}
+
+# Collect fa and fbf in the lower row, crossing over
+via1 9.13 [expr {$yN1 + 1.5}]
+hwire metal2 0.32 -11.7 9.29 [expr {$yN1 + 1.5}]
+via1 -9.13 [expr {$yN1 - 1.5}]
+hwire metal2 0.32 -9.29 11.7 [expr {$yN1 - 1.5}]
+
+# Collect fa and fbf in the upper row with the cascode sources
+foreach x {-23.36 -20.78 -9.13 9.13 20.78 23.36} { via1 $x $yN2 }
+hwire metal2 0.32 -23.52 -8.97 $yN2
+hwire metal2 0.32 8.97 23.52 $yN2
+
+# Join the sink gates for nbias and run it to the left edge
+rect metal1 -8.965 [expr {$yN1 + 2.66}] 8.965 [expr {$yN1 + 2.89}]
+rect metal1 -8.965 [expr {$yN2 - 2.89}] 8.965 [expr {$yN2 - 2.66}]
+vwire metal1 0.32 0 [expr {$yN1 + 2.66}] [expr {$yN2 - 2.66}]
+via1 0 [expr {$yN1 + 3.465}]
+hwire metal2 0.32 -26.04 0.16 [expr {$yN1 + 3.465}]
+
+# Join the cascode gates for ncasc and run it to the left edge
+foreach x {-22.07 22.07} {
+    padbar $x $yN2 2 1 5 1 2 1 0.16
+    via1 $x [expr {$yN2 + 2.83}]
+}
+hwire metal2 0.32 -26.04 22.23 [expr {$yN2 + 2.83}]
+
+# ---------------------------------------------------------------------------
+# Pmos cascodes and load mirror
+
+# Run metal1 along the top ring
+rect metal1 -26.04 [expr {$yL + 10.895}] 26.04 [expr {$yL + 11.125}]
+
+# Collect the mirror sources on a vin bus
+foreach k {0 1 3 5 7 9 10} { via1 [strip 0 10 4 $k] [expr {$yL + 6}] }
+hwire metal2 0.32 -25.9 21.61 [expr {$yL + 6}]
+
+# Tie the end dummies' gates to the ring
+rect metal1 -21.565 [expr {$yL + 10.205}] [expr {[gate 0 10 4 1] + 1.98}] [expr {$yL + 10.9}]
+rect metal1 -21.565 [expr {$yL + 9.9}] -21.335 [expr {$yL + 10.3}]
+rect metal1 [expr {[gate 0 10 4 10] - 1.98}] [expr {$yL + 10.205}] 21.565 [expr {$yL + 10.9}]
+rect metal1 21.335 [expr {$yL + 9.9}] 21.565 [expr {$yL + 10.3}]
+
+# Join the mirror drains to the cascode sources
+foreach x {-25.37 -22.79 -12.87 12.87} { via1 $x [expr {$yL + 2}] }
+hwire metal2 0.32 -25.53 13.03 [expr {$yL + 2}]
+foreach x {-4.29 4.29 22.79 25.37} { via1 $x [expr {$yL - 2}] }
+hwire metal2 0.32 -4.45 25.53 [expr {$yL - 2}]
+
+# Join the mirror gates for md and take md to the cascode's drain
+padbar 0 $yL 10 4 20 2 9 -1
+via1 16.6 [expr {$yL - 10.365}]
+hwire metal2 0.32 16.44 24.24 [expr {$yL - 10.365}]
+vwire metal2 0.32 24.08 [expr {$yL - 10.525}] [expr {$yL - 9.5}]
+
+# Join the cascode gates for pcasc and run it to the left edge
+foreach x {-24.08 24.08} {
+    padbar $x $yL 2 1 20 1 2 1
+    via1 $x [expr {$yL + 10.365}]
+}
+hwire metal2 0.32 -26.04 24.24 [expr {$yL + 10.365}]
+
+# ---------------------------------------------------------------------------
+# Between the rows
+
+# Take gate and md from the nmos cascodes straight up to the pmos ones
+foreach sign {-1 1} {
+    set lower [expr {$sign * 22.07}]
+    set upper [expr {$sign * 24.08}]
+    via1 $lower [expr {$yN2 + 1.3}]
+    via2 $lower [expr {$yN2 + 1.3}]
+    via1 $upper [expr {$yL - 9.5}]
+    via2 $upper [expr {$yL - 9.5}]
+    vwire metal3 0.4 $lower [expr {$yN2 + 1.1}] [expr {$yN2 + 6.2}]
+    hwire metal3 0.4 [expr {min($lower, $upper) - 0.2}] [expr {max($lower, $upper) + 0.2}] [expr {$yN2 + 6}]
+    vwire metal3 0.4 $upper [expr {$yN2 + 5.8}] [expr {$yL - 9.3}]
+}
+
+# Strap vin from the mirror down to the tail source
+vwire metal3 0.8 -25.5 [expr {$yMT - 2.4}] [expr {$yL + 6.4}]
+via2 -25.5 [expr {$yMT - 2}]
+via2 -25.5 [expr {$yL + 6}]
+
+# ---------------------------------------------------------------------------
+# Ports
+
+# Label each port on its metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin vin metal1 -1 [expr {$yL + 10.9}] 1 [expr {$yL + 11.12}]
+pin vss metal1 -1 [expr {$yN1 - 3.575}] 1 [expr {$yN1 - 3.355}]
+pin ref metal3 -15.65 [expr {$yR2 + 5}] -15.35 [expr {$yR2 + 7}]
+pin fb metal3 15.35 [expr {$yR2 + 5}] 15.65 [expr {$yR2 + 7}]
+pin gate metal3 -24.23 [expr {$yN2 + 6.3}] -23.93 [expr {$yN2 + 7.5}]
+pin fa metal3 -11.6 [expr {$yN1 - 6}] -11.3 [expr {$yN1 - 4}]
+pin pbias metal2 -26.04 [expr {$yMT - 4.5}] -25.74 [expr {$yMT - 4.23}]
+pin pcasc metal2 -26.04 [expr {$yL + 10.23}] -25.74 [expr {$yL + 10.5}]
+pin nbias metal2 -26.04 [expr {$yN1 + 3.33}] -25.74 [expr {$yN1 + 3.6}]
+pin ncasc metal2 -26.04 [expr {$yN2 + 2.695}] -25.74 [expr {$yN2 + 2.965}]
+
+writeall force
+gds write nepreg_ea.gds
+quit -noprompt
