@@ -66,17 +66,18 @@ proc padbar {x y nf l w first last side {start 0.205}} {
 
 # ---------------------------------------------------------------------------
 # Rows
-set yMT 0.0
-set yP0 14.5
-set yR2 26.52
-set yR1 38.54
-set yP3 50.56
-set yN1 62.5
-set yN2 69.43
-set yL 86.43
+set yP0 6.485
+set yR2 18.505
+set yR1 30.525
+set yP3 42.545
+set yN1 54.485
+set yN2 61.415
+set yL 78.415
 
-# Place the tail source
-device $pfet MT 0 $yMT 8 4 6 viagl 100
+# Place the tail source in two halves beside the pair, aligned with its bottom
+set yT [expr {$yP0 + 7.0}]
+device $pfet MT1 -20.215 $yT 24 4 1 viagl 100
+device $pfet MT2 20.215 $yT 24 4 1 viagr 100
 
 # Place the input pair, dummy rows above and below
 device $pfet PD0 0 $yP0 10 2 12 viagb 100
@@ -115,22 +116,24 @@ device $pfet MQB 24.08 $yL 20 1 2 viagt 80
 # ---------------------------------------------------------------------------
 # Tail source
 
-# Join the bottom gate pads for pbias and run pbias to the left edge
-padbar 0 $yMT 6 4 8 1 6 -1
-via1 0 [expr {$yMT - 4.365}]
-hwire metal2 0.32 -26.04 0.16 [expr {$yMT - 4.365}]
+# Join both halves' bottom gate pads for pbias and run it to the left edge
+foreach x {-20.215 20.215} { via1 $x [expr {$yT - 12.365}] }
+hwire metal2 0.32 -26.04 20.375 [expr {$yT - 12.365}]
 
-# Collect the sources and the well tap on a vin bus
-foreach k {0 2 4 6} { via1 [strip 0 6 4 $k] [expr {$yMT - 2}] }
-via1 -13.54 [expr {$yMT - 2}]
-hwire metal2 0.32 -25.9 13.03 [expr {$yMT - 2}]
+# Bridge the drains to the pair's tail ring and the sources to their own vin ring
+foreach y [list [expr {$yT - 8}] $yT [expr {$yT + 8}]] {
+    rect metal1 -18.185 [expr {$y - 0.25}] -14.295 [expr {$y + 0.25}]
+    rect metal1 14.295 [expr {$y - 0.25}] 18.185 [expr {$y + 0.25}]
+    rect metal1 -23.145 [expr {$y - 0.25}] -22.245 [expr {$y + 0.25}]
+    rect metal1 22.245 [expr {$y - 0.25}] 23.145 [expr {$y + 0.25}]
+}
 
-# Collect the drains and carry tail up to the bottom dummy row
-foreach k {1 3 5} { via1 [strip 0 6 4 $k] [expr {$yMT + 2}] }
-hwire metal2 0.32 -8.74 8.74 [expr {$yMT + 2}]
-foreach x {-8.58 0 8.58} {
-    vwire metal2 0.32 $x [expr {$yMT + 1.84}] [expr {$yP0 - 5.74}]
-    via1 $x [expr {$yP0 - 5.9}]
+# Take the sources out to the vin straps
+foreach sign {-1 1} {
+    via1 [expr {$sign * 22.36}] [expr {$yT + 4}]
+    hwire metal2 0.32 [expr {min($sign * 22.2, $sign * 25.9)}] [expr {max($sign * 22.2, $sign * 25.9)}] \
+        [expr {$yT + 4}]
+    via2 [expr {$sign * 25.5}] [expr {$yT + 4}]
 }
 
 # ---------------------------------------------------------------------------
@@ -264,7 +267,7 @@ rect metal1 -26.04 [expr {$yL + 10.895}] 26.04 [expr {$yL + 11.125}]
 
 # Collect the mirror sources on a vin bus
 foreach k {0 1 3 5 7 9 10} { via1 [strip 0 10 4 $k] [expr {$yL + 6}] }
-hwire metal2 0.32 -25.9 21.61 [expr {$yL + 6}]
+hwire metal2 0.32 -25.9 25.9 [expr {$yL + 6}]
 
 # Tie the end dummies' gates to the ring
 rect metal1 -21.565 [expr {$yL + 10.205}] [expr {[gate 0 10 4 1] + 1.98}] [expr {$yL + 10.9}]
@@ -307,10 +310,11 @@ foreach sign {-1 1} {
     vwire metal3 0.4 $upper [expr {$yN2 + 5.8}] [expr {$yL - 9.3}]
 }
 
-# Strap vin from the mirror down to the tail source
-vwire metal3 0.8 -25.5 [expr {$yMT - 2.4}] [expr {$yL + 6.4}]
-via2 -25.5 [expr {$yMT - 2}]
-via2 -25.5 [expr {$yL + 6}]
+# Strap vin from the mirror down to both tail halves
+foreach x {-25.5 25.5} {
+    vwire metal3 0.8 $x [expr {$yT + 3.6}] [expr {$yL + 6.4}]
+    via2 $x [expr {$yL + 6}]
+}
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -327,7 +331,7 @@ pin ref metal3 -15.65 [expr {$yR2 + 5}] -15.35 [expr {$yR2 + 7}]
 pin fb metal3 15.35 [expr {$yR2 + 5}] 15.65 [expr {$yR2 + 7}]
 pin gate metal3 -24.23 [expr {$yN2 + 6.3}] -23.93 [expr {$yN2 + 7.5}]
 pin fa metal3 -11.6 [expr {$yN1 - 6}] -11.3 [expr {$yN1 - 4}]
-pin pbias metal2 -26.04 [expr {$yMT - 4.5}] -25.74 [expr {$yMT - 4.23}]
+pin pbias metal2 -26.04 [expr {$yT - 12.5}] -25.74 [expr {$yT - 12.23}]
 pin pcasc metal2 -26.04 [expr {$yL + 10.23}] -25.74 [expr {$yL + 10.5}]
 pin nbias metal2 -26.04 [expr {$yN1 + 3.33}] -25.74 [expr {$yN1 + 3.6}]
 pin ncasc metal2 -26.04 [expr {$yN2 + 2.695}] -25.74 [expr {$yN2 + 2.965}]
