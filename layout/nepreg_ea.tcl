@@ -37,10 +37,12 @@ proc vwire {layer width x y1 y2} {
 
 # Place a generated MOS device by its centre
 # The guard ring's centre line is the fixed bounding box, so devices abut ring on ring.
+# Rows stacked with m sit 1.18 um apart inside one pmos ring.
 proc device {kind name x y w l nf args} {
+    set rows [expr {[dict exists $args m] ? [dict get $args m] : 1}]
     set halfwidth [expr {$nf * ($l + 0.29) / 2.0 + 0.67}]
     if {[string match *pfet* $kind]} {
-        set halfheight [expr {$w / 2.0 + 1.01}]
+        set halfheight [expr {$rows * ($w + 1.18) / 2.0 + 0.42}]
     } else {
         set halfheight [expr {$w / 2.0 + 0.965}]
     }
@@ -74,10 +76,11 @@ set yN1 54.485
 set yN2 61.415
 set yL 78.415
 
-# Place the tail source in two halves beside the pair, aligned with its bottom
-set yT [expr {$yP0 + 7.0}]
-device $pfet MT1 -20.215 $yT 24 4 1 viagl 100
-device $pfet MT2 20.215 $yT 24 4 1 viagr 100
+# Place the tail source beside the pair, three bias units a side, aligned with its bottom
+# Each unit has the bias cell's 8/4 um size, so the tail mirror ratio holds.
+set yT [expr {$yP0 + 8.18}]
+device $pfet MT1 -20.215 $yT 8 4 1 m 3 viagl 100
+device $pfet MT2 20.215 $yT 8 4 1 m 3 viagr 100
 
 # Place the input pair, dummy rows above and below
 device $pfet PD0 0 $yP0 10 2 12 viagb 100
@@ -116,12 +119,17 @@ device $pfet MQB 24.08 $yL 20 1 2 viagt 80
 # ---------------------------------------------------------------------------
 # Tail source
 
-# Join both halves' bottom gate pads for pbias and run it to the left edge
-foreach x {-20.215 20.215} { via1 $x [expr {$yT - 12.365}] }
-hwire metal2 0.32 -26.04 20.375 [expr {$yT - 12.365}]
+# Join the gates of each stack and run pbias from the bottom pads to the left edge
+foreach x {-20.215 20.215} {
+    foreach y [list [expr {$yT - 4.59}] [expr {$yT + 4.59}]] {
+        rect metal1 [expr {$x - 1.98}] [expr {$y - 0.385}] [expr {$x + 1.98}] [expr {$y + 0.385}]
+    }
+    via1 $x [expr {$yT - 13.5}]
+}
+hwire metal2 0.32 -26.04 20.375 [expr {$yT - 13.5}]
 
 # Bridge the drains to the pair's tail ring and the sources to their own vin ring
-foreach y [list [expr {$yT - 8}] $yT [expr {$yT + 8}]] {
+foreach y [list [expr {$yT - 9.18}] $yT [expr {$yT + 9.18}]] {
     rect metal1 -18.185 [expr {$y - 0.25}] -14.295 [expr {$y + 0.25}]
     rect metal1 14.295 [expr {$y - 0.25}] 18.185 [expr {$y + 0.25}]
     rect metal1 -23.145 [expr {$y - 0.25}] -22.245 [expr {$y + 0.25}]
@@ -130,10 +138,10 @@ foreach y [list [expr {$yT - 8}] $yT [expr {$yT + 8}]] {
 
 # Take the sources out to the vin straps
 foreach sign {-1 1} {
-    via1 [expr {$sign * 22.36}] [expr {$yT + 4}]
+    via1 [expr {$sign * 22.36}] [expr {$yT + 2}]
     hwire metal2 0.32 [expr {min($sign * 22.2, $sign * 25.9)}] [expr {max($sign * 22.2, $sign * 25.9)}] \
-        [expr {$yT + 4}]
-    via2 [expr {$sign * 25.5}] [expr {$yT + 4}]
+        [expr {$yT + 2}]
+    via2 [expr {$sign * 25.5}] [expr {$yT + 2}]
 }
 
 # ---------------------------------------------------------------------------
@@ -312,7 +320,7 @@ foreach sign {-1 1} {
 
 # Strap vin from the mirror down to both tail halves
 foreach x {-25.5 25.5} {
-    vwire metal3 0.8 $x [expr {$yT + 3.6}] [expr {$yL + 6.4}]
+    vwire metal3 0.8 $x [expr {$yT + 1.6}] [expr {$yL + 6.4}]
     via2 $x [expr {$yL + 6}]
 }
 
@@ -331,7 +339,7 @@ pin ref metal3 -15.65 [expr {$yR2 + 5}] -15.35 [expr {$yR2 + 7}]
 pin fb metal3 15.35 [expr {$yR2 + 5}] 15.65 [expr {$yR2 + 7}]
 pin gate metal3 -24.23 [expr {$yN2 + 6.3}] -23.93 [expr {$yN2 + 7.5}]
 pin fa metal3 -11.6 [expr {$yN1 - 6}] -11.3 [expr {$yN1 - 4}]
-pin pbias metal2 -26.04 [expr {$yT - 12.5}] -25.74 [expr {$yT - 12.23}]
+pin pbias metal2 -26.04 [expr {$yT - 13.635}] -25.74 [expr {$yT - 13.365}]
 pin pcasc metal2 -26.04 [expr {$yL + 10.23}] -25.74 [expr {$yL + 10.5}]
 pin nbias metal2 -26.04 [expr {$yN1 + 3.33}] -25.74 [expr {$yN1 + 3.6}]
 pin ncasc metal2 -26.04 [expr {$yN2 + 2.695}] -25.74 [expr {$yN2 + 2.965}]
