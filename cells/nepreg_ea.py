@@ -8,7 +8,7 @@ PORTS = ["vin", "vss", "ref", "fb", "gate", "fa", "pbias", "pcasc", "nbias", "nc
 
 DEVICES = [
     # tail
-    pfet("MT", "tail", "pbias", "vin", W=48, L=4, nf=1, mult=1,
+    pfet("MT", "tail", "pbias", "vin", W=48, L=4, nf=6, mult=1,
          why="six core units, 12 uA"),
 
     # input pair, each side four units so every unit gets its own mismatch draw
@@ -20,24 +20,24 @@ DEVICES = [
       for unit in "1234"],
 
     # folding sinks
-    nfet("MSA", "fa", "nbias", "vss", W=10, L=8, nf=1, mult=1,
+    nfet("MSA", "fa", "nbias", "vss", W=10, L=8, nf=2, mult=1,
          why="five nbias units, 11 uA, strong inversion keeps its offset share low"),
-    nfet("MSB", "fbf", "nbias", "vss", W=10, L=8, nf=1, mult=1,
+    nfet("MSB", "fbf", "nbias", "vss", W=10, L=8, nf=2, mult=1,
          why="matches MSA"),
 
     # cascodes
-    nfet("MCA", "gate", "ncasc", "fa", W=10, L=1, nf=1, mult=1,
+    nfet("MCA", "gate", "ncasc", "fa", W=10, L=1, nf=2, mult=1,
          why="NMOS cascode, output side"),
-    nfet("MCB", "md", "ncasc", "fbf", W=10, L=1, nf=1, mult=1,
+    nfet("MCB", "md", "ncasc", "fbf", W=10, L=1, nf=2, mult=1,
          why="NMOS cascode, mirror side"),
-    pfet("MQA", "gate", "pcasc", "ta", W=40, L=1, nf=1, mult=1,
+    pfet("MQA", "gate", "pcasc", "ta", W=40, L=1, nf=2, mult=1,
          why="PMOS cascode, output side"),
-    pfet("MQB", "md", "pcasc", "tb", W=40, L=1, nf=1, mult=1,
+    pfet("MQB", "md", "pcasc", "tb", W=40, L=1, nf=2, mult=1,
          why="PMOS cascode, mirror side"),
 
     # top mirror, diode on the fb side so gate rises with fb
-    pfet("MLA", "ta", "md", "vin", W=80, L=4, nf=1, mult=1,
+    pfet("MLA", "ta", "md", "vin", W=80, L=4, nf=4, mult=1,
          why="160 um2, moderate inversion leaves the output within 0.3 V of vin"),
-    pfet("MLB", "tb", "md", "vin", W=80, L=4, nf=1, mult=1,
+    pfet("MLB", "tb", "md", "vin", W=80, L=4, nf=4, mult=1,
          why="matches MLA"),
 ]
