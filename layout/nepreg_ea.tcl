@@ -66,8 +66,8 @@ proc padbar {x y nf l w first last side {start 0.205}} {
         [expr {[gate $x $nf $l $last] + $half}] [expr {max($y1, $y2)}]
 }
 
-# ---------------------------------------------------------------------------
-# Rows
+# Set the row centres
+puts "nepreg_ea: placing devices"
 set yP0 6.485
 set yR2 18.505
 set yR1 30.525
@@ -116,8 +116,7 @@ device $pfet MQA -24.08 $yL 20 1 2 viagt 80
 device $pfet ML 0 $yL 20 4 10 viagt 80
 device $pfet MQB 24.08 $yL 20 1 2 viagt 80
 
-# ---------------------------------------------------------------------------
-# Tail source
+puts "nepreg_ea: wiring the tail source"
 
 # Join the gates of each stack and run pbias from the bottom pads to the left edge
 foreach x {-20.215 20.215} {
@@ -144,8 +143,7 @@ foreach sign {-1 1} {
     via2 [expr {$sign * 25.5}] [expr {$yT + 2}]
 }
 
-# ---------------------------------------------------------------------------
-# Input pair
+puts "nepreg_ea: wiring the input pair"
 
 # Short every terminal of the dummy rows to their tail ring
 rect metal1 -13.855 [expr {$yP0 - 6.125}] 13.855 [expr {$yP0 - 4.7}]
@@ -156,9 +154,12 @@ rect metal1 -14.525 [expr {$yP0 - 6.125}] -14.295 [expr {$yP3 + 6.125}]
 rect metal1 14.295 [expr {$yP0 - 6.125}] 14.525 [expr {$yP3 + 6.125}]
 
 # Wire one active row of the pair
-# Units A go to ref and units B to fb. The gates are taken out on the side given, ref and fb
-# run on two lines there, and the end dummies are tied on the other side.
-proc pairrow {y pattern side inner} {
+# Units A go to ref and units B to fb, both taken from the gate pads on the side facing the
+# other row. The lower row's stubs sit on the right finger of each unit and the upper row's on
+# the left, so that the two rows can reach both lines between them. The end dummies are tied
+# on the outer side.
+proc pairrow {y pattern side} {
+    global yRef yFb
     set w 10
     set l 2
     set nf 12
@@ -170,26 +171,26 @@ proc pairrow {y pattern side inner} {
     hwire metal2 0.32 -14.57 14.57 $y
 
     # Take each unit's drain to fa or fbf and its gate to ref or fb
+    set faEnd -11.7
+    set fbfEnd 11.7
     foreach unit {1 2 3 4} {
-        set letter [lindex $pattern $unit]
         set drain [strip 0 $nf $l [expr {2 * $unit + 1}]]
-        if {$letter eq "A"} {
+        set stub [gate 0 $nf $l [expr {$side > 0 ? 2 * $unit + 2 : 2 * $unit + 1}]]
+        padbar 0 $y $nf $l $w [expr {2 * $unit + 1}] [expr {2 * $unit + 2}] $side
+        if {[lindex $pattern $unit] eq "A"} {
             via1 $drain [expr {$y + 3}]
+            set faEnd [expr {max($faEnd, $drain + 0.16)}]
+            set line $yRef
         } else {
             via1 $drain [expr {$y - 3}]
+            set fbfEnd [expr {min($fbfEnd, $drain - 0.16)}]
+            set line $yFb
         }
-        padbar 0 $y $nf $l $w [expr {2 * $unit + 1}] [expr {2 * $unit + 2}] $side
-        if {$letter eq $inner} {
-            via1 $drain [expr {$y + $side * 5.55}]
-        } else {
-            vwire metal1 0.32 $drain [expr {$y + $side * 5.205}] [expr {$y + $side * 6.15}]
-            via1 $drain [expr {$y + $side * 6.15}]
-        }
+        vwire metal1 0.32 $stub [expr {$y + $side * 5.205}] $line
+        via1 $stub $line
     }
-    hwire metal2 0.32 -11.7 11.7 [expr {$y + 3}]
-    hwire metal2 0.32 -11.7 11.7 [expr {$y - 3}]
-    hwire metal2 0.32 -15.7 15.7 [expr {$y + $side * 5.55}]
-    hwire metal2 0.32 -15.7 15.7 [expr {$y + $side * 6.15}]
+    hwire metal2 0.32 -11.7 $faEnd [expr {$y + 3}]
+    hwire metal2 0.32 $fbfEnd 11.7 [expr {$y - 3}]
 
     # Tie the end dummies' gates to their outer columns
     set near [expr {$y - $side * 5.205}]
@@ -206,16 +207,16 @@ proc pairrow {y pattern side inner} {
     rect metal1 [expr {$right - 0.115}] [expr {min($edge, $far)}] \
         [expr {$right + 0.115}] [expr {max($edge, $far)}]
 }
-pairrow $yR1 {D A B B A D} 1 A
-pairrow $yR2 {D B A A B D} -1 B
 
-# Join the ref lines on the left and the fb lines on the right
-vwire metal3 0.4 -15.5 [expr {$yR2 - 6.35}] [expr {$yR1 + 5.75}]
-via2 -15.5 [expr {$yR2 - 6.15}]
-via2 -15.5 [expr {$yR1 + 5.55}]
-vwire metal3 0.4 15.5 [expr {$yR2 - 5.75}] [expr {$yR1 + 6.35}]
-via2 15.5 [expr {$yR2 - 5.55}]
-via2 15.5 [expr {$yR1 + 6.15}]
+# Run ref above and fb below the ring between the rows
+# Each line runs from its own edge to its last unit, so both have the same length and the
+# pair with its wiring looks the same turned half a turn with A and B exchanged.
+set yRef [expr {($yR1 + $yR2) / 2.0 + 0.25}]
+set yFb [expr {($yR1 + $yR2) / 2.0 - 0.25}]
+pairrow $yR1 {D A B B A D} -1
+pairrow $yR2 {D B A A B D} 1
+hwire metal2 0.32 -15.7 [expr {[gate 0 12 2 9] + 0.16}] $yRef
+hwire metal2 0.32 [expr {[gate 0 12 2 4] - 0.16}] 15.7 $yFb
 
 # Run fa and fbf up to the sinks on twin trunks of equal length
 foreach x {-11.45 11.45} {
@@ -225,8 +226,7 @@ foreach x {-11.45 11.45} {
 foreach y [list [expr {$yR1 + 3}] [expr {$yR2 + 3}] [expr {$yN1 + 1.5}]] { via2 -11.45 $y }
 foreach y [list [expr {$yR1 - 3}] [expr {$yR2 - 3}] [expr {$yN1 - 1.5}]] { via2 11.45 $y }
 
-# ---------------------------------------------------------------------------
-# Sinks and nmos cascodes
+puts "nepreg_ea: wiring the sinks and nmos cascodes"
 
 # Short the dummies to the substrate ring
 foreach x {-14.955 14.955} {
@@ -254,11 +254,12 @@ hwire metal2 0.32 -23.52 -8.97 $yN2
 hwire metal2 0.32 8.97 23.52 $yN2
 
 # Join the sink gates for nbias and run it to the left edge
+# A stub to the right crosses the fbf trunk as the exit crosses the fa one.
 rect metal1 -8.965 [expr {$yN1 + 2.66}] 8.965 [expr {$yN1 + 2.89}]
 rect metal1 -8.965 [expr {$yN2 - 2.89}] 8.965 [expr {$yN2 - 2.66}]
 vwire metal1 0.32 0 [expr {$yN1 + 2.66}] [expr {$yN2 - 2.66}]
 via1 0 [expr {$yN1 + 3.465}]
-hwire metal2 0.32 -26.04 0.16 [expr {$yN1 + 3.465}]
+hwire metal2 0.32 -26.04 11.7 [expr {$yN1 + 3.465}]
 
 # Join the cascode gates for ncasc and run it to the left edge
 foreach x {-22.07 22.07} {
@@ -267,8 +268,7 @@ foreach x {-22.07 22.07} {
 }
 hwire metal2 0.32 -26.04 22.23 [expr {$yN2 + 2.83}]
 
-# ---------------------------------------------------------------------------
-# Pmos cascodes and load mirror
+puts "nepreg_ea: wiring the pmos cascodes and the mirror"
 
 # Run metal1 along the top ring
 rect metal1 -26.04 [expr {$yL + 10.895}] 26.04 [expr {$yL + 11.125}]
@@ -302,8 +302,7 @@ foreach x {-24.08 24.08} {
 }
 hwire metal2 0.32 -26.04 24.24 [expr {$yL + 10.365}]
 
-# ---------------------------------------------------------------------------
-# Between the rows
+puts "nepreg_ea: wiring between the rows"
 
 # Take gate and md from the nmos cascodes straight up to the pmos ones
 foreach sign {-1 1} {
@@ -324,8 +323,7 @@ foreach x {-25.5 25.5} {
     via2 $x [expr {$yL + 6}]
 }
 
-# ---------------------------------------------------------------------------
-# Ports
+puts "nepreg_ea: labelling ports"
 
 # Label each port on its metal
 proc pin {name layer x1 y1 x2 y2} {
@@ -335,8 +333,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin vin metal1 -1 [expr {$yL + 10.9}] 1 [expr {$yL + 11.12}]
 pin vss metal1 -1 [expr {$yN1 - 3.575}] 1 [expr {$yN1 - 3.355}]
-pin ref metal3 -15.65 [expr {$yR2 + 5}] -15.35 [expr {$yR2 + 7}]
-pin fb metal3 15.35 [expr {$yR2 + 5}] 15.65 [expr {$yR2 + 7}]
+pin ref metal2 -15.7 [expr {$yRef - 0.135}] -15.4 [expr {$yRef + 0.135}]
+pin fb metal2 15.4 [expr {$yFb - 0.135}] 15.7 [expr {$yFb + 0.135}]
 pin gate metal3 -24.23 [expr {$yN2 + 6.3}] -23.93 [expr {$yN2 + 7.5}]
 pin fa metal3 -11.6 [expr {$yN1 - 6}] -11.3 [expr {$yN1 - 4}]
 pin pbias metal2 -26.04 [expr {$yT - 13.635}] -25.74 [expr {$yT - 13.365}]
@@ -344,6 +342,8 @@ pin pcasc metal2 -26.04 [expr {$yL + 10.23}] -25.74 [expr {$yL + 10.5}]
 pin nbias metal2 -26.04 [expr {$yN1 + 3.33}] -25.74 [expr {$yN1 + 3.6}]
 pin ncasc metal2 -26.04 [expr {$yN2 + 2.695}] -25.74 [expr {$yN2 + 2.965}]
 
+# Save the cells and write the GDS
+puts "nepreg_ea: writing nepreg_ea.gds"
 writeall force
 gds write nepreg_ea.gds
 quit -noprompt
