@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures clean
 .DELETE_ON_ERROR:

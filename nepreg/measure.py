@@ -458,7 +458,7 @@ def read_show(path):
 
 
 class Headroom:
-    """Smallest vds - vdsat of one table, the device that sets it, and what was left out."""
+    """Smallest |vds| - vdsat of one table, the device that sets it, and what was left out."""
 
     def __init__(self, devices, exclude):
         keys = {name: device_key(name) for name in devices}
@@ -476,7 +476,9 @@ class Headroom:
             if abs(values["vds"]) < DUMMY_LIMIT and abs(values["vgs"]) < DUMMY_LIMIT:
                 self.dummies.append(name)
                 continue
-            candidates.append((values["vds"] - values["vdsat"], name))
+            # An extracted device may have source and drain swapped, so ngspice reports a
+            # negative vds for a device that conducts the other way; its magnitude counts
+            candidates.append((abs(values["vds"]) - values["vdsat"], name))
         if not candidates:
             raise MeasureError("no device is left once exclusions and dummies are dropped")
 

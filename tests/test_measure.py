@@ -967,3 +967,19 @@ def test_read_wrdata_ngspice_complex(tmp_path):
     print(f"ngspice RC file read back: {len(table.scale)} points, |v(a)| error {error_v:.1e}, "
           f"i(v1) relative error {error_i:.1e} (limits 1e-6)")
     assert error_v < 1e-6 and error_i < 1e-6
+
+
+@pytest.mark.parametrize("vds", [0.45, -0.45])
+def test_headroom_swapped_device(tmp_path, vds):
+    # an extracted device with source and drain swapped shows a negative vds
+    devices = ordered_table(60.0, False)
+    devices["m.xdut.xea.x6.msky130"] = mos(vds, 0.42, 1.2)
+    for load in measure.LOADS:
+        write_show(tmp_path / f"headroom_{load}.txt", devices)
+    code, figures, stderr = run_cli("headroom", tmp_path)
+    values = figure_map(figures)
+    print(f"headroom with a device at vds {vds} V, vdsat 0.42 V: {values.get('headroom_mv')} mV "
+          "(expected 30)")
+    assert code == 0, stderr
+    assert abs(values["headroom_mv"] - 30.0) < 1e-3
+    assert "worst device xea.6" in stderr
