@@ -55,6 +55,9 @@ names are those of the netlist, and the ``X`` prefix of an instance can be left 
      - Edge-to-edge spacing of the trunks in a channel (default 1.0 um).
    * - ``ground NODE``
      - Node that the wire capacitance returns to (default ``vss``).
+   * - ``dummy GROUP NET COUNT``
+     - The layout places ``COUNT`` dummy fingers of the group's first device beside it, with
+       every terminal on ``NET``. They widen the group and load ``NET``.
 
 The layers are ``poly``, ``li``, ``metal1`` to ``metal5``. Group names must be identifiers without
 a double underscore. A cell without a ``vss`` port needs a ``ground`` statement that names a node
@@ -108,6 +111,10 @@ and ``as``. The constants are set at the top of ``nepreg/estimate.py``.
      - 2.0 um a head
    * - ``TRACK_SPACING``
      - 1.0 um
+   * - ``STRAP_WIDTH``
+     - 0.3 um
+   * - ``GATE_HEAD``
+     - 0.5 um
 
 Placement and routing
 ---------------------
@@ -183,6 +190,21 @@ C l / (s + OFFSET). For ``metal1`` (C = 44, OFFSET = 0.25) at s = 0.3 um this is
 capacitance is split into two halves at the ends of the common run. Coupling elements below 1 aF
 are dropped.
 
+Device straps and dummies
+-------------------------
+
+A group's box holds its devices but not the metal that joins their fingers, so the tool adds
+that metal as capacitance to the ground node, on each pin after renaming
+(``Cstrap_DEVICE_PIN``). Every diffusion stripe of a MOS device carries a metal1 column of its
+length (W / nf) and 0.29 um wide, the outer stripes belonging to the source. A terminal with
+more than one stripe also gets a metal1 strap across the device, ``STRAP_WIDTH`` (0.3 um) wide.
+The gate gets a poly head of ``GATE_HEAD`` (0.5 um) beyond each end of every finger, and a
+metal1 strap across the device at each end. The body pin gets nothing.
+
+Each dummy finger of a ``dummy`` statement is one finger of the group's first device (W / nf by
+L), with its straps all on the dummy's net (``Cdummy_GROUP_NET``), and widens the group by
+L + 0.58 um. A dummy on the ground node adds width only.
+
 MIM plates
 ----------
 
@@ -245,6 +267,8 @@ missing name or path.
 Limitations
 -----------
 
-The estimate leaves out vias and contacts, the coupling of branches, coupling between different
-layers, and the shielding of the fringe by a neighbouring wire. Because the fringe is always
+The estimate leaves out vias and contacts, guard rings and well taps, the coupling of branches,
+the coupling between a gate and the stripes beside it, coupling between different layers, and
+the shielding of the fringe by a neighbouring wire. ``doc/extraction.rst`` sets the estimate of
+each drawn cell beside its extraction. Because the fringe is always
 counted in full, closely packed trunks come out slightly high in capacitance to substrate.

@@ -10,6 +10,11 @@ group ncas    1 2 MCA MCB
 group pair    2 1 MA1 MB1 MB2 MA2 MA3 MB3 MB4 MA4
 group tail    2 2 MT
 
+# dummy fingers of the drawn cell, every terminal on one net
+dummy pair    tail 32
+dummy sinks   vss  4
+dummy mirror  vin  2
+
 # PMOS load row
 group pcas    3 1 MQA MQB
 group mirror  3 2 MLA MLB

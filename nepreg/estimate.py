@@ -16,6 +16,10 @@ DEVICE_SPACING = 1.0
 RESISTOR_HEAD = 2.0
 TRACK_SPACING = 1.0
 
+# Device straps of a MOS device: metal1 joining its stripes and poly gate heads (um)
+STRAP_WIDTH = 0.3
+GATE_HEAD = 0.5
+
 # Coupling elements below this are dropped (F)
 COUPLING_FLOOR = 1e-18
 
@@ -242,6 +246,31 @@ def mim_plates(tech, model, width, length, copies):
     return between * 1e-18, to_ground * 1e-18
 
 
+def mos_straps(tech, width, length, fingers, copies):
+    """Capacitance of a MOS device's own straps on its drain, gate and source, in F.
+
+    Each diffusion stripe carries a metal1 column of its length (source stripes are the outer
+    ones), and a terminal of more than one stripe has a metal1 strap across the device. The gate
+    has a poly head of GATE_HEAD beyond each end of every finger and a metal1 strap across the
+    device at each end.
+    """
+    metal1 = tech.layers.get("metal1")
+    poly = tech.layers.get("poly")
+    if metal1 is None or poly is None:
+        raise EstimateError(f"{tech.path}: no figures for metal1 or poly")
+    across = fingers * (length + DIFFUSION_LENGTH) + DIFFUSION_LENGTH
+    stripe = plate(metal1, DIFFUSION_LENGTH, width / fingers, "y").capacitance
+    strap = plate(metal1, across, STRAP_WIDTH).capacitance
+
+    def terminal(stripes):
+        return stripes * stripe + (strap if stripes > 1 else 0.0)
+
+    drain = terminal(int((fingers + 1) // 2))
+    source = terminal(int((fingers + 2) // 2))
+    gate = 2 * fingers * plate(poly, length, GATE_HEAD).capacitance + 2 * strap
+    return drain * copies, gate * copies, source * copies
+
+
 # Netlist
 
 def token_spans(text):
@@ -413,6 +442,15 @@ def device_footprints(device, netlist):
     return [box] * int(copies)
 
 
+def dummy_footprint(device, netlist):
+    """Box of one dummy finger of the device, or of one copy of a device that has no fingers."""
+    if "fet" in device.model.lower():
+        fingers = device_number(device, netlist, "nf", default=1.0)
+        length = device_number(device, netlist, "l")
+        return (length + 2 * DIFFUSION_LENGTH, device_number(device, netlist, "w") / fingers)
+    return device_footprints(device, netlist)[0]
+
+
 # Floorplan
 
 @dataclass
@@ -424,6 +462,7 @@ class Group:
     width: float = 0.0
     height: float = 0.0
     devices: list = field(default_factory=list)
+    dummies: list = field(default_factory=list)   # (net, count, line)
     x: float = 0.0
     y: float = 0.0
 
@@ -461,6 +500,7 @@ def read_floorplan(path, tech, top):
     plan = Floorplan(path, {}, [])
     places = {}
     pending_routes = []
+    pending_dummies = []
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
         text = raw.split("#", 1)[0].strip()
         if not text:
@@ -498,13 +538,23 @@ def read_floorplan(path, tech, top):
             plan.groups[name] = group
         elif key == "route" and len(words) >= 5:
             pending_routes.append((number, words))
-        elif key in ("ports", "block") and not top or key == "group" and top:
+        elif key == "dummy" and not top and len(words) == 4:
+            pending_dummies.append((number, words))
+        elif key in ("ports", "block") and not top or key in ("group", "dummy") and top:
             raise EstimateError(f"{here}: '{key}' belongs in a "
-                                f"{'leaf' if key == 'group' else 'top'} floorplan")
-        elif key in ("ground", "spacing", "ports", "group", "block", "route"):
+                                f"{'top' if key in ('ports', 'block') else 'leaf'} floorplan")
+        elif key in ("ground", "spacing", "ports", "group", "block", "route", "dummy"):
             raise EstimateError(f"{here}: malformed '{key}' statement: '{text}'")
         else:
             raise EstimateError(f"{here}: unknown statement '{printable(text)}'")
+
+    # Attach dummies once every group is known
+    for number, words in pending_dummies:
+        name, net = words[1], words[2]
+        if name not in plan.groups:
+            raise EstimateError(f"{where(path, number)}: unknown group '{name}'")
+        count = positive_integer(words[3], path, number, "dummy count")
+        plan.groups[name].dummies.append((net, count, number))
 
     # Check the routes once every group is known
     nets = set()
@@ -559,6 +609,12 @@ def bind_leaf(plan, netlist):
         boxes = []
         for name in group.devices:
             boxes += device_footprints(netlist.devices[device_key(name)], netlist)
+        for net, count, line in group.dummies:
+            if net not in netlist.nodes():
+                raise EstimateError(f"{where(plan.path, line)}: unknown net '{net}' "
+                                    f"(not in {netlist.path})")
+            unit = netlist.devices[device_key(group.devices[0])]
+            boxes += [dummy_footprint(unit, netlist)] * count
         group.width = sum(box[0] for box in boxes) + (len(boxes) + 1) * DEVICE_SPACING
         group.height = max(box[1] for box in boxes) + 2 * DEVICE_SPACING
 
@@ -810,10 +866,34 @@ def estimate_leaf(netlist_path, floorplan_path, tech):
             raise EstimateError(f"{where(netlist.path, device.line)}: {error}") from None
         plates.append((f"Cplate_{device.name}_top", top, bottom, between))
         plates.append((f"Cplate_{device.name}_bottom", bottom, plan.ground, to_ground))
+
+    # Add each MOS device's own straps, and the dummies that a group lists
+    for key, device in netlist.devices.items():
+        if "fet" not in device.model.lower():
+            continue
+        mapping = renames.get(key, {})
+        copies = device_number(device, netlist, "m", "mult", default=1.0)
+        straps = mos_straps(tech, device_number(device, netlist, "w"),
+                            device_number(device, netlist, "l"),
+                            device_number(device, netlist, "nf", default=1.0), copies)
+        for pin, node, value in zip(("d", "g", "s"), device.nodes, straps):
+            plates.append((f"Cstrap_{device.name}_{pin}", mapping.get(node, node), plan.ground,
+                           value))
+    for group in plan.groups.values():
+        unit = netlist.devices[device_key(group.devices[0])]
+        for net, count, line in group.dummies:
+            if "fet" not in unit.model.lower():
+                continue
+            node = next((wire.ends[wire.route.groups.index(group.name)] for wire in wires
+                         if wire.route.net == net and group.name in wire.route.groups), net)
+            fingers = device_number(unit, netlist, "nf", default=1.0)
+            value = sum(mos_straps(tech, device_number(unit, netlist, "w") / fingers,
+                                   device_number(unit, netlist, "l"), 1, count))
+            plates.append((f"Cdummy_{group.name}_{net}", node, plan.ground, value))
     plates = [plate for plate in plates if plate[1] != plate[2]]
     plate_lines = [f"{name} {a} {b} {value:.6g}" for name, a, b, value in plates]
     if plate_lines:
-        plate_lines.insert(0, "* MIM plate parasitics")
+        plate_lines.insert(0, "* MIM plates, device straps and dummies")
 
     # Instantiate the wire subcircuit inside the cell
     ends = [node for wire in wires for node in [wire.route.net] + wire.ends]
@@ -932,7 +1012,11 @@ def main(argv=None):
     for wire in result.wires:
         print(wire.summary())
     for name, first, second, value in result.plates:
-        print(f"plate {name:<24} {first} to {second}  C {value * 1e15:9.3f} fF")
+        if name.startswith("Cplate_"):
+            print(f"plate {name:<24} {first} to {second}  C {value * 1e15:9.3f} fF")
+    local = [value for name, _, _, value in result.plates if not name.startswith("Cplate_")]
+    if local:
+        print(f"device straps and dummies: {len(local)} capacitors, {sum(local) * 1e15:.1f} fF")
     if result.ideal:
         print(f"nets left ideal: {' '.join(result.ideal)}")
     out = Path(args.out)

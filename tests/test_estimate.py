@@ -311,3 +311,52 @@ def test_mim_plates_unknown_model(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "estimate_mim.spice:3:" in result.stderr and "cap_mim_m3_2" in result.stderr
+
+
+def test_mos_straps_by_hand():
+    # sky130A.tech, ngspice(): metal1 area 25.78 aF/um2 and fringe 40.57 aF/um; poly (*poly)
+    # area 106.13 aF/um2 and fringe 55.27 aF/um. W = 10 um, L = 1 um, two fingers.
+    def plate_af(area_cap, fringe_cap, a, b):
+        return area_cap * a * b + fringe_cap * 2 * (a + b)
+    across = 2 * (1 + 0.29) + 0.29
+    stripe = plate_af(25.78, 40.57, 0.29, 5.0)
+    strap = plate_af(25.78, 40.57, across, 0.3)
+    head = plate_af(106.13, 55.27, 1.0, 0.5)
+    drain, gate, source = estimate.mos_straps(tech(), 10.0, 1.0, 2, 1)
+    print(f"straps: drain {drain * 1e15:.3f}, gate {gate * 1e15:.3f}, source "
+          f"{source * 1e15:.3f} fF; by hand {stripe / 1e3:.3f}, {(4 * head + 2 * strap) / 1e3:.3f}, "
+          f"{(2 * stripe + strap) / 1e3:.3f} fF")
+    assert drain == pytest.approx(stripe * 1e-18, rel=1e-6)
+    assert source == pytest.approx((2 * stripe + strap) * 1e-18, rel=1e-6)
+    assert gate == pytest.approx((4 * head + 2 * strap) * 1e-18, rel=1e-6)
+    assert estimate.mos_straps(tech(), 10.0, 1.0, 2, 3)[1] == pytest.approx(3 * gate)
+
+
+def test_dummy_fingers(tmp_path):
+    out = tmp_path / "couple.spice"
+    result = run_tool("leaf", "--netlist", CASES / "estimate_couple.spice",
+                      "--floorplan", CASES / "estimate_dummy.fp", "--out", out)
+    assert result.returncode == 0, result.stderr
+    line = next(line for line in out.read_text().splitlines() if line.startswith("Cdummy_"))
+    expected = sum(estimate.mos_straps(tech(), 5.0, 1.0, 1, 3))
+    print(f"{line}; three fingers of W 5, L 1 by the strap model: {expected * 1e15:.3f} fF")
+    name, node, ground, value = line.split()
+    assert (name, node, ground) == ("Cdummy_left_n2", "n2__left", "vss")
+    assert float(value) == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("statement, message", [
+    ("dummy middle n2 3", "unknown group 'middle'"),
+    ("dummy left n9 3", "unknown net 'n9'"),
+    ("dummy left n2 0", "dummy count must be a positive integer"),
+    ("dummy left n2", "malformed 'dummy' statement"),
+])
+def test_dummy_errors(tmp_path, statement, message):
+    floorplan = tmp_path / "dummy.fp"
+    floorplan.write_text((CASES / "estimate_dummy.fp").read_text().replace(
+        "dummy left n2 3", statement))
+    result = run_tool("leaf", "--netlist", CASES / "estimate_couple.spice",
+                      "--floorplan", floorplan, "--out", tmp_path / "out.spice")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr and "dummy.fp:" in result.stderr
