@@ -9,6 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from nepreg.config import ConfigError, wired_configuration
 from nepreg.estimate import EstimateError, read_netlist
 
 CONFIG = "signoff/nepreg.toml"
@@ -160,25 +161,6 @@ def drawn_cells(text):
     return sorted(cell["name"] for cell in tomllib.loads(text).get("cell", []) if cell.get("layout"))
 
 
-# Configuration without the drawn cells
-
-def wired_configuration(text):
-    """The configuration with every [[cell]] table dropped, so each cell runs its wired netlist."""
-    kept, skipping = [], False
-    for raw in text.splitlines(keepends=True):
-        stripped = raw.strip()
-        if re.match(r"^\[\[?\s*[A-Za-z0-9_.]+\s*\]\]?", stripped):
-            skipping = stripped.replace(" ", "") == "[[cell]]"
-        if not skipping:
-            kept.append(raw)
-    result = "".join(kept)
-    before, after = tomllib.loads(text), tomllib.loads(result)
-    before.pop("cell", None)
-    if after != before or "layout" in after.get("library", {}):
-        raise CompareError("the configuration's cells can't be dropped line by line")
-    return result
-
-
 # Commands
 
 def run(command, log):
@@ -236,7 +218,10 @@ def margins_document(corners, out_dir, cores):
     if not drawn:
         raise CompareError(f"{config} simulates no drawn cell, so there is nothing to compare")
     wired = out_dir / "estimated.toml"
-    wired.write_text(wired_configuration(config.read_text()))
+    try:
+        wired.write_text(wired_configuration(config.read_text(), str(config))[0])
+    except ConfigError as error:
+        raise CompareError(str(error)) from None
     tables = {}
     for name, path in (("extracted", config), ("estimated", wired)):
         run_folder = out_dir / name

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from nepreg.config import ConfigError, wired_configuration
 from nepreg.estimate import device_key, spice_number, token_spans
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -199,37 +200,6 @@ def check_netlist(path, subckt, edits):
 
 
 # Configuration
-
-def drop_layout_keys(text, source="configuration"):
-    """Drop every `layout` key of [library] and [[cell]] tables."""
-    kept, dropped = [], []
-    table = None
-    for raw in text.splitlines(keepends=True):
-        stripped = raw.strip()
-        header = re.match(r"^\[\[?\s*([A-Za-z0-9_.]+)\s*\]\]?", stripped)
-        if header:
-            table = header.group(1)
-        elif table in ("library", "cell") and re.match(r"^layout\s*=", stripped):
-            dropped.append(stripped)
-            continue
-        kept.append(raw)
-    result = "".join(kept)
-
-    # Check the result against the parsed original
-    try:
-        before = tomllib.loads(text)
-        after = tomllib.loads(result)
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{source}: {error}") from None
-    before.get("library", {}).pop("layout", None)
-    for cell in before.get("cell", []):
-        cell.pop("layout", None)
-    left = "layout" in after.get("library", {}) or any("layout" in cell
-                                                       for cell in after.get("cell", []))
-    if after != before or left:
-        raise SizeError(f"{source}: cannot drop the layout keys line by line")
-    return result, dropped
-
 
 def config_files(path):
     path = Path(path)
@@ -484,10 +454,14 @@ class Sweep:
 
             # Simulate the wired netlists even where a cell has a layout
             config = folder / CONFIG
-            text, dropped = drop_layout_keys(config.read_text(), str(config))
+            try:
+                text, dropped = wired_configuration(config.read_text(), str(config))
+            except ConfigError as error:
+                raise SizeError(str(error)) from None
+            config.write_text(text)
             if dropped:
-                config.write_text(text)
-                self.say(candidate, f"dropped {len(dropped)} layout keys")
+                self.say(candidate, f"runs {', '.join(dropped)} from the wired netlists, "
+                                    "not the layouts")
 
             # Simulate every corner, then mismatch at typical. signoff sim exits with 1 when a
             # row is missed, so that status is kept and every figure is checked at every corner

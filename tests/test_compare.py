@@ -85,20 +85,6 @@ def test_loop_figures_missing_figure(tmp_path):
     assert "fc_heavy_hz" in str(error.value)
 
 
-def test_wired_configuration_drops_cells():
-    text = ('include = "x.toml"\n[library]\ncells = ["a", "b"]\nnetlist = "w/{cell}.spice"\n\n'
-            '[[cell]]\nname = "a"\nlayout = "l/a.gds"\nnetlist = ""\n\n[[bench]]\nname = "dc"\n')
-    result = compare.wired_configuration(text)
-    print(result)
-    assert "[[cell]]" not in result and "l/a.gds" not in result
-    assert 'netlist = "w/{cell}.spice"' in result and 'name = "dc"' in result
-
-
-def test_wired_configuration_library_layout_fails():
-    with pytest.raises(compare.CompareError):
-        compare.wired_configuration('[library]\ncells = ["a"]\nlayout = "l/{cell}.gds"\n')
-
-
 def test_drawn_cells():
     text = ('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "b"\nlayout = "l/b.gds"\n'
             '[[cell]]\nname = "a"\nlayout = "l/a.gds"\n[[cell]]\nname = "c"\nnetlist = "x"\n')

@@ -217,16 +217,3 @@ def test_targets_follow_the_limits():
         assert target > limit.low if limit.low is not None else target < limit.high
 
 
-# configuration
-
-def test_drop_layout_keys():
-    text, dropped = size.drop_layout_keys((CASES / "size_config.toml").read_text())
-    print(f"dropped {dropped}")
-    assert dropped == ['layout = "mag/{cell}.mag"', 'layout = "mag/comp.mag"']
-    assert "layout" not in text
-    assert 'netlist = "build/wired/{cell}.spice"' in text
-
-
-def test_drop_layout_keys_refuses_an_inline_table():
-    with pytest.raises(SizeError, match="line by line"):
-        size.drop_layout_keys((CASES / "size_config_inline.toml").read_text())
