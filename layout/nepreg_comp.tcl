@@ -7,7 +7,9 @@ box values 0 0 0 0
 # The fast-path capacitor sits at the bottom, the Miller array at the top, and the nulling
 # resistor lies across the gap between them, so the gate plate faces only the far edge.
 set gap 2.5
-set cf_top 30.4
+set cf_side 24.75
+set cf_pitch [expr {$cf_side + 1.6}]
+set cf_top [expr {$cf_pitch + $cf_side + 0.4}]
 set cc_l 17.5
 set cc_pitch [expr {$cc_l + 1.6}]
 set cc_bottom [expr {$cf_top + $gap}]
@@ -15,9 +17,9 @@ set cc_top [expr {$cc_bottom + 4 * $cc_pitch - 1.2}]
 set rz_x 15.93
 set rz_y [expr {$cf_top + $gap / 2.0}]
 
-# Place the fast-path capacitor
-box position 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w 30 l 30 nx 1 ny 1
+# Place the fast-path capacitor, two units in a column
+box position 0 $cf_pitch
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w $cf_side l $cf_side nx 1 ny 2
 
 # Place the Miller capacitor, four units in a column
 # The generator's box is that of the top unit, so the array hangs three unit pitches below it.
@@ -67,7 +69,7 @@ label fa c metal4
 port make
 
 # Label out on the fast-path capacitor's bottom-plate strip
-box values 31.36 1.0 31.84 3.0
+box values [expr {$cf_side + 1.36}] 1.0 [expr {$cf_side + 1.84}] 3.0
 paint metal4
 label out c metal4
 port make

@@ -24,7 +24,8 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 PAIR_UNITS = [(0.5, 80), (1, 40), (2, 20)]   # input pair unit (L, W) in um, nf stays 2
 CC_LENGTHS = [70, 80, 90, 110]               # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
-CF_SIDES = [25, 30, 35]                      # fast-path capacitor side in um
+CF_SIDES = [25, 30, 35]                      # fast-path capacitor side in um, as one square
+CF_UNITS = 2                                 # the square's area is shared by two square units
 
 PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
@@ -77,12 +78,17 @@ class Candidate:
         return (f"l{name_part(self.pair_length)}_cc{name_part(self.cc_length)}"
                 f"_cf{name_part(self.cf_side)}")
 
+    @property
+    def cf_unit(self):
+        """Side of each fast-path unit, rounded to the 5 nm grid."""
+        return round(self.cf_side / math.sqrt(CF_UNITS) / 0.005) * 0.005
+
     def edits(self):
         pair = {"L": self.pair_length, "W": self.pair_width}
         return {
             "nepreg_ea": {device: dict(pair) for device in PAIR_DEVICES},
             "nepreg_comp": {"CC": {"L": self.cc_length / CC_UNITS, "MF": CC_UNITS},
-                            "CF": {"W": self.cf_side, "L": self.cf_side}},
+                            "CF": {"W": self.cf_unit, "L": self.cf_unit, "MF": CF_UNITS}},
         }
 
 
@@ -599,7 +605,7 @@ def write_document(path, results, chosen, limits, info):
         "   * - Candidate",
         "     - Pair L/W (um)",
         "     - CC L (um, four units)",
-        "     - CF side (um)",
+        "     - CF side (um, as one square, two units)",
     ]
     lines += [f"     - {names[name]}" for name in FIGURES]
     lines += ["     - Least margin", "     - Status"]

@@ -83,7 +83,9 @@ def test_candidates_cover_the_grid():
     assert len(areas) == 1
     edits = found[0].edits()
     assert sorted(edits["nepreg_ea"]) == sorted(f"M{s}{u}" for s in "AB" for u in "1234")
-    assert edits["nepreg_comp"]["CF"] == {"W": found[0].cf_side, "L": found[0].cf_side}
+    cf = edits["nepreg_comp"]["CF"]
+    assert cf["MF"] == size.CF_UNITS and cf["W"] == cf["L"]
+    assert cf["W"] ** 2 * cf["MF"] == pytest.approx(found[0].cf_side ** 2, rel=2e-3)
 
     # the Miller capacitor's length is shared by its parallel units
     cc = edits["nepreg_comp"]["CC"]
