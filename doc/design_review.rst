@@ -160,7 +160,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
      - At ss, 2.7 V, 125 C the load-step undershoot was 142.6 mV, 5% short of its limit, before
        any extraction.
      - loses margin
-     - A 1.8 pF fast path from ``out`` into the folding node ``fa`` (``CF``), then Cc, Cf and
+     - A fast path from ``out`` into the folding node ``fa`` (``CF``, 2.45 pF), with Cc, Cf and
        the pair sized by ``make size`` against every corner.
      - load_step_undershoot at every corner on the extracted core.
    * - 16

@@ -120,14 +120,14 @@ otherwise.
      - A 1.8 pF MIM from ``out`` into the output-side folding node ``fa`` (``CF``), a fast
        path through the NMOS cascode that pulls the gate down as the output dips. It gave
        125 mV with Cc at 8 pF and raised the phase margin, so Cc could fall (the sizing sweep
-       picked 4.2 pF).
+       picked Cc of 4.2 pF and Cf of 2.45 pF).
    * - A fast-path capacitor of 5 pF left the loop stable with Cc at a tenth of its size
        (62.7 deg at fast_hot), so the planted fault ``cc_tenth`` would escape.
      - A fast path as large as Cc turns the loop into a cascode-compensated one, in which the
        Miller capacitor no longer sets the crossover.
-     - The sweep's CF candidates stop at 35 um square (2.45 pF), so the Miller network still
-       sets the loop, as the specification's compensation does. With the picked design, Cc at
-       a tenth fails phase_margin_light.
+     - The sweep's CF candidates stop at the area of a 35 um square (2.45 pF), so the Miller
+       network still sets the loop, as the specification's compensation does. With the picked
+       design, Cc at a tenth fails phase_margin_light.
    * - A narrower PMOS cascode-bias diode (``MP7`` of W = 2 um) put the load mirror 63 mV into
        saturation at slow_cold, but left ``MQA`` only 25 mV at fast_hot and 0.05 mA.
      - Vds of the mirror and of the cascode share vin less the gate voltage, which at fast_hot
@@ -143,3 +143,19 @@ otherwise.
      - ``signoff sim`` exits with 1 when a row is missed, as well as on an error.
      - ``nepreg/size.py`` accepts that status and checks that every figure exists at every
        corner instead.
+   * - The extracted amplifier failed ``saturation_headroom`` by -2173 mV.
+     - Magic orders a device's source and drain freely, so ngspice reported a negative vds for
+       an extracted device that conducts the other way.
+     - The headroom measurement judges the magnitude of vds against vdsat.
+   * - The first comparison of the estimator with the extraction put ``nepreg_comp`` at 1% to
+       7% and ``nepreg_ea`` at 1% to 18% of the extracted wiring capacitance.
+     - The estimator left out the MIM plates' own parasitics, each device's own straps and the
+       layout's dummy fingers.
+     - All three are now estimated (``doc/extraction_notes.rst``), and the estimated and
+       extracted phase margins agree within 0.7 deg.
+   * - The sweep re-run with the mended estimator picked Cf of 35 um square in place of 30 um,
+       which is beyond the MIM generator's 30 um side.
+     - The strap and dummy terms lowered the light-load phase margin of the 30 um candidate
+       below its PSRR margin.
+     - Cf is drawn as two units of 24.75 um (the same area), and the sweep's Cf knob sets two
+       units, as Cc's sets four.
