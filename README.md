@@ -7,78 +7,119 @@ capacitance. The output holds 1.8 V within 2% untrimmed from -40 to 125 C, so th
 amplifier's offset and the divider's matching set most of the sizing.
 
 A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A res_high_po
-divider of gain 2 feeds the output back, and a Miller network (MIM capacitor and res_high_po
-nulling resistor) runs from the output to the pass gate. A weak-inversion beta multiplier with
-its own start-up branch biases the amplifier, sinks a 20 uA floor from the output, and holds the
-pass gate at `vin` while it is still down.
+divider of gain 2 feeds the output back. A Miller network (MIM capacitor and res_high_po
+nulling resistor) runs from the output to the pass gate, and a second MIM from the output into
+the amplifier's output-side folding node (`fa`) gives the loop a fast path that pulls the gate
+down as the output dips. A weak-inversion beta multiplier with its own start-up branch biases
+the amplifier, sinks a 20 uA floor from the output, and holds the pass gate at `vin` until the
+bias has run for 2 to 3 us.
 
 ```
  vin ─┬────────────────┬─────────────────────┐
       │                │                     │
  nepreg_bias ─bias──▶ nepreg_ea ──gate──┬──▶ nepreg_pass ──┬──▶ out
-   │  │ gate pull-up   ▲ ref   ▲ fb     │                  │
-   │  └────────────────┼───────┼────────┤                  │
-   │                   │       │        └── nepreg_comp ───┤
+   │  │ gate pull-up   ▲ ref   ▲ fb  fa │                  │
+   │  └────────────────┼───────┼─────┼──┤                  │
+   │                   │       │     └──┴── nepreg_comp ───┤
    │                   │       └─────────── nepreg_divider ┤
    └── floor sink ─────┼───────────────────────────────────┤
                        │                    nepreg_cout ───┘
                  0.9 V through 10 kOhm
 ```
 
-| Cell | Ports | Contents |
-|---|---|---|
-| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias, 20 uA floor sink, pass-gate pull-up |
-| `nepreg_ea` | vin vss ref fb gate pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (160 um2 a side) |
-| `nepreg_comp` | out gate vss | Cc 8 pF (cap_mim_m3_1) in series with Rz 716 Ohm (res_high_po) |
-| `nepreg_pass` | vin gate out | pfet_g5v0d10v5, 1500 um / 0.5 um |
-| `nepreg_divider` | out fb vss | twelve res_high_po units of 1.41 um by 65 um, six a half |
-| `nepreg_cout` | out vss | cap_mim_m3_1, 50 units of 2 pF |
-| `nepreg` | vin vss ref out | level above the leaves, with the estimated top-level wires |
+| Cell | Ports | Contents | View signed off |
+|---|---|---|---|
+| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias, 20 uA floor sink, pass-gate pull-up released by a 2 pF delay charged from the core current | schematic with estimated wires |
+| `nepreg_ea` | vin vss ref fb gate fa pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (W 20, L 2 um), common-centroid and drawn | extracted layout |
+| `nepreg_comp` | out gate fa vss | Cc 4.2 pF (four cap_mim_m3_1 units) in series with Rz 716 Ohm (res_high_po), Cf 2.45 pF (two units) from `out` to `fa`, drawn | extracted layout |
+| `nepreg_pass` | vin gate out | pfet_g5v0d10v5, 1500 um / 0.5 um | schematic with estimated wires |
+| `nepreg_divider` | out fb vss | twelve res_high_po units of 1.41 um by 65 um in a common-centroid row with a dummy at each end, drawn | extracted layout |
+| `nepreg_cout` | out vss | cap_mim_m3_1, 50 units of 2 pF | schematic with estimated wires |
+| `nepreg` | vin vss ref out | level above the leaves, with the estimated top-level wires | hand-written SPICE |
+
+## Design choices
+
+The amplifier was sized by its estimated wires against every corner (`make size`,
+`doc/sizing.rst`). The sweep ran 36 candidates, three input-pair unit shapes of equal area,
+four Miller capacitors and three fast-path capacitors, and picked `l2_cc70_cf35`: pair units of
+W 20 and L 2 um, Cc of 4.2 pF and Cf of 2.45 pF. Among the candidates that meet every target
+(phase margin 50 deg, undershoot 130 mV, PSRR at 10 kHz 37 dB), it has the largest smallest
+margin as a share of its limit, which is set by the PSRR at slow_cold. The Cf candidates stop
+at 2.45 pF, because a fast path as large as Cc would turn the loop into a cascode-compensated
+one in which the Miller network no longer sets the crossover.
+
+The pull-up of the pass gate lets go only 2 to 3 us after the bias current runs, so the loop
+never has to follow a supply ramp of up to about 5 us. `doc/failures.rst` keeps the two earlier
+attempts at the power-up peak and every other failure met.
+
+Every drawn cell is a Magic Tcl script under `layout/` that places the kit's devices with
+Magic's generators and draws its own wires. The amplifier's input pair is a two-dimensional
+common-centroid array (A B B A over B A A B) in a ring of dummies, its sinks and load mirror are
+interdigitated with a dummy at each end, and `ref` and `fb` run on equal lines between the
+pair's rows. The divider's units alternate about the centre (U L U L U L | L U L U L U). The
+pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
+`doc/layout_nepreg_divider.png`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nepreg.toml`, run by `make signoff` on
-2026-12-25 on this tree. The whole circuit was simulated as transistors in ngspice, on the
-schematic netlists with estimated wires (`build/wired/`). No layout exists yet, so no figure is
-from an extracted netlist. The worst case is taken over seven corners: the specification's tt,
-slow_cold and fast_hot, and the four crossings of `signoff/nepreg.toml`.
+Every figure below comes from `signoff run` of each configuration, run by `make signoff`
+on 2026-12-25 on this tree, with the whole circuit simulated as transistors in ngspice. The
+drawn cells run their extracted layouts (capacitance only), and the other leaves and the level
+above run their schematics with estimated wires. The worst case is over seven corners: the
+specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V and 125 C with high
+R and C, ss at 2.7 V and -40 C with low R and C, ss and ff at 2.7 V and 125 C). The margin is
+the worst figure's distance to the limit.
 
-| Row | Limit | At tt | Worst | Where | Netlist |
-|---|---|---|---|---|---|
-| function_typical | 1.764 to 1.836 V | 1.79999 V | | tt only | schematic, estimated wires |
-| function_corners | 1.764 to 1.836 V | 1.80013 V | 1.80023 V | slow_hot_low_supply | schematic, estimated wires |
-| systematic_error_light | ±20 mV | 0.13 mV | 0.23 mV | slow_cold, 125 C, 2.7 V | schematic, estimated wires |
-| systematic_error_heavy | ±20 mV | -0.011 mV | -0.044 mV | slow_cold, -40 C, 2.7 V | schematic, estimated wires |
-| mismatch_error | at most 18 mV | 12.0 mV (3 sigma, 50 samples) | | tt only | schematic, estimated wires |
-| regulation_low_supply | ±18 mV | | -0.012 mV | slow_cold only | schematic, estimated wires |
-| phase_margin_light | at least 45 deg | 59.3 deg | 53.3 deg | fast_hot | schematic, estimated wires |
-| phase_margin_heavy | at least 45 deg | 83.1 deg | 81.5 deg | fast_hot | schematic, estimated wires |
-| load_step_undershoot | at most 150 mV | 102.4 mV | 142.6 mV | slow_hot_low_supply | schematic, estimated wires |
-| startup_time | at most 20 us | 7.34 us | 9.53 us | slow_cold | schematic, estimated wires |
-| bias_startup_time | at most 20 us | 5.25 us | 6.61 us | slow_cold_rc_low | schematic, estimated wires |
-| psrr_10k | at least 35 dB | 40.4 dB | 37.7 dB | slow_hot_low_supply | schematic, estimated wires |
-| quiescent_current | at most 100 uA | 64.9 uA | | tt only | schematic, estimated wires |
-| psrr_1m (stretch) | at least 20 dB | 2.7 dB | 1.4 dB | slow_hot_low_supply, unmet | schematic, estimated wires |
-| model_dc_agreement | ±3 mV | not measured | | the model is not built | none |
-| output_noise (stretch) | at most 60 uV rms | not measured | | the model is not built | none |
+Netlists: "extracted core" means `nepreg_ea`, `nepreg_comp` and `nepreg_divider` extracted with
+the other leaves on estimated wires.
+
+| Row | Limit | At tt | Worst | Where | Margin | Netlist |
+|---|---|---|---|---|---|---|
+| function_typical | 1.764 to 1.836 V | 1.8000 V | | tt only | 36 mV | extracted core |
+| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot | 36 mV | extracted core |
+| systematic_error_light | ±20 mV | 0.074 mV | 0.089 mV | fast_hot, 125 C, 3.6 V | 19.9 mV | extracted core |
+| systematic_error_heavy | ±20 mV | 0.031 mV | 0.039 mV | fast_hot, 125 C, 3.6 V | 20.0 mV | extracted core |
+| mismatch_error | at most 18 mV | 9.7 mV (3 sigma about the mean, 50 samples) | | tt only | 8.8 mV | extracted core |
+| regulation_low_supply | ±18 mV | | -0.0015 mV | slow_cold only | 18.0 mV | extracted core |
+| phase_margin_light | at least 45 deg | 62.5 deg | 55.3 deg | fast_hot | 10.3 deg | extracted core |
+| phase_margin_heavy | at least 45 deg | 80.4 deg | 78.3 deg | fast_hot | 33.3 deg | extracted core |
+| load_step_undershoot | at most 150 mV | 80.9 mV | 110.6 mV | slow_hot_low_supply | 39.4 mV | extracted core |
+| startup_time | at most 20 us | 7.84 us | 10.67 us | slow_cold | 9.3 us | extracted core |
+| bias_startup_time | at most 20 us | 5.29 us | 6.66 us | slow_cold_rc_low | 13.3 us | extracted core |
+| psrr_10k | at least 35 dB | 43.1 dB | 40.5 dB | slow_cold | 5.5 dB | extracted core |
+| quiescent_current | at most 100 uA | 67.0 uA | | tt only | 33.0 uA | extracted core |
+| power_up_peak (project row) | at most 1.98 V | 1.926 V | 1.940 V | fast_hot, 5 us ramp | 40 mV | extracted core |
+| saturation_headroom (project row) | at least 50 mV | 157.8 mV | 75.2 mV | fast_hot, 0.05 mA | 25.2 mV | extracted core |
+| psrr_1m (stretch) | at least 20 dB | 4.6 dB | 3.2 dB | slow_hot_low_supply | unmet by 16.8 dB | extracted core |
+| model_dc_agreement | ±3 mV | not measured | | the model is not built | | none |
+| output_noise (stretch) | at most 60 uV rms | not measured | | the model is not built | | none |
 
 The benches print more figures than the rows judge. From the same run:
 
-| Figure | At tt | Worst | Where |
+| Figure | At tt | Worst or range | Where |
 |---|---|---|---|
-| crossover at 0.05 mA | 0.96 MHz | 0.70 to 1.22 MHz | over the corners |
-| output pole at 0.05 mA | 1.50 MHz | 1.10 MHz | fast_hot_rc_high |
-| gain margin at 0.05 mA | 18.5 dB | 16.5 dB | fast_hot |
-| load release overshoot | 115 mV | 161 mV (1.961 V peak) | slow_hot_low_supply |
-| peak output at start-up | 1.875 V | 1.891 V | fast_hot_rc_high |
-| `vin` when the bias reaches 90% | 1.73 V | 1.78 V | slow_cold |
+| crossover at 0.05 mA | 0.92 MHz | 0.70 to 1.16 MHz | over the corners |
+| output pole at 0.05 mA | 1.63 MHz | 1.17 MHz | fast_hot_rc_high |
+| gain margin at 0.05 mA | 14.7 dB | 12.8 dB | fast_hot |
+| load release overshoot | 94.5 mV | 127.8 mV (1.928 V peak) | slow_hot_low_supply |
+| peak output at start-up (10 us ramp) | 1.910 V | 1.916 V | slow_cold_rc_low |
+| `vin` when the bias reaches 90% | 1.75 V | 1.80 V | slow_cold_rc_low |
 
-The open items are listed in `signoff/pending`, which CI prints. The last line of the run reads
-SIGNOFF OPEN, so the IP is not signed off.
+The estimated and the extracted netlists are compared in `doc/phase_margins.rst` (the phase
+margins differ by at most 0.7 deg at every corner and load) and `doc/extraction.rst`, with the
+reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 300 fixed-seed
+samples at tt (`make mismatch300`, `doc/mismatch300.rst`) gives a sigma of 3.67 mV
+and a 3 sigma of 11.0 mV about the mean, against 9.7 mV from the 50 samples
+of the sign-off row.
+
+The open items are listed in `signoff/pending`, which CI prints. The last line of the run of
+`signoff/nepreg.toml` reads SIGNOFF OPEN because the model's row has no figure yet, so the IP
+is not signed off. The three drawn cells' own configurations end SIGNOFF PASS.
 
 ## Building and testing
 
-You build the netlists and the wired netlists, and run the main bench at typical, with
+You build the netlists, the wired netlists and the layouts, and run the main bench at typical,
+with
 
     make
 
@@ -87,15 +128,16 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
     make test
 
 `.ci/run` installs what the build needs, runs `make test` and prints `signoff/pending`. On a
-fresh clone on 8 cores, with an empty HOME, the whole of `.ci/run` took 44 to 54 s in three runs on 2026-12-25 (52 s in the last),
-apt and pip included: about 25 s for pytest and 20 s for the sign-off run, of which 14 s is the
-spec check over seven corners and 5 s the two planted faults.
+fresh clone on 8 cores, with an empty HOME, it took CI_TIME, apt and pip included.
 
-Two longer runs stay outside CI. `make size` sweeps the input pair's unit size and the two
-compensation capacitors, each candidate in its own copy under `build/size/` with the wires
-regenerated from the floorplans, and writes the table and the pick to `doc/sizing.rst`.
-`make mismatch300` runs the `dc` bench at tt with 300 mismatch samples and writes the spread of
-the output error to `doc/mismatch300.rst`.
+These targets stay outside CI and record their results under `doc/`:
+
+| Target | Run | Writes |
+|---|---|---|
+| `make size` | the sizing sweep, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (10.6 min on 8 cores in its last run) | `doc/sizing.rst` |
+| `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (1.9 min) | `doc/mismatch300.rst` |
+| `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
+| `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
 
 ## Tools
 
@@ -104,8 +146,10 @@ the output error to `doc/mismatch300.rst`.
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS counts as signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf schematics |
-| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, the Magic technology file that the wire estimator reads |
-| Python 3 with NumPy, pytest | the schematic writer, the wire estimator, the measurements and their tests |
+| Magic | the drawn cells, run by their `layout/*.tcl` scripts |
+| KLayout (Python module) | the layout pictures |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic's device generators and technology file, KLayout's layer colours |
+| Python 3 with NumPy, pytest | the schematic writer, the wire estimator, the measurements, the sweep, the comparison and their tests |
 | make, patch | the build and the planted faults |
 
 ## Layout of the tree
@@ -115,9 +159,10 @@ the output error to `doc/mismatch300.rst`.
 | `cells/` | a description of each leaf cell, from which `nepreg/schematic.py` types out the schematic |
 | `xschem/` | the leaf schematics, generated from `cells/` and committed |
 | `spice/` | `nepreg.spice`, the hand-written level above the leaves |
+| `layout/` | the Magic Tcl script of each drawn cell |
 | `floorplan/` | a floorplan for each leaf and one for the top level (format in `doc/floorplan.rst`) |
-| `nepreg/` | the schematic writer, the wire estimator and the bench measurements |
+| `nepreg/` | the schematic writer, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison and the layout pictures |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep and the 300-sample mismatch run |
+| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons and the layout pictures |
