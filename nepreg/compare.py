@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from nepreg.config import ConfigError, wired_configuration
-from nepreg.estimate import EstimateError, read_netlist
+from nepreg.estimate import EstimateError, logical_lines, read_netlist
 
 CONFIG = "signoff/nepreg.toml"
 DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
@@ -37,29 +37,17 @@ def spice_value(text):
     return float(match.group(1)) * scale[suffix]
 
 
-def logical_lines(path):
-    """Lines of a SPICE file with continuations joined, comments dropped."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise CompareError(f"{path}: continuation before any line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def subckt_capacitors(path, name):
     """Capacitors of one subcircuit as (node, node, farads)."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path}: netlist not found")
     found, inside, capacitors = False, False, []
-    for line in logical_lines(path):
+    for line in logical_lines(path.read_text()):
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise CompareError(f"{path}: continuation before any line")
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

@@ -305,6 +305,18 @@ def tokens(text):
     return [text[a:b] for a, b in token_spans(text)]
 
 
+def logical_lines(text):
+    """SPICE lines, stripped, with each continuation joined to the line before it."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def device_key(name):
     key = name.lower()
     return key[1:] if key.startswith("x") and len(key) > 1 else key

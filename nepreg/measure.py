@@ -71,6 +71,15 @@ def is_number(text):
     return True
 
 
+def read_lines(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+
 def read_wrdata(path, scale_name):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
 
@@ -79,12 +88,7 @@ def read_wrdata(path, scale_name):
     vector.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file is missing")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
     lines = [line for line in lines if line.strip()]
     if not lines:
         raise MeasureError(f"{path.name}: file is empty")
@@ -394,12 +398,7 @@ def read_show(path):
     requested parameter.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file is missing")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
 
     devices = {}
     block = None

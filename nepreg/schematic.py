@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from nepreg.estimate import logical_lines
+
 SYMBOL_LIBRARY = "sky130_fd_pr"
 SYMBOLS = (
     "pfet_g5v0d10v5",
@@ -370,16 +372,6 @@ class Netlist:
         self.problems = problems
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
 def parse_netlist(path):
     path = Path(path)
     if not path.is_file():
@@ -391,7 +383,7 @@ def parse_netlist(path):
     inside = False
     ends = 0
     parameter_pattern = re.compile(r"(\w+)=('[^']*'|\"[^\"]*\"|\S+)")
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         if not line:
             continue
         lower = line.lower()

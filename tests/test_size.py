@@ -11,23 +11,14 @@ sys.path.insert(0, str(ROOT))
 
 from nepreg import size  # noqa: E402
 from nepreg.size import Limit, Result, SizeError, Worst  # noqa: E402
+from nepreg.estimate import logical_lines  # noqa: E402
 
 AMP = CASES / "size_amp.spice"
 CORNERS = ["tt", "slow", "fast"]
 
 
-def logical(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
 def line_of(text, device):
-    return next(line for line in logical(text) if line.split()[0] == device)
+    return next(line for line in logical_lines(text) if line.split()[0] == device)
 
 
 # netlist edits
