@@ -41,7 +41,7 @@ build/wired/nepreg_wires.spice: floorplan/nepreg.fp $(NETLISTS) $(CELLS:%=floorp
 	@mkdir -p $(@D)
 	$(PYTHON) -m nepreg.estimate top --floorplan $< --out $@ --tech $(TECH)
 
-# drawn cells that have a script, each run in a clean folder of its own because Magic reads a stale
+# drawn cells, each script run in a clean folder of its own because Magic reads a stale
 # generated cell of the same hashed name in place of generating it
 layout: $(LAYOUTS)
 

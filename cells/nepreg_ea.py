@@ -31,13 +31,13 @@ DEVICES = [
     nfet("MCB", "md", "ncasc", "fbf", W=10, L=1, nf=2, mult=1,
          why="NMOS cascode, mirror side"),
     pfet("MQA", "gate", "pcasc", "ta", W=40, L=1, nf=2, mult=1,
-         why="PMOS cascode, output side"),
+         why="PMOS cascode, output side, wide for a low Vdsat near vin"),
     pfet("MQB", "md", "pcasc", "tb", W=40, L=1, nf=2, mult=1,
          why="PMOS cascode, mirror side"),
 
     # top mirror, diode on the fb side so gate rises with fb
     pfet("MLA", "ta", "md", "vin", W=80, L=4, nf=4, mult=1,
-         why="160 um2, moderate inversion leaves the output within 0.3 V of vin"),
+         why="320 um2 for matching, low Vdsat leaves room for MQA at fast_hot and light load"),
     pfet("MLB", "tb", "md", "vin", W=80, L=4, nf=4, mult=1,
          why="matches MLA"),
 ]
