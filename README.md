@@ -108,9 +108,10 @@ The benches print more figures than the rows judge. From the same run:
 The estimated and the extracted netlists are compared in `doc/phase_margins.rst` (the phase
 margins differ by at most 0.7 deg at every corner and load) and `doc/extraction.rst`, with the
 reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 300 fixed-seed
-samples at tt (`make mismatch300`, `doc/mismatch300.rst`) gives a sigma of 3.67 mV
-and a 3 sigma of 11.0 mV about the mean, against 9.7 mV from the 50 samples
-of the sign-off row.
+samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for the error at
+0.05 mA a sigma of 3.67 mV, a 3 sigma of 11.0 mV about the mean and a range of -10.2 to
+12.1 mV, against a 3 sigma of 9.7 mV from the 50 samples of the sign-off row. Both runs
+simulate the extracted core.
 
 The open items are listed in `signoff/pending`, which CI prints. The last line of the run of
 `signoff/nepreg.toml` reads SIGNOFF OPEN because the model's row has no figure yet, so the IP
