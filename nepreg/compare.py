@@ -11,6 +11,7 @@ from pathlib import Path
 
 from nepreg.config import ConfigError, wired_configuration
 from nepreg.estimate import EstimateError, logical_lines, read_netlist
+from nepreg.mismatch import MismatchError, read_sample
 
 CONFIG = "signoff/nepreg.toml"
 DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
@@ -117,30 +118,14 @@ def needs_note(row):
 
 # Loop figures
 
-def bench_figures(path):
-    """name = value lines of a post.log."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: file not found")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise CompareError(f"{path}: '{line}' is not a figure") from None
-    return figures
-
-
 def loop_figures(run_folder, corners):
     table = {}
     for corner in corners:
-        figures = bench_figures(Path(run_folder) / "spec" / "loop" / corner / "post.log")
-        missing = [name for name in LOOP_FIGURES if name not in figures]
-        if missing:
-            raise CompareError(f"{run_folder}: {corner} has no {', '.join(missing)}")
-        table[corner] = {name: figures[name] for name in LOOP_FIGURES}
+        try:
+            table[corner] = read_sample(Path(run_folder) / "spec" / "loop" / corner / "post.log",
+                                        LOOP_FIGURES)
+        except MismatchError as error:
+            raise CompareError(f"{corner}: {error}") from None
     return table
 
 

@@ -731,7 +731,7 @@ def parse_args(argv):
     power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
                           help="ramp names of the case files, power_up_RAMP_LOAD.dat")
 
-    headroom = kinds.add_parser("headroom", help="smallest vds - vdsat at both loads")
+    headroom = kinds.add_parser("headroom", help="smallest |vds| - vdsat at both loads")
     headroom.add_argument("--exclude", nargs="+", default=[], metavar="BLOCK.DEVICE",
                           help="switches and start-up devices left out, such as xbias.msu")
 

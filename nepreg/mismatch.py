@@ -156,7 +156,9 @@ def main(argv=None):
     start = time.monotonic()
     status = subprocess.run(command, cwd=PROJECT_ROOT, stdin=subprocess.DEVNULL).returncode
     minutes = (time.monotonic() - start) / 60
-    if status != 0:
+
+    # signoff sim exits with 1 when a row is missed as well; every sample is checked below
+    if status not in (0, 1):
         print(f"mismatch: signoff sim exited with status {status}", file=sys.stderr)
         return 1
 

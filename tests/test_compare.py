@@ -64,15 +64,23 @@ def test_bad_netlists_fail(tmp_path, problem):
     print(f"{problem}: {error.value}")
 
 
-def test_bench_figures(tmp_path):
-    log = tmp_path / "post.log"
-    log.write_text("measure loop: reading x\npm_light_deg = 52.5\nfc_light_hz = 1.02e6\n")
-    assert compare.bench_figures(log) == {"pm_light_deg": 52.5, "fc_light_hz": 1.02e6}
-    log.write_text("pm_light_deg = 52x5\n")
+def write_loop_log(folder, text):
+    corner = folder / "spec" / "loop" / "tt"
+    corner.mkdir(parents=True, exist_ok=True)
+    (corner / "post.log").write_text(text)
+
+
+def test_loop_figures(tmp_path):
+    write_loop_log(tmp_path, "measure loop: reading x\npm_light_deg = 52.5\nfc_light_hz = 1.02e6\n"
+                             "pm_heavy_deg = 80\nfc_heavy_hz = 1.1e6\n")
+    assert compare.loop_figures(tmp_path, ["tt"]) == {"tt": {
+        "pm_light_deg": 52.5, "fc_light_hz": 1.02e6, "pm_heavy_deg": 80.0, "fc_heavy_hz": 1.1e6}}
+    write_loop_log(tmp_path, "pm_light_deg = 52x5\nfc_light_hz = 1.02e6\n"
+                             "pm_heavy_deg = 80\nfc_heavy_hz = 1.1e6\n")
     with pytest.raises(compare.CompareError):
-        compare.bench_figures(log)
+        compare.loop_figures(tmp_path, ["tt"])
     with pytest.raises(compare.CompareError):
-        compare.bench_figures(tmp_path / "absent.log")
+        compare.loop_figures(tmp_path, ["slow_cold"])
 
 
 def test_loop_figures_missing_figure(tmp_path):
