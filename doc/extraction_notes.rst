@@ -72,6 +72,6 @@ Effect on the loop
 ------------------
 
 ``doc/phase_margins.rst`` runs the loop bench on both netlists at every corner. The estimated
-and extracted phase margins differ by at most 0.7 deg at both loads, and the crossover by less
+and extracted phase margins differ by at most 0.6 deg at both loads, and the crossover by less
 than 1%, because the nets the estimate misses most are supplies, biases and the input pair's
 common source, while ``gate`` and the compensation are estimated within 12% or on the high side.

@@ -153,7 +153,7 @@ otherwise.
      - The estimator left out the MIM plates' own parasitics, each device's own straps and the
        layout's dummy fingers.
      - All three are now estimated (``doc/extraction_notes.rst``), and the estimated and
-       extracted phase margins agree within 0.7 deg.
+       extracted phase margins agree within 0.7 deg (0.6 deg with the final Cf).
    * - The sweep re-run with the mended estimator picked Cf of 35 um square in place of 30 um,
        which is beyond the MIM generator's 30 um side.
      - The strap and dummy terms lowered the light-load phase margin of the 30 um candidate

@@ -106,7 +106,7 @@ The benches print more figures than the rows judge. From the same run:
 | `vin` when the bias reaches 90% | 1.75 V | 1.80 V | slow_cold_rc_low |
 
 The estimated and the extracted netlists are compared in `doc/phase_margins.rst` (the phase
-margins differ by at most 0.7 deg at every corner and load) and `doc/extraction.rst`, with the
+margins differ by at most 0.6 deg at every corner and load) and `doc/extraction.rst`, with the
 reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 300 fixed-seed
 samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for the error at
 0.05 mA a sigma of 3.67 mV, a 3 sigma of 11.0 mV about the mean and a range of -10.2 to
