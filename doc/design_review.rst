@@ -35,9 +35,11 @@ Findings on the plan
        so a 0.5 MHz crossover gives only 32 dB.
      - blocks psrr_10k
      - Crossover window of 0.7 to 1.1 MHz at tt, with Cc of 8 pF and a pair gm near 115 uS.
-     - ``psrr`` at every corner. In the run of the README, slow_cold gave 38.05 dB against
-       20 log(fc / 10 kHz) = 38.03 dB from ``loop`` at 5 mA (fc 0.797 MHz). That comparison is
-       read from the run and is not automated.
+     - ``psrr`` at every corner. In the first cut's run, slow_cold gave 38.05 dB against
+       20 log(fc / 10 kHz) = 38.03 dB from ``loop`` at 5 mA (fc 0.797 MHz). In the run of the
+       README, on the extracted core with the fast path ``CF``, slow_cold gives 40.54 dB against
+       37.0 dB from fc of 0.709 MHz, so the fast path adds about 3.5 dB to the crossover's
+       share. That comparison is read from the runs and is not automated.
    * - 3
      - At fast_hot the 0.05 to 5 mA step undershoots while the pass device is still in weak
        inversion, 112 to 145 mV, and 132 to 167 mV at ss, 2.7 V, 125 C.
@@ -120,8 +122,9 @@ Cases from the second reading
      - could hide a miss of load_step_undershoot
      - Two crossings are corners of the configuration, fast_hot_rc_high (ff, 3.6 V, 125 C, high
        R and C) and slow_cold_rc_low (ss, 2.7 V, -40 C, low R and C), so every row runs there.
-     - Every row at both crossings. In the run of the README the undershoot was 141.0 mV at
-       fast_hot_rc_high and 78.4 mV at slow_cold_rc_low, and every row was met at both.
+     - Every row at both crossings. In the run of the README, on the extracted core, the
+       undershoot is 110.0 mV at fast_hot_rc_high and 62.8 mV at slow_cold_rc_low, and every
+       row is met at both (141.0 and 78.4 mV in the first cut's run).
 
 Review of the first cut
 -----------------------
