@@ -129,7 +129,7 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
     make test
 
 `.ci/run` installs what the build needs, runs `make test` and prints `signoff/pending`. On a
-fresh clone on 8 cores, with an empty HOME, it took 111 to 125 s in three runs of 2026-12-25 (about 30 s of
+fresh clone on 8 cores, with an empty HOME, it took 87 to 125 s in four runs of 2026-12-25 (about 30 s of
 pytest, the rest the four sign-off runs with their planted faults), apt and pip included.
 
 These targets stay outside CI and record their results under `doc/`:
