@@ -6,12 +6,11 @@ PYTHON ?= python3
 TECH ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures clean
+.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 compare pictures clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -19,18 +18,11 @@ all: wired typical
 netlists: $(NETLISTS)
 wired: $(WIRED)
 
-# schematics typed out from the cell descriptions; the committed ones must match
-build/sch/%.sch: cells/%.py nepreg/schematic.py
+# clean netlists, the LVS reference; the check fails on xschem's warnings, a missing symbol
+# and an open wire
+build/xschem/%.spice: xschem/%.sch nepreg/netlist.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m nepreg.schematic write $< $@
-
-schematics: $(SCHEMATICS)
-	cp $(SCHEMATICS) xschem/
-
-# clean netlists, the LVS reference
-build/xschem/%.spice: xschem/%.sch cells/%.py nepreg/schematic.py
-	@mkdir -p $(@D) $(HOME)/.xschem
-	$(PYTHON) -m nepreg.schematic netlist cells/$*.py $< $@
+	$(PYTHON) -m nepreg.netlist $< $@
 
 # netlists with estimated wires, the ones sign-off simulates
 build/wired/%.spice: build/xschem/%.spice floorplan/%.fp nepreg/estimate.py
@@ -54,7 +46,7 @@ build/layout/%.gds: layout/%.tcl
 	cp build/layout/$*/$*.gds $@
 
 # main bench at the typical corner
-typical: wired $(SCHEMATICS)
+typical: wired
 	signoff sim signoff/nepreg.toml dc --corner tt
 
 # power-up at slow_cold, the corner where only the start-up branch brings the bias up;
@@ -85,7 +77,7 @@ mismatch300: wired
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests
 
-signoff: wired layout $(SCHEMATICS)
+signoff: wired layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
