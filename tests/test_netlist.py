@@ -109,3 +109,21 @@ def test_check_passes_a_clean_netlist(tmp_path):
     path.write_text(".subckt cell a b\nXR1 a b a sky130_fd_pr__res_high_po_1p41 L=1\n.ends\n")
     assert netlist.check("cell", path) == []
 
+
+def test_regulator_symbol_netlists_to_one_line(tmp_path):
+    target = tmp_path / "nepreg_symbol.spice"
+    result = run_cli(CASES / "nepreg_symbol.sch", target)
+    assert result.returncode == 0
+
+    # Expect the ports of spice/nepreg.spice in their order, and no subcircuit body
+    subckt = next(line.split() for line in (ROOT / "spice" / "nepreg.spice").read_text().splitlines()
+                  if line.lower().startswith(".subckt nepreg "))
+    parsed = netlist.parse_netlist(target)
+    print(f"instances: {[(item.name, item.nodes, item.model) for item in parsed.devices]}")
+    assert len(parsed.devices) == 1
+    instance = parsed.devices[0]
+    assert instance.name.lower() == "x1"
+    assert instance.model.lower() == "nepreg"
+    assert [node.lower() for node in instance.nodes] == ["vin", "vss", "ref", "out"]
+    assert [node.lower() for node in instance.nodes] == [port.lower() for port in subckt[2:]]
+    assert target.read_text().lower().count(".subckt") == 1
