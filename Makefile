@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 compare pictures clean
+.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 compare pictures schematic-pictures clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -69,6 +69,11 @@ compare: wired layout
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 pictures: layout
 	$(PYTHON_KLAYOUT) -m nepreg.pictures $(DRAWN)
+
+# one picture of each leaf schematic, exported by xschem as SVG and turned into PNG by
+# ImageMagick; outside CI, writes doc/schematic_*.png
+schematic-pictures:
+	$(PYTHON) -m nepreg.schematic_pictures $(CELLS)
 
 # 300 mismatch samples of the dc bench at typical; outside CI, writes doc/mismatch300.rst
 mismatch300: wired
