@@ -132,6 +132,10 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
 fresh clone on 8 cores, with an empty HOME, it took 87 to 125 s in four runs of 2026-12-25 (about 30 s of
 pytest, the rest the four sign-off runs with their planted faults), apt and pip included.
 
+A chip that integrates the regulator places `xschem/nepreg.sym`, which netlists to
+`x1 vin vss ref out nepreg`. The symbol has no schematic behind it (`default_schematic=ignore`),
+so the chip's netlist takes the subcircuit from `spice/nepreg.spice` and the leaf netlists.
+
 These targets stay outside CI and record their results under `doc/`:
 
 | Target | Run | Writes |
@@ -140,6 +144,7 @@ These targets stay outside CI and record their results under `doc/`:
 | `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (1.9 min) | `doc/mismatch300.rst` |
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
+| `make schematic-pictures` | a picture of each leaf schematic, exported by xschem as SVG and converted by ImageMagick | `doc/schematic_*.png` |
 
 ## Tools
 
@@ -147,24 +152,24 @@ These targets stay outside CI and record their results under `doc/`:
 |---|---|
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS counts as signed off |
 | ngspice 45 | every bench |
-| xschem | netlists of the leaf schematics |
+| xschem | netlists and pictures of the leaf schematics |
 | Magic | the drawn cells, run by their `layout/*.tcl` scripts |
 | KLayout (Python module) | the layout pictures |
+| ImageMagick | the schematic pictures |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic's device generators and technology file, KLayout's layer colours |
-| Python 3 with NumPy, pytest | the schematic writer, the wire estimator, the measurements, the sweep, the comparison and their tests |
+| Python 3 with NumPy, pytest | the netlist check, the wire estimator, the measurements, the sweep, the comparison and their tests |
 | make, patch | the build and the planted faults |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `cells/` | a description of each leaf cell, from which `nepreg/schematic.py` types out the schematic |
-| `xschem/` | the leaf schematics, generated from `cells/` and committed |
+| `xschem/` | the leaf schematics, drawn and kept by hand, and `nepreg.sym`, the regulator's symbol for the chip level |
 | `spice/` | `nepreg.spice`, the hand-written level above the leaves |
 | `layout/` | the Magic Tcl script of each drawn cell |
 | `floorplan/` | a floorplan for each leaf and one for the top level (format in `doc/floorplan.rst`) |
-| `nepreg/` | the schematic writer, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison and the layout pictures |
+| `nepreg/` | the netlist check, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison and the layout and schematic pictures |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons and the layout pictures |
+| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons and the layout and schematic pictures |
