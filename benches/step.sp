@@ -9,8 +9,9 @@ Bload out 0 I=pwl(time, 0, 50u, 20u, 50u, 21u, 5m, 60u, 5m, 61u, 50u, 1, 50u)*mi
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) @bload[i]
 tran 5n 100u
-wrdata step.dat v(out)
+let iload = @bload[i]
+wrdata step.dat v(out) iload
 .endc
 .end
