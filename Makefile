@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures clean
+.PHONY: all netlists wired layout typical test pytest signoff schematics check-startup size mismatch300 compare pictures plots clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -81,6 +81,13 @@ pictures: layout
 # 300 mismatch samples of the dc bench at typical; outside CI, writes doc/mismatch300.rst
 mismatch300: wired
 	$(PYTHON) -m nepreg.mismatch --samples 300 --doc doc/mismatch300.rst
+
+# datasheet plots from single bench runs at typical under build/plots and from the
+# 300-sample run of make mismatch300; outside CI, writes doc/plot_*.png and doc/plots.rst.
+# The noise plot is left out until the model bench exists: that bench will write
+# noise_density.csv, which this target will then pass with --noise
+plots: wired layout
+	$(PYTHON) -m nepreg.plots $(PLOTS_ARGS)
 
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests

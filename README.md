@@ -140,6 +140,7 @@ These targets stay outside CI and record their results under `doc/`:
 | `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (1.9 min) | `doc/mismatch300.rst` |
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
+| `make plots` | the `loop`, `psrr`, `step` and `startup` benches at tt under `build/plots/`, and the datasheet's curves from them and from the run of `make mismatch300` (the noise plot waits for the model bench) | `doc/plot_*.png`, `doc/plots.rst` |
 
 ## Tools
 
@@ -152,6 +153,7 @@ These targets stay outside CI and record their results under `doc/`:
 | KLayout (Python module) | the layout pictures |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic's device generators and technology file, KLayout's layer colours |
 | Python 3 with NumPy, pytest | the schematic writer, the wire estimator, the measurements, the sweep, the comparison and their tests |
+| Matplotlib | the datasheet plots |
 | make, patch | the build and the planted faults |
 
 ## Layout of the tree
@@ -163,8 +165,8 @@ These targets stay outside CI and record their results under `doc/`:
 | `spice/` | `nepreg.spice`, the hand-written level above the leaves |
 | `layout/` | the Magic Tcl script of each drawn cell |
 | `floorplan/` | a floorplan for each leaf and one for the top level (format in `doc/floorplan.rst`) |
-| `nepreg/` | the schematic writer, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison and the layout pictures |
+| `nepreg/` | the schematic writer, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison, the layout pictures and the datasheet plots |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons and the layout pictures |
+| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons, the layout pictures and the datasheet plots |
