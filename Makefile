@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 compare pictures schematic-pictures plots clean
+.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 model-mismatch300 compare pictures schematic-pictures plots clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -85,6 +85,17 @@ mismatch300: wired
 # noise_density.csv, which this target will then pass with --noise
 plots: wired layout
 	$(PYTHON) -m nepreg.plots $(PLOTS_ARGS)
+
+# 300 mismatch samples of the model's blocks at typical, against those of make mismatch300;
+# outside CI, writes doc/model_mismatch300.rst
+MODEL300 := build/model300
+model-mismatch300: wired layout mismatch300
+	sed 's|^command = "python3 -m nepreg.model"$$|command = "python3 -m nepreg.model --samples 300"|' \
+	  signoff/nepreg.toml > build/model300.toml
+	grep -q -- '--samples 300' build/model300.toml
+	signoff sim build/model300.toml model --corner tt --out $(MODEL300)
+	$(PYTHON) -m nepreg.model --samples 300 --record $(MODEL300)/spec/model/tt build/mismatch300 \
+	  doc/model_mismatch300.rst
 
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests

@@ -205,3 +205,25 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# Mismatch record
+
+def test_mismatch_record_reads_offsets_and_ratios(tmp_path):
+    record = tmp_path / "model_mismatch.csv"
+    record.write_text("seed,fb_v,ratio\n1,0.9001,0.5001\n2,0.8999,0.4999\n")
+    offsets, ratios = model.read_mismatch_record(record)
+    assert offsets == [0.9001, 0.8999]
+    assert ratios == [0.5001, 0.4999]
+
+
+def test_garbled_mismatch_record_fails(tmp_path):
+    record = tmp_path / "model_mismatch.csv"
+    record.write_text("seed,fb_v,ratio\n1,0.9001\n")
+    with pytest.raises(ModelError, match="line 2 is unreadable"):
+        model.read_mismatch_record(record)
+
+
+def test_missing_mismatch_record_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing mismatch record"):
+        model.read_mismatch_record(tmp_path / "model_mismatch.csv")
