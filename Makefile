@@ -79,12 +79,13 @@ schematic-pictures:
 mismatch300: wired
 	$(PYTHON) -m nepreg.mismatch --samples 300 --doc doc/mismatch300.rst
 
-# datasheet plots from single bench runs at typical under build/plots and from the
-# 300-sample run of make mismatch300; outside CI, writes doc/plot_*.png and doc/plots.rst.
-# The noise plot is left out until the model bench exists: that bench will write
-# noise_density.csv, which this target will then pass with --noise
+# datasheet plots from single bench runs at typical under build/plots, from the model bench's
+# noise densities and from the 300-sample run of make mismatch300; outside CI, writes
+# doc/plot_*.png and doc/plots.rst
+PLOTS_NOISE := build/plots/model/spec/model/tt/noise_density.csv
 plots: wired layout
-	$(PYTHON) -m nepreg.plots $(PLOTS_ARGS)
+	signoff sim signoff/nepreg.toml model --corner tt --out build/plots/model
+	$(PYTHON) -m nepreg.plots --noise $(PLOTS_NOISE) $(PLOTS_ARGS)
 
 # 300 mismatch samples of the model's blocks at typical, against those of make mismatch300;
 # outside CI, writes doc/model_mismatch300.rst

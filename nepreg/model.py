@@ -398,11 +398,14 @@ def output_noise(corner, supply, divider_noise, amplifier_rows, quiet_rows):
     return frequencies, total, shares
 
 
-def write_density(path, frequencies, total, shares):
-    lines = ["frequency_hz,total,amplifier,divider,bias"]
+def write_density(path, frequencies, total, shares, transistors):
+    """The model's output density and its shares, beside the whole regulator's .noise."""
+    aligned(frequencies, [row[0] for row in transistors], "whole regulator")
+    lines = ["frequency_hz,total,amplifier,divider,bias,transistors"]
     for k, frequency in enumerate(frequencies):
         lines.append(f"{frequency:.6g},{total[k]:.6e},{shares['amplifier'][k]:.6e},"
-                     f"{shares['divider'][k]:.6e},{shares['bias'][k]:.6e}")
+                     f"{shares['divider'][k]:.6e},{shares['bias'][k]:.6e},"
+                     f"{transistors[k][1]:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -635,7 +638,8 @@ def main(argv=None):
             corner, supply, divider_noise,
             read_table(folder / "amplifier_noise.dat", ["inoise_spectrum"]),
             read_table(folder / "amplifier_quiet_noise.dat", ["inoise_spectrum"]))
-        write_density(directory / "noise_density.csv", frequencies, total, shares)
+        write_density(directory / "noise_density.csv", frequencies, total, shares,
+                      regulator_noise)
         divider_resistance = V_NOMINAL / corner.divider.current
         divider_thermal = thermal_density(divider_resistance * corner.divider.ratio
                                           * (1 - corner.divider.ratio), temperature)

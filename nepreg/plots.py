@@ -34,7 +34,7 @@ MISMATCH_RUN = "build/mismatch300"
 MISMATCH_BENCH = "dc"
 MISMATCH_FIGURE = "error_light_mv"
 MISMATCH_ROW = "mismatch_error"
-NOISE_HEADER = ["frequency_hz", "total", "amplifier", "divider", "bias"]
+NOISE_HEADER = ["frequency_hz", "total", "amplifier", "divider", "bias", "transistors"]
 CORES = 2
 
 DPI = 100
@@ -472,9 +472,12 @@ def noise_origin(path):
 
 def draw_noise(data, path, title):
     figure, axes = plt.subplots(figsize=SMALL)
-    axes.loglog(data.freq, data.densities["total"], color="black", linewidth=2, label="total")
-    for name, colour in zip(NOISE_HEADER[2:], ("tab:blue", "tab:orange", "tab:green")):
-        axes.loglog(data.freq, data.densities[name], color=colour, label=name)
+    axes.loglog(data.freq, data.densities["total"], color="black", linewidth=2,
+                label="model, total")
+    for name, colour in zip(NOISE_HEADER[2:5], ("tab:blue", "tab:orange", "tab:green")):
+        axes.loglog(data.freq, data.densities[name], color=colour, label=f"model, {name}")
+    axes.loglog(data.freq, data.densities["transistors"], color="tab:red", linestyle="--",
+                label="whole regulator, .noise")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (V/sqrt(Hz))")
     axes.legend(loc="upper right")
