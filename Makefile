@@ -46,13 +46,13 @@ build/layout/%.gds: layout/%.tcl
 	cp build/layout/$*/$*.gds $@
 
 # main bench at the typical corner
-typical: wired
+typical: wired layout
 	signoff sim signoff/nepreg.toml dc --corner tt
 
 # power-up at slow_cold, the corner where only the start-up branch brings the bias up;
 # the measurement fails the run and names a dead bias
 STARTUP_RUN := build/signoff/nepreg.sim.startup/spec/startup/slow_cold
-check-startup: wired
+check-startup: wired layout
 	signoff sim signoff/nepreg.toml startup --corner slow_cold || { cat $(STARTUP_RUN)/post.log; exit 1; }
 
 # sizing sweep of the error amplifier, each candidate in its own copy under build/size;

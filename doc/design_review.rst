@@ -77,13 +77,15 @@ Findings on the plan
      - Cascoded folded-cascode output, so the amplifier's gain stays far above 64 dB with its
        output at the pass gate's voltage.
      - systematic_error_light at every corner, 2.7 to 3.6 V and -40 to 125 C. The model bench
-       that prints the amplifier's gain and balance point is not built yet.
+       prints the amplifier's gain at the pass gate's voltage (``amplifier_gain_db``, 77.2 dB
+       at least, fast_hot) and its balance point (``balance_gate_v``).
    * - 8
      - Each divider unit's poly heads add mismatch that length does not shrink, 19.3 mV at
        3 sigma for 0.35 um units, and fifty samples estimate sigma only within 0.8 to 1.2.
      - blocks mismatch_error at narrow widths
      - Units 1.41 um wide, 550 um2 of body a half, six units a half.
-     - mismatch_error (50 samples). The 300-sample make target is not built yet.
+     - mismatch_error (50 samples), ``make mismatch300`` (``doc/mismatch300.rst``) and the
+       model's own 300 samples (``make model-mismatch300``, ``doc/model_mismatch300.rst``).
    * - 9
      - PSRR at 1 MHz follows finding 2 and comes to about 3 dB.
      - minor (stretch row)
@@ -184,18 +186,24 @@ simulated on the wired netlists. The rows below keep those cases in the order of
      - Once ``nepreg_comp`` is extracted, a patch of its schematic alone no longer reaches the
        simulation, so ``cc_tenth`` would escape.
      - blocks the faults check
-     - ``cc_tenth`` patches the description, the schematic and ``layout/nepreg_comp.tcl``
-       alike, a slip carried into the layout.
+     - ``cc_tenth`` patches the schematic and ``layout/nepreg_comp.tcl`` alike, a slip
+       carried into the layout.
      - The faults check of ``signoff/nepreg.toml`` on the extracted core.
    * - 19
      - The whole systematic error is within 0.25 mV, so ``model_dc_agreement`` passes for a
        model that returns twice the reference.
      - minor
-     - The model's own 3 sigma from the blocks' matching, held against ``mismatch_error``.
-     - Not built yet: the model is listed in ``signoff/pending``.
+     - The model's own 3 sigma from the blocks' matching, held against ``mismatch_error``, and
+       a row on the model's predicted output.
+     - ``model_mismatch_3sigma`` at tt with a goal on its ratio to ``mismatch_error`` (0.75
+       to 1.33), ``model_vout`` at every corner, and the fault ``divider_off_centre_model``,
+       which moves the model's output to 1.543 V.
    * - 20
      - The leaf schematics are typed out by a writer from Python descriptions, so they show no
        topology.
      - minor
-     - Schematics drawn by hand.
-     - Not done yet: listed in ``signoff/pending``.
+     - Schematics drawn by hand in xschem (``xschem/*.sch``); the writer and the cell
+       descriptions are removed.
+     - Before the writer was removed, xschem's netlist of each of the six leaves was compared
+       with the writer's: no difference outside the first comment line, and netgen reported
+       the circuits matching uniquely. LVS of the drawn core in each analog configuration.
