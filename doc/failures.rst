@@ -160,3 +160,33 @@ otherwise.
        below its PSRR margin.
      - Cf is drawn as two units of 24.75 um (the same area), and the sweep's Cf knob sets two
        units, as Cc's sets four.
+
+Error model and schematics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first amplifier deck of the model swept ``fb`` with the gate free and took 4 minutes
+       for one supply at one corner.
+     - With the kit's compatibility mode (``ngbehavior=hsa``), ngspice fell back to dynamic
+       gmin stepping at every point of a high-gain DC sweep; without it the same sweep ran in
+       half a second, but the floor current then differed by 0.14%, so the mode stays.
+     - The gate is held by a source and ``fb`` is swept over about 1 mV around a first-order
+       estimate of the point where that source carries no current. One amplifier run takes
+       about 1.5 s.
+   * - The whole regulator's noise shares came back as an integrated plot, and the model
+       stopped with "noise shares lack the total output density".
+     - A second ``noise`` analysis at one frequency leaves its plots in another order, so
+       ``setplot previous`` reached the wrong one.
+     - The shares are taken at two frequencies (1 and 10 kHz), where the order is that of the
+       first analysis.
+   * - The first sum of the device noise shares came to a quarter of the total, which the
+       check read as a negative generator.
+     - It counted a MOS device's own entry only at one level of hierarchy, so the extracted
+       cells' devices were left out.
+     - A MOS device's entry is any ``onoise.m.`` name that ends in no generator suffix.

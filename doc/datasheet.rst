@@ -1,0 +1,279 @@
+Nepreg datasheet
+================
+
+Nepreg is a 1.8 V linear regulator for the always-on domain of a chip on SKY130. It needs no
+external capacitor: 100 pF of MIM capacitance sits inside the IP at its output. It runs from a
+2.7 to 3.6 V rail, takes a 0.9 V reference through 10 kOhm, and drives loads of 0.05 to 5 mA.
+The output holds 1.8 V within 2% from -40 to 125 C without trim. Every device is a 5 V
+(g5v0d10v5) transistor, a res_high_po poly resistor or a cap_mim_m3_1 capacitor of the kit.
+
+A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A res_high_po
+divider of gain 2 feeds the output back to the amplifier. A Miller network (MIM capacitor in
+series with a poly nulling resistor) runs from the output to the pass gate, and a second MIM
+from the output into the amplifier's folding node gives the loop a fast path during a load step.
+A beta-multiplier bias with its own start-up branch feeds the amplifier, sinks a 20 uA floor
+from the output, and holds the pass gate at the supply until the bias has run for 2 to 3 us, so
+the output can't follow a fast supply ramp.
+
+::
+
+    vin ─┬────────────────┬─────────────────────┐
+         │                │                     │
+    nepreg_bias ─bias──▶ nepreg_ea ──gate──┬──▶ nepreg_pass ──┬──▶ out
+      │  │ gate pull-up   ▲ ref   ▲ fb  fa │                  │
+      │  └────────────────┼───────┼─────┼──┤                  │
+      │                   │       │     └──┴── nepreg_comp ───┤
+      │                   │       └─────────── nepreg_divider ┤
+      └── floor sink ─────┼───────────────────────────────────┤
+                          │                    nepreg_cout ───┘
+                    0.9 V through 10 kOhm
+
+The regulator needs no logic: it has no enable, no trim and no mode, so there is no digital
+block, flow or logic bench.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vin``
+     - supply
+     - 2.7 to 3.6 V rail. The pass device and the bias draw from it.
+   * - ``vss``
+     - ground
+     - Ground and substrate. Every guard ring taps it.
+   * - ``ref``
+     - input
+     - 0.9 V reference. The pin is a MOS gate, so a 10 kOhm source impedance adds no error.
+   * - ``out``
+     - output
+     - 1.8 V, 0.05 to 5 mA. The 100 pF output capacitor is inside the IP; add no other.
+
+You place the IP with the symbol ``xschem/nepreg.sym``, which netlists to
+``x1 vin vss ref out nepreg``. The subcircuit is ``spice/nepreg.spice`` with the leaf netlists
+built by ``make netlists``. The symbol has no schematic behind it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply ``vin``
+     - 2.7 to 3.6 V
+     - A supply ramp of 1 us to 1 ms from 0 V is allowed.
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - Load current
+     - 0.05 to 5 mA
+     - Steps with 1 us edges.
+   * - Reference
+     - 0.9 V
+     - Through 10 kOhm. Its noise and error are not part of this datasheet.
+   * - Process
+     - SKY130 tt, ss and ff
+     - Resistor and capacitor corners high and low, with the transistors' slow and fast.
+
+The figures below are judged at seven corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C,
+high R and C), fast_hot (ff, 3.6 V, 125 C, low R and C), and four crossings: fast_hot_rc_high
+(ff, 3.6 V, 125 C, high R and C), slow_cold_rc_low (ss, 2.7 V, -40 C, low R and C),
+slow_hot_low_supply (ss, 2.7 V, 125 C, high R and C) and fast_hot_low_supply (ff, 2.7 V, 125 C,
+low R and C). The DC rows also run at 2.7, 3.3 and 3.6 V and at -40 and 125 C at every corner.
+
+Sources of the figures
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure carries a source tag:
+
+- **extracted core**: the whole regulator as transistors in ngspice, with ``nepreg_ea``,
+  ``nepreg_comp`` and ``nepreg_divider`` extracted from their drawn layouts (capacitance only)
+  and ``nepreg_bias``, ``nepreg_pass``, ``nepreg_cout`` and the level above as schematics with
+  estimated wires.
+- **schematic**: the same with every leaf a schematic with estimated wires. The records of
+  ``make compare`` (``doc/phase_margins.rst``) are of this kind.
+- **model**: the error model of ``nepreg/model.py``, described below, whose parameters come
+  from block runs at the same corner.
+
+Mismatch figures are untrimmed, because the regulator has no trim.
+
+.. include:: datasheet_tables.rst
+
+Error model
+-----------
+
+The model predicts the DC output and the output noise from the blocks, each simulated alone at
+the corner that sign-off sets. The DC output is
+
+.. math::
+
+   V_{OUT} = \frac{V_{REF} + V_{OS} + \Delta V_A}{\beta}, \qquad
+   \Delta V_A = \frac{V_G - V_{BAL}}{A}
+
+where :math:`\beta` is the divider's ratio, :math:`V_{OS}` the amplifier's input offset at its
+balance point :math:`V_{BAL}` (the gate voltage at which the output equals the load mirror's
+diode voltage), :math:`V_G` the gate voltage at which the pass device carries the load, the
+divider's current and the floor, and :math:`A` the amplifier's gain between the balance point
+and :math:`V_G`. The offset holds the systematic offsets of the input pair, the load mirror
+and the folding sinks, referred to the input. :math:`\Delta V_A` is the finite loop gain's
+error, which moves with the load (through :math:`V_G`) and the supply (through :math:`V_G`
+and :math:`A`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block run
+     - Deck
+     - Parameters
+   * - Amplifier with its bias
+     - ``benches/model/amplifier.sp``
+     - :math:`V_{OS}`, :math:`V_{BAL}`, :math:`A` and the floor current. The gate is held by a
+       source at each voltage and ``fb`` is swept across the value at which that source carries
+       no current, so the loop's balance is found without closing it.
+   * - Divider
+     - ``benches/model/divider.sp``
+     - :math:`\beta`, its current at 1.8 V, and its noise at the tap with the output held.
+   * - Pass device
+     - ``benches/model/pass.sp``
+     - Current against gate voltage at 1.8 and 1.81 V of output, so :math:`V_G`,
+       :math:`g_m` and :math:`g_{ds}` at each load and supply.
+   * - Amplifier noise
+     - ``benches/model/amplifier_noise.sp``
+     - Input-referred noise of the amplifier with its bias, and of a copy biased by noiseless
+       sources, so the bias's share is their difference.
+   * - Whole regulator
+     - ``benches/model/regulator.sp``
+     - The transistors' DC output at each supply and load, its output noise, and each device's
+       noise share at 1 kHz.
+
+The model runs at 2.7, 3.3 and 3.6 V and at 0.05 and 5 mA, and its bench prints
+``dc_delta_mv``, the model less the transistors at the worst of those six points. The whole
+systematic error is a fraction of a millivolt at every corner, so that row alone can't tell a
+good model from one that returns twice the reference. Two more rows give the model teeth:
+``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
+fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
+layout alike) moves it to 1.543 V. ``model_mismatch_3sigma`` gives the output's 3 sigma from 50
+fixed-seed runs of the amplifier alone (its input offset) and of the divider alone (its ratio),
+
+.. math::
+
+   3\sigma_{OUT} = 3 \sqrt{\left(\frac{\sigma_{OS}}{\beta}\right)^2 +
+   \left(\frac{V_{REF}\,\sigma_\beta}{\beta^2}\right)^2}
+
+and a goal holds its ratio to the transistors' ``mismatch_error`` between 0.75 and 1.33.
+``make model-mismatch300`` repeats the comparison with 300 samples of each
+(``doc/model_mismatch300.rst``).
+
+The output noise density is the amplifier's input-referred noise (bias included) and the
+divider's noise at its tap, over :math:`\beta`, which holds below the loop's 1 MHz crossover.
+It is integrated from 10 Hz to 100 kHz. The pass device's and the floor sink's noise currents
+are suppressed by the loop gain and left out. The reference and its 10 kOhm are excluded; the
+whole regulator's ``.noise`` runs with the 10 kOhm marked noiseless. Two checks guard the noise
+figures against the kit's models. The row ``poly_resistor_noise`` compares the divider's noise
+at its tap with the thermal noise of its two halves in parallel, so a poly resistor that makes
+no noise in ``.noise`` fails it. The model also reads each device's noise share at 1 kHz from
+the whole regulator and fails its run when a share is not a number or the shares do not add up
+to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise would show.
+One such device exists, ``MSN`` of the bias, which holds ``su`` low once the bias runs. Its
+drain reaches only the weak pull-up and the gates of ``MSU`` and ``MIN``, which are off, and its
+share of the output noise at 1 kHz is at most 3.2e-15 V/sqrt(Hz) (fast_hot) against a total near
+2e-7 V/sqrt(Hz), in the model run of 2026-12-25 at every corner.
+
+Curves
+------
+
+Each curve is drawn by ``make plots`` (``nepreg/plots.py``) from a bench run at tt on the
+extracted core. ``doc/plots.rst`` names each run, its date and the figures read off each curve,
+which the script checks against the bench's own.
+
+.. figure:: plot_loop.png
+
+   Loop gain and phase at 0.05 and 5 mA (bench ``loop``, Tian's method).
+
+.. figure:: plot_psrr.png
+
+   Supply rejection at 5 mA (bench ``psrr``).
+
+.. figure:: plot_load_step.png
+
+   Output during a load step from 0.05 to 5 mA and back, 1 us edges (bench ``step``).
+
+.. figure:: plot_startup.png
+
+   Start-up with a 10 us supply ramp from 0 V, both loads (bench ``startup``).
+
+.. figure:: plot_noise.png
+
+   Output noise density from the model, with each block's share and the whole regulator's
+   ``.noise`` (bench ``model``).
+
+.. figure:: plot_mismatch.png
+
+   Mismatch-only output error at 0.05 mA over 300 fixed-seed samples (``make mismatch300``).
+
+Schematics
+----------
+
+The leaves are hand-kept xschem schematics under ``xschem/``; ``make schematic-pictures``
+draws these pictures from them.
+
+.. figure:: schematic_nepreg_ea.png
+
+   Error amplifier ``nepreg_ea``.
+
+.. figure:: schematic_nepreg_comp.png
+
+   Compensation ``nepreg_comp``.
+
+.. figure:: schematic_nepreg_bias.png
+
+   Bias, start-up and pass-gate pull-up ``nepreg_bias``.
+
+.. figure:: schematic_nepreg_pass.png
+
+   Pass device ``nepreg_pass``.
+
+.. figure:: schematic_nepreg_divider.png
+
+   Divider ``nepreg_divider``.
+
+.. figure:: schematic_nepreg_cout.png
+
+   Output capacitor ``nepreg_cout``.
+
+Layout
+------
+
+The amplifier, the compensation and the divider are drawn by Magic scripts under ``layout/``;
+``make pictures`` draws these pictures. The bias, the pass device and the output capacitor are
+not drawn yet, and their area above is the floorplan's estimate.
+
+.. figure:: layout_nepreg_ea.png
+
+   ``nepreg_ea``: the input pair as a common-centroid array in a ring of dummies.
+
+.. figure:: layout_nepreg_comp.png
+
+   ``nepreg_comp``: Cc in four units, Cf in two, Rz along the gap.
+
+.. figure:: layout_nepreg_divider.png
+
+   ``nepreg_divider``: twelve units alternating about the centre, a dummy at each end.
+
+Limitations
+-----------
+
+PSRR at 1 MHz, a stretch row, is unmet: it is about 20 log(fc / 1 MHz) + 3 dB with the
+crossover fc near 1 MHz, and no design attempt was made. Mismatch is untrimmed. The lower end
+of the mismatch spread (mean less 3 sigma) is not judged by the locked row, which bounds only
+the upper end; ``signoff/pending`` lists both.

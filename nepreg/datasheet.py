@@ -1,0 +1,364 @@
+# Datasheet figures from a sign-off run
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/nepreg.toml"
+TYPICAL = "tt"
+DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
+ESTIMATED = ["nepreg_bias", "nepreg_pass", "nepreg_cout"]
+
+README_START = "<!-- results: written by nepreg/datasheet.py from the last sign-off run -->"
+README_END = "<!-- end of results -->"
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Figures that the benches print beside the rows: (bench, figure, words, unit, scale, worst)
+EXTRA = [
+    ("loop", "fc_light_hz", "crossover at 0.05 mA", "MHz", 1e-6, "range"),
+    ("loop", "pole_light_hz", "output pole at 0.05 mA", "MHz", 1e-6, "min"),
+    ("loop", "gm_light_db", "gain margin at 0.05 mA", "dB", 1, "min"),
+    ("step", "overshoot_mv", "load release overshoot", "mV", 1, "max"),
+    ("startup", "startup_peak_v", "peak output at start-up (10 us ramp)", "V", 1, "max"),
+    ("startup", "bias_vin_v", "vin when the bias reaches 90%", "V", 1, "max"),
+    ("model", "amplifier_gain_db", "amplifier gain at the pass gate's voltage", "dB", 1, "min"),
+    ("model", "noise_transistors_uvrms", "output noise, whole regulator's .noise", "uV rms", 1,
+     "max"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    low: float = None
+    high: float = None
+    unit: str = ""
+    about: str = ""
+    stretch: bool = False
+    project: bool = False
+
+
+@dataclass
+class Summary:
+    row: Row
+    typical: float
+    typical_where: str
+    worst: float
+    worst_where: str
+    margin: float
+
+
+# Rows and values
+
+def read_rows(config=CONFIG, root=PROJECT_ROOT):
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    path = Path(root) / config
+    if not path.is_file():
+        raise DatasheetError(f"missing configuration {path}")
+    data = tomllib.loads(path.read_text())
+    rows = []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += [row for row in read_rows(name, root)]
+    for entry in data.get("spec", []):
+        rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
+                        entry.get("unit", ""), entry.get("about", ""),
+                        entry.get("stretch", False), project="include" in data))
+    return rows
+
+
+def read_values(path):
+    """values.csv of a sign-off run: every figure of every row, with where it was measured."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing values {path}")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} lacks the row, where and value columns")
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path} line {number}: {record['value']!r} is not a number")
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def corner_of(where):
+    return where.split(",")[0].split()[0]
+
+
+def margin(row, value):
+    """Distance to the nearest bound, negative when the bound is missed."""
+    distances = []
+    if row.low is not None:
+        distances.append(value - row.low)
+    if row.high is not None:
+        distances.append(row.high - value)
+    if not distances:
+        raise DatasheetError(f"row {row.name} has no bound")
+    return min(distances)
+
+
+def summarise(row, values):
+    """The figure at tt and the worst figure, each the one nearest its bound."""
+    if not values:
+        raise DatasheetError(f"row {row.name} has no value in the run")
+    worst = min(values, key=lambda item: margin(row, item[1]))
+    typical = [item for item in values if corner_of(item[0]) == TYPICAL]
+    at_typical = min(typical, key=lambda item: margin(row, item[1])) if typical else (None, None)
+    return Summary(row, at_typical[1], at_typical[0], worst[1], worst[0],
+                   margin(row, worst[1]))
+
+
+# Printed figures of the run
+
+def printed(spec, bench, figure):
+    """{corner: [values]} that a bench printed at each corner of a run."""
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"missing bench folder {folder}")
+    found = {}
+    for corner in sorted(entry for entry in folder.iterdir() if entry.is_dir()):
+        if "_sample_" in corner.name:
+            continue
+        for log in ("post.log", "command.log", "run.log"):
+            path = corner / log
+            if not path.is_file():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                match = VALUE_LINE.match(line)
+                if match and match.group(1) == figure:
+                    try:
+                        found.setdefault(corner.name, []).append(float(match.group(2)))
+                    except ValueError:
+                        raise DatasheetError(f"{path}: unreadable {line.strip()!r}")
+            if corner.name in found:
+                break
+    if not found:
+        raise DatasheetError(f"{bench} printed no {figure} in {folder}")
+    return found
+
+
+def extreme(found, pick):
+    """(value, corner) of the smallest or largest, or the range over every corner."""
+    pairs = [(value, corner) for corner, values in found.items() for value in values]
+    if pick == "min":
+        return min(pairs)
+    if pick == "max":
+        return max(pairs)
+    return (min(pairs)[0], max(pairs)[0])
+
+
+# Areas
+
+def drawn_area(signoff_dir, cell):
+    path = Path(signoff_dir) / cell / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"missing report {path}")
+    figures = json.loads(path.read_text()).get("figures", {})
+    key = f"{cell}.area_um2"
+    if key not in figures:
+        raise DatasheetError(f"{path} has no {key}")
+    return float(figures[key])
+
+
+def estimated_area(cell, root=PROJECT_ROOT):
+    from nepreg.estimate import default_tech_path, floorplan_leaf, read_tech
+
+    tech = read_tech(default_tech_path())
+    _, plan = floorplan_leaf(Path(root) / "build" / "xschem" / f"{cell}.spice",
+                             Path(root) / "floorplan" / f"{cell}.fp", tech)
+    return plan.width * plan.height
+
+
+# Text
+
+def number(value, digits=4):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    decimals = max(0, digits - 1 - magnitude)
+    return f"{value:.{decimals}f}"
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.low is not None and row.high is not None:
+        if row.low == -row.high:
+            return f"±{row.high:g}{unit}"
+        return f"{row.low:g} to {row.high:g}{unit}"
+    if row.low is not None:
+        return f"at least {row.low:g}{unit}"
+    return f"at most {row.high:g}{unit}"
+
+
+def source_tag(row):
+    return "model" if row.figure.startswith("model.") else "extracted core"
+
+
+def row_words(summary):
+    row = summary.row
+    unit = f" {row.unit}" if row.unit else ""
+    name = row.name + (" (stretch)" if row.stretch else "") + (" (project row)" if row.project
+                                                                 else "")
+    typical = f"{number(summary.typical)}{unit}" if summary.typical is not None else "not run"
+    worst_margin = (f"{number(summary.margin, 3)}{unit}" if summary.margin >= 0
+                    else f"unmet by {number(-summary.margin, 3)}{unit}")
+    return [name, limit_text(row), typical, f"{number(summary.worst)}{unit}",
+            summary.worst_where, worst_margin, source_tag(row)]
+
+
+def rst_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
+    return lines
+
+
+def budget_rows(spec):
+    """Each term's share of the output error, referred to the output."""
+    def worst_of(figure):
+        found = printed(spec, "model", figure)
+        value, corner = max(((value, corner) for corner, values in found.items()
+                             for value in values), key=lambda pair: abs(pair[0]))
+        return value, corner
+
+    def at_typical(figure):
+        found = printed(spec, "model", figure)
+        if TYPICAL not in found:
+            raise DatasheetError(f"model printed no {figure} at {TYPICAL}")
+        return found[TYPICAL][0]
+
+    rows = []
+    for figure, words in (("offset_mv", "amplifier offset, systematic (pair, mirror, sinks)"),
+                          ("divider_mv", "divider ratio, systematic"),
+                          ("gain_light_mv", "finite loop gain at 0.05 mA"),
+                          ("gain_heavy_mv", "finite loop gain at 5 mA"),
+                          ("spread_mv", "spread over load and supply (2.7 to 3.6 V)")):
+        value, corner = worst_of(figure)
+        rows.append([words, "worst case", f"{number(value, 3)} mV", corner, "model"])
+    for figure, words in (("offset_3sigma_mv", "amplifier input offset, mismatch"),
+                          ("divider_3sigma_mv", "divider ratio, mismatch"),
+                          ("mismatch_3sigma_mv", "mismatch, both terms")):
+        rows.append([words, "3 sigma, 50 samples of the block", f"{number(at_typical(figure), 3)} mV",
+                     TYPICAL, "model"])
+    return rows
+
+
+def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=PROJECT_ROOT):
+    rows = read_rows(root=root)
+    values = read_values(Path(spec) / "values.csv")
+    summaries = []
+    for row in rows:
+        if row.name not in values:
+            raise DatasheetError(f"row {row.name} has no value in {spec}/values.csv")
+        summaries.append(summarise(row, values[row.name]))
+
+    header = ["Row", "Limit", "At tt", "Worst", "Where", "Margin", "Source"]
+    characteristic_rows = [row_words(summary) for summary in summaries]
+
+    extra_rows = []
+    for bench, figure, words, unit, scale, pick in EXTRA:
+        found = printed(spec, bench, figure)
+        typical = found.get(TYPICAL, [None])[0]
+        picked = extreme(found, pick)
+        if pick == "range":
+            worst = f"{number(picked[0] * scale, 3)} to {number(picked[1] * scale, 3)} {unit}"
+            where = "over the corners"
+        else:
+            worst, where = f"{number(picked[0] * scale, 4)} {unit}", picked[1]
+        extra_rows.append([words, f"{number(typical * scale, 4)} {unit}" if typical is not None
+                           else "", worst, where, "model" if bench == "model"
+                           else "extracted core"])
+
+    area_rows = []
+    total = 0.0
+    for cell in DRAWN:
+        area = drawn_area(signoff_dir, cell)
+        total += area
+        area_rows.append([f"``{cell}``", f"{area:,.0f}", "drawn layout, bounding box"])
+    for cell in ESTIMATED:
+        area = estimated_area(cell, root)
+        total += area
+        area_rows.append([f"``{cell}``", f"{area:,.0f}", "floorplan estimate"])
+    area_rows.append(["sum of the blocks", f"{total:,.0f}", "wiring between blocks excluded"])
+
+    lines = [f".. Written by nepreg/datasheet.py from {run_name}. Do not edit: run it again.", "",
+             "Electrical characteristics", "--------------------------", "",
+             f"Every figure is from {run_name}.", ""]
+    lines += rst_table(header, characteristic_rows, [22, 14, 12, 12, 20, 12, 10])
+    lines += ["Other figures", "-------------", "",
+              "The benches print these beside the rows, in the same run.", ""]
+    lines += rst_table(["Figure", "At tt", "Worst or range", "Where", "Source"], extra_rows)
+    lines += ["Error budget", "------------", "",
+              "Each term is referred to the output, with the reference excluded. Systematic terms "
+              "are the worst over the corners, 2.7 to 3.6 V and both loads; mismatch terms are "
+              "untrimmed, from fixed-seed runs at tt.", ""]
+    lines += rst_table(["Term", "Kind", "Share", "Where", "Source"], budget_rows(spec))
+    lines += ["Area", "----", "",
+              "Area is reported only. The drawn cells give their layout's bounding box and the "
+              "others the outline that their floorplan estimate places.", ""]
+    lines += rst_table(["Block", "Area (um2)", "Basis"], area_rows)
+    Path(doc_path).write_text("\n".join(lines))
+    print(f"datasheet: wrote {doc_path}")
+
+    if readme_path:
+        readme = Path(readme_path).read_text()
+        if README_START not in readme or README_END not in readme:
+            raise DatasheetError(f"{readme_path} has no results markers")
+        table = "\n".join(markdown_table(header, characteristic_rows))
+        start = readme.index(README_START) + len(README_START)
+        end = readme.index(README_END)
+        Path(readme_path).write_text(readme[:start] + "\n" + table + "\n" + readme[end:])
+        print(f"datasheet: wrote the results table of {readme_path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nepreg.datasheet",
+                                     description="Write the datasheet's tables and the README's "
+                                                 "results from a sign-off run.")
+    parser.add_argument("--signoff", default="build/signoff",
+                        help="folder of the sign-off runs (default build/signoff)")
+    parser.add_argument("--run", required=True, help="words that name the run, for the tables")
+    parser.add_argument("--doc", default="doc/datasheet_tables.rst")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    try:
+        write_tables(Path(args.signoff) / "nepreg" / "spec", args.signoff, args.run, args.doc,
+                     args.readme)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

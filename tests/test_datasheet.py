@@ -1,0 +1,79 @@
+# Datasheet table tests
+
+from pathlib import Path
+
+import pytest
+
+from nepreg import datasheet
+from nepreg.datasheet import DatasheetError, Row
+
+CASES = Path(__file__).parent / "cases"
+MARGIN_ROW = Row("phase_margin_light", "loop.pm_light_deg", low=45, unit="deg")
+ERROR_ROW = Row("systematic_error_light", "dc.error_light_mv", low=-20, high=20, unit="mV")
+
+
+def test_rows_of_the_configuration_include_the_locked_ones():
+    rows = {row.name: row for row in datasheet.read_rows()}
+    print(f"datasheet: {len(rows)} rows")
+    assert rows["phase_margin_light"].low == 45
+    assert not rows["phase_margin_light"].project
+    assert rows["model_vout"].project
+    assert rows["output_noise"].stretch
+
+
+def test_margin_to_the_nearest_bound():
+    assert datasheet.margin(ERROR_ROW, 0.5) == pytest.approx(19.5)
+    assert datasheet.margin(ERROR_ROW, -3.0) == pytest.approx(17.0)
+    assert datasheet.margin(MARGIN_ROW, 40.0) == pytest.approx(-5.0)
+
+
+def test_summary_picks_typical_and_worst_in_both_orders():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    for ordered in (values["phase_margin_light"], list(reversed(values["phase_margin_light"]))):
+        summary = datasheet.summarise(MARGIN_ROW, ordered)
+        assert summary.typical == 62.5
+        assert summary.worst == 55.3
+        assert summary.worst_where == "fast_hot"
+        assert summary.margin == pytest.approx(10.3)
+
+
+def test_summary_at_typical_keeps_the_one_nearest_its_bound():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")["systematic_error_light"]
+    summary = datasheet.summarise(ERROR_ROW, values)
+    assert summary.typical == -0.074
+    assert summary.worst == 0.089
+
+
+def test_sample_rows_count_as_typical():
+    assert datasheet.corner_of("tt, 3sigma of 50 samples") == "tt"
+    assert datasheet.corner_of("fast_hot temp=125 vdd=3.6") == "fast_hot"
+
+
+def test_garbled_values_fail():
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_values(CASES / "datasheet_garbled.csv")
+
+
+def test_missing_values_fail():
+    with pytest.raises(DatasheetError, match="missing values"):
+        datasheet.read_values(CASES / "datasheet_absent.csv")
+
+
+def test_printed_figures_by_corner():
+    found = datasheet.printed(CASES / "datasheet_run", "model", "gain_light_mv")
+    assert found == {"fast_hot": [0.05], "tt": [0.02]}
+    assert datasheet.extreme(found, "max") == (0.05, "fast_hot")
+    assert datasheet.extreme(found, "min") == (0.02, "tt")
+    assert datasheet.extreme(found, "range") == (0.02, 0.05)
+
+
+def test_figure_never_printed_fails():
+    with pytest.raises(DatasheetError, match="printed no spread_mv"):
+        datasheet.printed(CASES / "datasheet_run", "model", "spread_mv")
+
+
+def test_limit_words():
+    assert datasheet.limit_text(ERROR_ROW) == "±20 mV"
+    assert datasheet.limit_text(MARGIN_ROW) == "at least 45 deg"
+    assert datasheet.limit_text(Row("vout", "x", low=1.764, high=1.836, unit="V")) == \
+        "1.764 to 1.836 V"

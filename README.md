@@ -73,37 +73,12 @@ the worst figure's distance to the limit.
 Netlists: "extracted core" means `nepreg_ea`, `nepreg_comp` and `nepreg_divider` extracted with
 the other leaves on estimated wires.
 
-| Row | Limit | At tt | Worst | Where | Margin | Netlist |
-|---|---|---|---|---|---|---|
-| function_typical | 1.764 to 1.836 V | 1.8000 V | | tt only | 36 mV | extracted core |
-| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot | 36 mV | extracted core |
-| systematic_error_light | ±20 mV | 0.074 mV | 0.089 mV | fast_hot, 125 C, 3.6 V | 19.9 mV | extracted core |
-| systematic_error_heavy | ±20 mV | 0.031 mV | 0.039 mV | fast_hot, 125 C, 3.6 V | 20.0 mV | extracted core |
-| mismatch_error | at most 18 mV | 9.7 mV (3 sigma about the mean, 50 samples) | | tt only | 8.8 mV | extracted core |
-| regulation_low_supply | ±18 mV | | -0.0015 mV | slow_cold only | 18.0 mV | extracted core |
-| phase_margin_light | at least 45 deg | 62.5 deg | 55.3 deg | fast_hot | 10.3 deg | extracted core |
-| phase_margin_heavy | at least 45 deg | 80.4 deg | 78.3 deg | fast_hot | 33.3 deg | extracted core |
-| load_step_undershoot | at most 150 mV | 80.9 mV | 110.6 mV | slow_hot_low_supply | 39.4 mV | extracted core |
-| startup_time | at most 20 us | 7.84 us | 10.67 us | slow_cold | 9.3 us | extracted core |
-| bias_startup_time | at most 20 us | 5.29 us | 6.66 us | slow_cold_rc_low | 13.3 us | extracted core |
-| psrr_10k | at least 35 dB | 43.1 dB | 40.5 dB | slow_cold | 5.5 dB | extracted core |
-| quiescent_current | at most 100 uA | 67.0 uA | | tt only | 33.0 uA | extracted core |
-| power_up_peak (project row) | at most 1.98 V | 1.926 V | 1.940 V | fast_hot, 5 us ramp | 40 mV | extracted core |
-| saturation_headroom (project row) | at least 50 mV | 157.8 mV | 75.2 mV | fast_hot, 0.05 mA | 25.2 mV | extracted core |
-| psrr_1m (stretch) | at least 20 dB | 4.6 dB | 3.2 dB | slow_hot_low_supply | unmet by 16.8 dB | extracted core |
-| model_dc_agreement | ±3 mV | not measured | | the model is not built | | none |
-| output_noise (stretch) | at most 60 uV rms | not measured | | the model is not built | | none |
+<!-- results: written by nepreg/datasheet.py from the last sign-off run -->
+<!-- end of results -->
 
-The benches print more figures than the rows judge. From the same run:
-
-| Figure | At tt | Worst or range | Where |
-|---|---|---|---|
-| crossover at 0.05 mA | 0.92 MHz | 0.70 to 1.16 MHz | over the corners |
-| output pole at 0.05 mA | 1.63 MHz | 1.17 MHz | fast_hot_rc_high |
-| gain margin at 0.05 mA | 14.7 dB | 12.8 dB | fast_hot |
-| load release overshoot | 94.5 mV | 127.8 mV (1.928 V peak) | slow_hot_low_supply |
-| peak output at start-up (10 us ramp) | 1.910 V | 1.916 V | slow_cold_rc_low |
-| `vin` when the bias reaches 90% | 1.75 V | 1.80 V | slow_cold_rc_low |
+"Model" means the error model of `nepreg/model.py`, whose parameters come from block runs at the
+same corner. The datasheet, `doc/datasheet.rst`, adds the figures that the
+benches print beside the rows, the error budget, the curves and the areas.
 
 The estimated and the extracted netlists are compared in `doc/phase_margins.rst` (the phase
 margins differ by at most 0.6 deg at every corner and load) and `doc/extraction.rst`, with the
