@@ -120,7 +120,8 @@ These targets stay outside CI and record their results under `doc/`:
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
 | `make schematic-pictures` | a picture of each leaf schematic, exported by xschem as SVG and converted by ImageMagick | `doc/schematic_*.png` |
-| `make plots` | the `loop`, `psrr`, `step` and `startup` benches at tt under `build/plots/`, and the datasheet's curves from them and from the run of `make mismatch300` (the noise plot waits for the model bench) | `doc/plot_*.png`, `doc/plots.rst` |
+| `make model-mismatch300` | `make mismatch300`, then the model bench at tt with 300 samples of the amplifier and of the divider | `doc/model_mismatch300.rst` |
+| `make plots` | the `loop`, `psrr`, `step`, `startup` and `model` benches at tt under `build/plots/`, and the datasheet's curves from them and from the run of `make mismatch300` | `doc/plot_*.png`, `doc/plots.rst` |
 
 ## Tools
 
