@@ -553,7 +553,7 @@ def write_record(doc, model_run, transistor_run, samples, beta, v_ref, date):
         "     - 3 sigma (mV)",
         f"   * - Model, amplifier offset (sigma {1e6 * sigma(offsets):.1f} uV at fb)",
         f"     - {1e3 * offset:.2f}",
-        f"   * - Model, divider ratio (sigma {1e6 * sigma(ratios):.1f} ppm in beta)",
+        f"   * - Model, divider ratio (sigma {sigma(ratios):.3g} in beta)",
         f"     - {1e3 * divider:.2f}",
         "   * - Model, both",
         f"     - {1e3 * total:.2f}",
