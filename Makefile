@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 WIRED := $(CELLS:%=build/wired/%.spice) build/wired/nepreg_wires.spice
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 model-mismatch300 compare pictures schematic-pictures plots clean
+.PHONY: all netlists wired layout typical test pytest signoff check-startup size mismatch300 model-mismatch300 compare pictures schematic-pictures plots datasheet clean
 .DELETE_ON_ERROR:
 
 all: wired typical
@@ -97,6 +97,11 @@ model-mismatch300: wired layout mismatch300
 	signoff sim build/model300.toml model --corner tt --out $(MODEL300)
 	$(PYTHON) -m nepreg.model --samples 300 --record $(MODEL300)/spec/model/tt build/mismatch300 \
 	  doc/model_mismatch300.rst
+
+# tables of doc/datasheet.rst and the README's results from the last sign-off run in build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"...\""; exit 1; }
+	$(PYTHON) -m nepreg.datasheet --run "$(RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -s -p no:cacheprovider tests

@@ -104,7 +104,9 @@ Each figure carries a source tag:
 - **model**: the error model of ``nepreg/model.py``, described below, whose parameters come
   from block runs at the same corner.
 
-Mismatch figures are untrimmed, because the regulator has no trim.
+Mismatch figures are untrimmed, because the regulator has no trim. The figure of
+``mismatch_error`` is the upper end of the band, the mean plus 3 sigma over 50 samples, and the
+error budget gives the 3 sigma about the mean.
 
 .. include:: datasheet_tables.rst
 

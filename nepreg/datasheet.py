@@ -34,6 +34,15 @@ EXTRA = [
      "max"),
 ]
 
+# Output noise from 10 Hz to 100 kHz: (figure, words, source)
+NOISE = [
+    ("noise_uvrms", "model, total", "model"),
+    ("noise_amplifier_uvrms", "model, amplifier", "model"),
+    ("noise_divider_uvrms", "model, divider", "model"),
+    ("noise_bias_uvrms", "model, bias", "model"),
+    ("noise_transistors_uvrms", "whole regulator, .noise", "extracted core"),
+]
+
 
 class DatasheetError(Exception):
     pass
@@ -219,10 +228,11 @@ def row_words(summary):
     unit = f" {row.unit}" if row.unit else ""
     name = row.name + (" (stretch)" if row.stretch else "") + (" (project row)" if row.project
                                                                  else "")
-    typical = f"{number(summary.typical)}{unit}" if summary.typical is not None else "not run"
+    typical = (f"{number(summary.typical, 5)}{unit}" if summary.typical is not None
+               else "not judged at tt")
     worst_margin = (f"{number(summary.margin, 3)}{unit}" if summary.margin >= 0
                     else f"unmet by {number(-summary.margin, 3)}{unit}")
-    return [name, limit_text(row), typical, f"{number(summary.worst)}{unit}",
+    return [name, limit_text(row), typical, f"{number(summary.worst, 5)}{unit}",
             summary.worst_where, worst_margin, source_tag(row)]
 
 
@@ -243,13 +253,16 @@ def markdown_table(header, rows):
     return lines
 
 
-def budget_rows(spec):
-    """Each term's share of the output error, referred to the output."""
+def share(value):
+    return f"{value:.3g} mV"
+
+
+def budget_rows(spec, values, run):
+    """Each term's share of the output error, referred to the output, and the totals."""
     def worst_of(figure):
         found = printed(spec, "model", figure)
-        value, corner = max(((value, corner) for corner, values in found.items()
-                             for value in values), key=lambda pair: abs(pair[0]))
-        return value, corner
+        return max(((value, corner) for corner, values in found.items() for value in values),
+                   key=lambda pair: abs(pair[0]))
 
     def at_typical(figure):
         found = printed(spec, "model", figure)
@@ -264,12 +277,48 @@ def budget_rows(spec):
                           ("gain_heavy_mv", "finite loop gain at 5 mA"),
                           ("spread_mv", "spread over load and supply (2.7 to 3.6 V)")):
         value, corner = worst_of(figure)
-        rows.append([words, "worst case", f"{number(value, 3)} mV", corner, "model"])
+        rows.append([words, "worst case", share(value), corner, "model"])
+
+    # Systematic totals
+    vout, corner = worst_of("vout_v")
+    rows.append(["systematic total, model's output less 1.8 V", "worst case",
+                 share(1e3 * (vout - 1.8)), corner, "model"])
+    systematic = [(value, where) for name in ("systematic_error_light", "systematic_error_heavy")
+                  for where, value in values[name]]
+    value, where = max(systematic, key=lambda pair: abs(pair[0]))
+    rows.append(["systematic total, transistors", "worst case", share(value), where,
+                 "extracted core"])
+    value, corner = worst_of("dc_delta_mv")
+    rows.append(["model less transistors", "worst case", share(value), corner, "model"])
+
+    # Matching
     for figure, words in (("offset_3sigma_mv", "amplifier input offset, mismatch"),
                           ("divider_3sigma_mv", "divider ratio, mismatch"),
                           ("mismatch_3sigma_mv", "mismatch, both terms")):
-        rows.append([words, "3 sigma, 50 samples of the block", f"{number(at_typical(figure), 3)} mV",
+        rows.append([words, "3 sigma, 50 samples of the block", share(at_typical(figure)),
                      TYPICAL, "model"])
+    rows.append(["mismatch, transistors", "3 sigma about the mean, 50 samples",
+                 share(transistor_three_sigma(run)), TYPICAL, "extracted core"])
+    return rows
+
+
+def transistor_three_sigma(run, samples=50):
+    from nepreg.mismatch import MismatchError, read_samples, spread
+
+    try:
+        return spread(read_samples(run, samples, ["error_light_mv"])["error_light_mv"]) \
+            .three_sigma
+    except MismatchError as error:
+        raise DatasheetError(str(error))
+
+
+def noise_rows(spec):
+    rows = []
+    for figure, words, source in NOISE:
+        found = printed(spec, "model", figure)
+        value, corner = extreme(found, "max")
+        rows.append([words, f"{found[TYPICAL][0]:.1f} uV rms" if TYPICAL in found else "",
+                     f"{value:.1f} uV rms", corner, source])
     return rows
 
 
@@ -295,9 +344,10 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
             where = "over the corners"
         else:
             worst, where = f"{number(picked[0] * scale, 4)} {unit}", picked[1]
+        source = "model" if bench == "model" and not figure.startswith("noise_transistors") \
+            else "extracted core"
         extra_rows.append([words, f"{number(typical * scale, 4)} {unit}" if typical is not None
-                           else "", worst, where, "model" if bench == "model"
-                           else "extracted core"])
+                           else "", worst, where, source])
 
     area_rows = []
     total = 0.0
@@ -322,7 +372,12 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
               "Each term is referred to the output, with the reference excluded. Systematic terms "
               "are the worst over the corners, 2.7 to 3.6 V and both loads; mismatch terms are "
               "untrimmed, from fixed-seed runs at tt.", ""]
-    lines += rst_table(["Term", "Kind", "Share", "Where", "Source"], budget_rows(spec))
+    lines += rst_table(["Term", "Kind", "Share", "Where", "Source"],
+                       budget_rows(spec, values, Path(spec).parent))
+    lines += ["Output noise", "------------", "",
+              "Noise from 10 Hz to 100 kHz at 0.05 mA and the corner's supply, with the reference "
+              "and its 10 kOhm excluded.", ""]
+    lines += rst_table(["Share", "At tt", "Worst", "Where", "Source"], noise_rows(spec))
     lines += ["Area", "----", "",
               "Area is reported only. The drawn cells give their layout's bounding box and the "
               "others the outline that their floorplan estimate places.", ""]

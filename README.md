@@ -62,18 +62,39 @@ pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration, run by `make signoff`
-on 2026-12-25 on this tree, with the whole circuit simulated as transistors in ngspice. The
-drawn cells run their extracted layouts (capacitance only), and the other leaves and the level
-above run their schematics with estimated wires. The worst case is over seven corners: the
+Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of commit 51cff98
+on 2026-12-25, with the whole circuit simulated as transistors in ngspice. The drawn cells run
+their extracted layouts (capacitance only), and the other leaves and the level above run their
+schematics with estimated wires ("extracted core"). The worst case is over seven corners: the
 specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V and 125 C with high
 R and C, ss at 2.7 V and -40 C with low R and C, ss and ff at 2.7 V and 125 C). The margin is
-the worst figure's distance to the limit.
-
-Netlists: "extracted core" means `nepreg_ea`, `nepreg_comp` and `nepreg_divider` extracted with
-the other leaves on estimated wires.
+the worst figure's distance to the nearest limit. The figure of `mismatch_error` is the upper
+end of the band, the mean plus 3 sigma over 50 samples.
 
 <!-- results: written by nepreg/datasheet.py from the last sign-off run -->
+| Row | Limit | At tt | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| function_typical | 1.764 to 1.836 V | 1.8000 V | 1.8000 V | tt | 0.0360 V | extracted core |
+| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot | 0.0359 V | extracted core |
+| systematic_error_light | ±20 mV | 0.074484 mV | 0.088780 mV | fast_hot temp=125 vdd=3.6 | 19.9 mV | extracted core |
+| systematic_error_heavy | ±20 mV | 0.031372 mV | 0.038995 mV | fast_hot temp=125 vdd=3.6 | 20.0 mV | extracted core |
+| mismatch_error | at most 18 mV | 9.2091 mV | 9.2091 mV | tt, 3sigma of 50 samples | 8.79 mV | extracted core |
+| regulation_low_supply | ±18 mV | not judged at tt | -0.0014912 mV | slow_cold | 18.0 mV | extracted core |
+| phase_margin_light | at least 45 deg | 62.533 deg | 55.304 deg | fast_hot | 10.3 deg | extracted core |
+| phase_margin_heavy | at least 45 deg | 80.389 deg | 78.304 deg | fast_hot | 33.3 deg | extracted core |
+| load_step_undershoot | at most 150 mV | 80.892 mV | 110.60 mV | slow_hot_low_supply | 39.4 mV | extracted core |
+| startup_time | at most 20 us | 7.8420 us | 10.667 us | slow_cold | 9.33 us | extracted core |
+| bias_startup_time | at most 20 us | 5.2929 us | 6.6622 us | slow_cold_rc_low | 13.3 us | extracted core |
+| psrr_10k | at least 35 dB | 43.109 dB | 40.540 dB | slow_cold | 5.54 dB | extracted core |
+| psrr_1m (stretch) | at least 20 dB | 4.6349 dB | 3.2076 dB | slow_hot_low_supply | unmet by 16.8 dB | extracted core |
+| quiescent_current | at most 100 uA | 66.966 uA | 66.966 uA | tt | 33.0 uA | extracted core |
+| model_dc_agreement | ±3 mV | -0.032948 mV | -0.039121 mV | fast_hot | 2.96 mV | model |
+| output_noise (stretch) | at most 60 uV rms | 29.214 uV rms | 34.807 uV rms | slow_hot_low_supply | 25.2 uV rms | model |
+| power_up_peak (project row) | at most 1.98 V | 1.9258 V | 1.9404 V | fast_hot | 0.0396 V | extracted core |
+| saturation_headroom (project row) | at least 50 mV | 157.83 mV | 75.230 mV | fast_hot | 25.2 mV | extracted core |
+| model_vout (project row) | 1.764 to 1.836 V | 1.8000 V | 1.8000 V | fast_hot | 0.0360 V | model |
+| model_mismatch_3sigma (project row) | at most 18 mV | 9.5222 mV | 9.5222 mV | tt | 8.48 mV | model |
+| poly_resistor_noise (project row) | 0.9 to 1.5 | 1.00000 | 1.00000 | tt | 0.1000 | model |
 <!-- end of results -->
 
 "Model" means the error model of `nepreg/model.py`, whose parameters come from block runs at the
@@ -88,9 +109,11 @@ samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for 
 12.1 mV, against a 3 sigma of 9.7 mV from the 50 samples of the sign-off row. Both runs
 simulate the extracted core.
 
-The open items are listed in `signoff/pending`, which CI prints. The last line of the run of
-`signoff/nepreg.toml` reads SIGNOFF OPEN because the model's row has no figure yet, so the IP
-is not signed off. The three drawn cells' own configurations end SIGNOFF PASS.
+The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI
+prints, still holds the unmet stretch row `psrr_1m` (3.2 dB against 20 dB, no design attempt)
+and three notes on files that only the lock's owner can change: the tool notes' claim about
+short resistors and LVS, the unbounded lower end of `mismatch_error`, and what the tool notes
+miss about xschem.
 
 ## Building and testing
 
@@ -104,8 +127,12 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
     make test
 
 `.ci/run` installs what the build needs, runs `make test` and prints `signoff/pending`. On a
-fresh clone on 8 cores, with an empty HOME, it took 87 to 125 s in four runs of 2026-12-25 (about 30 s of
-pytest, the rest the four sign-off runs with their planted faults), apt and pip included.
+fresh clone on 8 cores, with an empty HOME, it took 310 s on 2026-12-25 (about 25 s of pytest,
+88 s of the regulator's rows, 175 s of its five planted faults, the rest the build and the drawn
+cells' runs), apt and pip included.
+
+After a sign-off run, `make datasheet RUN="words naming the run"` writes the datasheet's tables
+(`doc/datasheet_tables.rst`) and the results table above from `build/signoff`.
 
 A chip that integrates the regulator places `xschem/nepreg.sym`, which netlists to
 `x1 vin vss ref out nepreg`. The symbol has no schematic behind it (`default_schematic=ignore`),
@@ -146,8 +173,8 @@ These targets stay outside CI and record their results under `doc/`:
 | `spice/` | `nepreg.spice`, the hand-written level above the leaves |
 | `layout/` | the Magic Tcl script of each drawn cell |
 | `floorplan/` | a floorplan for each leaf and one for the top level (format in `doc/floorplan.rst`) |
-| `nepreg/` | the netlist check, the wire estimator, the bench measurements, the sizing sweep, the mismatch summary, the comparison, the layout and schematic pictures and the datasheet plots |
-| `benches/` | ngspice decks, one for each bench of the sign-off configuration |
+| `nepreg/` | the netlist check, the wire estimator, the bench measurements, the error model, the sizing sweep, the mismatch summary, the comparison, the layout and schematic pictures, the datasheet plots and the datasheet's tables |
+| `benches/` | ngspice decks, one for each bench of the sign-off configuration, and under `benches/model/` the block decks that the model runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the floorplan format, the sizing sweep, the mismatch run, the comparisons, the layout and schematic pictures and the datasheet plots |
+| `doc/` | the datasheet with its tables and plots, the design review, the design failures, the floorplan format, the sizing sweep, the mismatch runs, the comparisons and the layout and schematic pictures |
