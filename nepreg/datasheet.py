@@ -1,7 +1,6 @@
 # Datasheet figures from a sign-off run
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -9,6 +8,8 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from nepreg.size import SizeError, corner_of, read_values as read_size_values
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nepreg.toml"
@@ -90,26 +91,11 @@ def read_rows(config=CONFIG, root=PROJECT_ROOT):
 
 
 def read_values(path):
-    """values.csv of a sign-off run: every figure of every row, with where it was measured."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing values {path}")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} lacks the row, where and value columns")
-        for number, record in enumerate(reader, start=2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path} line {number}: {record['value']!r} is not a number")
-            values.setdefault(record["row"], []).append((record["where"], value))
-    return values
-
-
-def corner_of(where):
-    return where.split(",")[0].split()[0]
+    """values.csv of a sign-off run: {row: [(where, value)]}."""
+    try:
+        return read_size_values(path)
+    except SizeError as error:
+        raise DatasheetError(str(error))
 
 
 def margin(row, value):

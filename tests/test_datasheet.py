@@ -55,7 +55,7 @@ def test_garbled_values_fail():
 
 
 def test_missing_values_fail():
-    with pytest.raises(DatasheetError, match="missing values"):
+    with pytest.raises(DatasheetError, match="values file not found"):
         datasheet.read_values(CASES / "datasheet_absent.csv")
 
 

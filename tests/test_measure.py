@@ -17,27 +17,10 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from nepreg import measure  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 
 # file and CLI helpers
-
-def write_wrdata(path, scale_name, scale, vectors):
-    """Write columns the way ngspice wrdata does, complex vectors as two columns."""
-    names = [scale_name]
-    columns = [np.asarray(scale, dtype=float)]
-    for name, values in vectors:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values.astype(float))
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
-
 
 def run_cli(kind, directory, *options, use_env=False):
     command = [sys.executable, "-m", "nepreg.measure", kind, *options]

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from nepreg import plots  # noqa: E402
 from nepreg.measure import MeasureError  # noqa: E402
 from nepreg.plots import PlotError  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 CELLS = """* The cells of bench step
@@ -27,22 +28,6 @@ CELLS = """* The cells of bench step
 .subckt nepreg_divider out fb vss
 .ends
 """
-
-
-def write_wrdata(path, scale_name, scale, vectors):
-    """Columns as ngspice's wrdata writes them, a complex vector as two."""
-    names, columns = [scale_name], [np.asarray(scale, dtype=float)]
-    for name, values in vectors:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values.astype(float))
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in zip(*columns)]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def png_size(path):
