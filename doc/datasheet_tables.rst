@@ -363,3 +363,6 @@ Area is reported only. The drawn cells give their layout's bounding box and the 
    * - sum of the blocks
      - 104,324
      - wiring between blocks excluded
+   * - whole regulator
+     - 453,313
+     - outline of the top floorplan, blocks at their floorplan estimates in rows, with the empty space that rows of unequal width leave

@@ -182,6 +182,13 @@ def estimated_area(cell, root=PROJECT_ROOT):
     return plan.width * plan.height
 
 
+def top_area(root=PROJECT_ROOT):
+    from nepreg.estimate import default_tech_path, estimate_top, read_tech
+
+    plan = estimate_top(Path(root) / "floorplan" / "nepreg.fp", read_tech(default_tech_path())).plan
+    return plan.width * plan.height
+
+
 # Text
 
 def number(value, digits=4):
@@ -346,6 +353,9 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
         total += area
         area_rows.append([f"``{cell}``", f"{area:,.0f}", "floorplan estimate"])
     area_rows.append(["sum of the blocks", f"{total:,.0f}", "wiring between blocks excluded"])
+    area_rows.append(["whole regulator", f"{top_area(root):,.0f}",
+                      "outline of the top floorplan, blocks at their floorplan estimates in rows, "
+                      "with the empty space that rows of unequal width leave"])
 
     lines = [f".. Written by nepreg/datasheet.py from {run_name}. Do not edit: run it again.", "",
              "Electrical characteristics", "--------------------------", "",
