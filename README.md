@@ -107,7 +107,9 @@ reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 30
 samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for the error at
 0.05 mA a sigma of 3.67 mV, a 3 sigma of 11.0 mV about the mean and a range of -10.2 to
 12.1 mV, against a 3 sigma of 9.7 mV from the 50 samples of the sign-off row. Both runs
-simulate the extracted core.
+simulate the extracted core. The model's own 300 samples of the amplifier and of the divider
+(`make model-mismatch300`, `doc/model_mismatch300.rst`, 2026-12-25) give a 3 sigma of
+10.67 mV, 0.968 times the transistors' 11.02 mV.
 
 The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI
 prints, still holds the unmet stretch row `psrr_1m` (3.2 dB against 20 dB, no design attempt)
