@@ -164,7 +164,7 @@ systematic error is a fraction of a millivolt at every corner, so that row alone
 good model from one that returns twice the reference. Two more rows give the model teeth:
 ``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
 fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
-layout alike) moves it to 1.543 V. ``model_mismatch_3sigma`` gives the output's 3 sigma from 50
+layout alike) moves it to 1.543 V in the sign-off run of commit 51cff98. ``model_mismatch_3sigma`` gives the output's 3 sigma from 50
 fixed-seed runs of the amplifier alone (its input offset) and of the divider alone (its ratio),
 
 .. math::
@@ -190,7 +190,8 @@ to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise
 One such device exists, ``MSN`` of the bias, which holds ``su`` low once the bias runs. Its
 drain reaches only the weak pull-up and the gates of ``MSU`` and ``MIN``, which are off, and its
 share of the output noise at 1 kHz is at most 3.2e-15 V/sqrt(Hz) (fast_hot) against a total near
-2e-7 V/sqrt(Hz), in the model run of 2026-12-25 at every corner.
+2e-7 V/sqrt(Hz), read from ``signoff sim signoff/nepreg.toml model`` at all seven corners on
+2026-12-25.
 
 Curves
 ------

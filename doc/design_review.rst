@@ -78,7 +78,8 @@ Findings on the plan
        output at the pass gate's voltage.
      - systematic_error_light at every corner, 2.7 to 3.6 V and -40 to 125 C. The model bench
        prints the amplifier's gain at the pass gate's voltage (``amplifier_gain_db``, 77.2 dB
-       at least, fast_hot) and its balance point (``balance_gate_v``).
+       at least, fast_hot, in the sign-off run of commit 51cff98) and its balance point
+       (``balance_gate_v``).
    * - 8
      - Each divider unit's poly heads add mismatch that length does not shrink, 19.3 mV at
        3 sigma for 0.35 um units, and fifty samples estimate sigma only within 0.8 to 1.2.
@@ -197,7 +198,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
        a row on the model's predicted output.
      - ``model_mismatch_3sigma`` at tt with a goal on its ratio to ``mismatch_error`` (0.75
        to 1.33), ``model_vout`` at every corner, and the fault ``divider_off_centre_model``,
-       which moves the model's output to 1.543 V.
+       which moves the model's output to 1.543 V in the sign-off run of commit 51cff98.
    * - 20
      - The leaf schematics are typed out by a writer from Python descriptions, so they show no
        topology.
