@@ -174,8 +174,9 @@ Error model and schematics
    * - The first amplifier deck of the model swept ``fb`` with the gate free and took 4 minutes
        for one supply at one corner.
      - With the kit's compatibility mode (``ngbehavior=hsa``), ngspice fell back to dynamic
-       gmin stepping at every point of a high-gain DC sweep; without it the same sweep ran in
-       half a second, but the floor current then differed by 0.14%, so the mode stays.
+       gmin stepping at every point of a high-gain DC sweep. In scratch runs at slow_cold the
+       same sweep without the mode took half a second, but the floor current then differed by
+       0.14%, so the mode stays.
      - The gate is held by a source and ``fb`` is swept over about 1 mV around a first-order
        estimate of the point where that source carries no current. One amplifier run takes
        about 1.5 s.
