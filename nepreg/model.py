@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from nepreg.measure import MeasureError, read_wrdata
+from nepreg.mismatch import VALUE_PATTERN, MismatchError, read_samples, spread
+
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 DECKS = PROJECT_ROOT / "benches" / "model"
 
@@ -41,8 +44,6 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdg
 # Each MOS device's noise generators; the device's own entry has none of these suffixes
 MOS_GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
                   "rd", "rg", "rs"}
-
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class ModelError(Exception):
@@ -82,7 +83,6 @@ class Operating:
     v_gate: float      # pass gate voltage (V)
     v_balance: float   # amplifier's balance point (V)
     gain: float        # amplifier gain at the pass gate's voltage
-    gm: float          # pass device transconductance (S)
 
 
 # Equations
@@ -150,11 +150,10 @@ def worst(values):
 
 
 def sigma(values):
-    values = list(values)
-    if len(values) < 2:
-        raise ModelError("a spread needs at least two samples")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    try:
+        return spread(list(values)).sigma
+    except MismatchError as error:
+        raise ModelError(str(error))
 
 
 # Reading ngspice output
@@ -163,7 +162,7 @@ def read_values(text, names):
     """Every value printed as 'name = value' for the names asked, in order of appearance."""
     found = {name: [] for name in names}
     for line in text.splitlines():
-        match = VALUE_LINE.match(line)
+        match = VALUE_PATTERN.match(line)
         if match and match.group(1) in found:
             try:
                 found[match.group(1)].append(float(match.group(2)))
@@ -175,28 +174,19 @@ def read_values(text, names):
     return found
 
 
-def read_table(path, columns):
-    """wrdata output with vector names: a list of rows of the named columns after the scale."""
+def read_table(path, columns, scale):
+    """wrdata output with vector names: rows of the scale and the named columns."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"missing table {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ModelError(f"empty table {path}")
-    header = lines[0]
-    if header[1:] != columns:
-        raise ModelError(f"{path.name} has columns {header[1:]}, expected {columns}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise ModelError(f"{path.name} line {number} has {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path.name} line {number} is not numeric")
-    if len(rows) < 2:
-        raise ModelError(f"{path.name} has fewer than two rows")
-    return rows
+    try:
+        table = read_wrdata(path, scale)
+    except MeasureError as error:
+        raise ModelError(str(error))
+    if list(table.vectors) != columns:
+        raise ModelError(f"{path.name} has columns {list(table.vectors)}, expected {columns}")
+    return [[float(x), *(float(table.vectors[name][k]) for name in columns)]
+            for k, x in enumerate(table.scale)]
 
 
 def zero_crossing(xs, ys):
@@ -305,14 +295,14 @@ def run_amplifier(runner, name, supply, gate, bracket=BRACKET_NOMINAL, header_te
     folder, log = runner.run("amplifier.sp", name, amplifier_settings(supply, gate, bracket),
                              header_text=header_text)
     values = read_values(log, ["floor_current_a", "mirror_v"])
-    rows = read_table(folder / "amplifier.dat", ["i(vgate)", "v(xea.md)"])
+    rows = read_table(folder / "amplifier.dat", ["i(vgate)", "v(xea.md)"], "v-sweep")
     return amplifier_point(rows, gate), values["floor_current_a"][0], values["mirror_v"][0]
 
 
 def run_divider(runner, name, header_text=None):
     folder, log = runner.run("divider.sp", name, header_text=header_text)
     values = read_values(log, ["divider_ratio", "divider_current_a"])
-    noise = read_table(folder / "divider_noise.dat", ["onoise_spectrum"])
+    noise = read_table(folder / "divider_noise.dat", ["onoise_spectrum"], "frequency")
     return Divider(values["divider_ratio"][0], values["divider_current_a"][0]), noise
 
 
@@ -323,7 +313,6 @@ class CornerModel:
     v_ref: float
     divider: Divider
     floor: dict
-    balance: dict
     operating: list
 
 
@@ -337,19 +326,18 @@ def model_corner(runner, v_ref):
     pass_tables = {}
     for supply in SUPPLIES:
         pass_tables[supply] = (
-            read_table(folder / f"pass_{supply:g}_low.dat", ["i(vout)"]),
-            read_table(folder / f"pass_{supply:g}_high.dat", ["i(vout)"]),
+            read_table(folder / f"pass_{supply:g}_low.dat", ["i(vout)"], "v-sweep"),
+            read_table(folder / f"pass_{supply:g}_high.dat", ["i(vout)"], "v-sweep"),
         )
 
-    floor, balance, operating = {}, {}, []
+    floor, operating = {}, []
     for supply in SUPPLIES:
         print(f"model: amplifier at {supply:g} V", flush=True)
 
         # Find the balance point, where the output sits at the load mirror's diode voltage
-        first, floor[supply], mirror = run_amplifier(runner, f"amplifier_{supply:g}_first",
-                                                     supply, supply - 1.0)
+        _, floor[supply], mirror = run_amplifier(runner, f"amplifier_{supply:g}_first",
+                                                 supply, supply - 1.0)
         point, _, _ = run_amplifier(runner, f"amplifier_{supply:g}_balance", supply, mirror)
-        balance[supply] = point
 
         for load, load_current in LOADS.items():
             v_out = output_voltage(v_ref, point.fb - v_ref, 0.0, divider.ratio)
@@ -363,8 +351,8 @@ def model_corner(runner, v_ref):
                 supply=supply, load=load,
                 v_out=output_voltage(v_ref, v_os, v_gain, divider.ratio),
                 v_os=v_os, v_gain=v_gain, v_gate=gate, v_balance=point.gate,
-                gain=at_gate.gain, gm=device.gm))
-    return CornerModel(v_ref, divider, floor, balance, operating), divider_noise
+                gain=at_gate.gain))
+    return CornerModel(v_ref, divider, floor, operating), divider_noise
 
 
 # Noise
@@ -375,7 +363,7 @@ def aligned(frequencies, other, name):
         raise ModelError(f"{name} noise is on another frequency grid")
 
 
-def output_noise(corner, supply, divider_noise, amplifier_rows, quiet_rows):
+def output_noise(corner, divider_noise, amplifier_rows, quiet_rows):
     """Output density = sqrt(e_amp^2 + e_bias^2 + e_div^2) / beta, each referred to fb."""
     frequencies = [row[0] for row in divider_noise]
     aligned(frequencies, [row[0] for row in amplifier_rows], "amplifier")
@@ -523,8 +511,6 @@ def read_mismatch_record(path):
 
 
 def write_record(doc, model_run, transistor_run, samples, beta, v_ref, date):
-    from nepreg.mismatch import MismatchError, read_samples, spread
-
     offsets, ratios = read_mismatch_record(Path(model_run) / "model_mismatch.csv")
     if len(offsets) != samples:
         raise ModelError(f"the model's record holds {len(offsets)} samples, not {samples}")
@@ -624,7 +610,8 @@ def main(argv=None):
                                  extra={"nepreg.spice": top.replace("$ROOT", str(PROJECT_ROOT))})
         transistors = transistor_outputs(log)
         worst_delta, _ = dc_delta(corner.operating, transistors)
-        regulator_noise = read_table(folder / "regulator_noise.dat", ["onoise_spectrum"])
+        regulator_noise = read_table(folder / "regulator_noise.dat", ["onoise_spectrum"],
+                                     "frequency")
         devices = check_noise_shares(read_raw_point(folder / "regulator_noise_shares.raw"))
 
         # Noise of the blocks at the corner's supply
@@ -635,9 +622,9 @@ def main(argv=None):
         folder, log = runner.run("amplifier_noise.sp", "amplifier_noise",
                                  f".param supply={supply}\n.param fb={fb:.12g}\n")
         frequencies, total, shares = output_noise(
-            corner, supply, divider_noise,
-            read_table(folder / "amplifier_noise.dat", ["inoise_spectrum"]),
-            read_table(folder / "amplifier_quiet_noise.dat", ["inoise_spectrum"]))
+            corner, divider_noise,
+            read_table(folder / "amplifier_noise.dat", ["inoise_spectrum"], "frequency"),
+            read_table(folder / "amplifier_quiet_noise.dat", ["inoise_spectrum"], "frequency"))
         write_density(directory / "noise_density.csv", frequencies, total, shares,
                       regulator_noise)
         divider_resistance = V_NOMINAL / corner.divider.current

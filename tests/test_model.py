@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 
 def operating(supply, load, v_out):
     return Operating(supply=supply, load=load, v_out=v_out, v_os=0.0, v_gain=0.0, v_gate=2.0,
-                     v_balance=2.0, gain=1e4, gm=1e-3)
+                     v_balance=2.0, gain=1e4)
 
 
 # Output equation
@@ -108,7 +108,7 @@ def test_transistor_outputs_with_a_supply_missing_fail():
 # Block tables
 
 def test_amplifier_root_gain_and_mirror():
-    rows = model.read_table(CASES / "model_amplifier.dat", ["i(vgate)", "v(xea.md)"])
+    rows = model.read_table(CASES / "model_amplifier.dat", ["i(vgate)", "v(xea.md)"], "v-sweep")
     point = model.amplifier_point(rows, 2.4)
     assert point.fb == pytest.approx(0.9001, abs=1e-12)
     assert point.gain == pytest.approx(2000, rel=1e-6)
@@ -116,15 +116,15 @@ def test_amplifier_root_gain_and_mirror():
 
 
 def test_amplifier_without_a_zero_crossing_fails():
-    rows = model.read_table(CASES / "model_amplifier.dat", ["i(vgate)", "v(xea.md)"])
+    rows = model.read_table(CASES / "model_amplifier.dat", ["i(vgate)", "v(xea.md)"], "v-sweep")
     shifted = [[row[0], row[1] + 1.0, row[2]] for row in rows]
     with pytest.raises(ModelError, match="no zero crossing"):
         model.amplifier_point(shifted, 2.4)
 
 
 def test_pass_device_gate_gm_and_gds():
-    low = model.read_table(CASES / "model_pass_low.dat", ["i(vout)"])
-    high = model.read_table(CASES / "model_pass_high.dat", ["i(vout)"])
+    low = model.read_table(CASES / "model_pass_low.dat", ["i(vout)"], "v-sweep")
+    high = model.read_table(CASES / "model_pass_high.dat", ["i(vout)"], "v-sweep")
     device = model.pass_point(low, high, 5e-3)
     assert device.gate == pytest.approx(2.3 - 0.05 * math.log(5), abs=1e-9)
     assert device.gds == pytest.approx(0.01 * 5e-3 / 0.01, rel=1e-6)
@@ -135,17 +135,17 @@ def test_pass_device_gate_gm_and_gds():
 
 def test_missing_table_fails():
     with pytest.raises(ModelError, match="missing table"):
-        model.read_table(CASES / "model_absent.dat", ["i(vout)"])
+        model.read_table(CASES / "model_absent.dat", ["i(vout)"], "v-sweep")
 
 
 def test_garbled_table_fails():
     with pytest.raises(ModelError, match="not numeric"):
-        model.read_table(CASES / "model_garbled.dat", ["i(vout)"])
+        model.read_table(CASES / "model_garbled.dat", ["i(vout)"], "v-sweep")
 
 
 def test_table_with_other_columns_fails():
     with pytest.raises(ModelError, match="expected"):
-        model.read_table(CASES / "model_pass_low.dat", ["i(vgate)"])
+        model.read_table(CASES / "model_pass_low.dat", ["i(vgate)"], "v-sweep")
 
 
 def test_missing_printed_value_fails():
