@@ -3,13 +3,13 @@
 import argparse
 import json
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nepreg.size import SizeError, corner_of, read_values as read_size_values
+from nepreg.mismatch import VALUE_PATTERN
+from nepreg.size import Limit, SizeError, corner_of, read_values as read_size_values
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nepreg.toml"
@@ -19,8 +19,6 @@ ESTIMATED = ["nepreg_bias", "nepreg_pass", "nepreg_cout"]
 
 README_START = "<!-- results: written by nepreg/datasheet.py from the last sign-off run -->"
 README_END = "<!-- end of results -->"
-
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Figures that the benches print beside the rows: (bench, figure, words, unit, scale, worst)
 EXTRA = [
@@ -82,7 +80,7 @@ def read_rows(config=CONFIG, root=PROJECT_ROOT):
     rows = []
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        rows += [row for row in read_rows(name, root)]
+        rows += read_rows(name, root)
     for entry in data.get("spec", []):
         rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                         entry.get("unit", ""), entry.get("about", ""),
@@ -137,7 +135,7 @@ def printed(spec, bench, figure):
             if not path.is_file():
                 continue
             for line in path.read_text(errors="replace").splitlines():
-                match = VALUE_LINE.match(line)
+                match = VALUE_PATTERN.match(line)
                 if match and match.group(1) == figure:
                     try:
                         found.setdefault(corner.name, []).append(float(match.group(2)))
@@ -202,14 +200,7 @@ def number(value, digits=4):
 
 
 def limit_text(row):
-    unit = f" {row.unit}" if row.unit else ""
-    if row.low is not None and row.high is not None:
-        if row.low == -row.high:
-            return f"±{row.high:g}{unit}"
-        return f"{row.low:g} to {row.high:g}{unit}"
-    if row.low is not None:
-        return f"at least {row.low:g}{unit}"
-    return f"at most {row.high:g}{unit}"
+    return Limit(row.low, row.high).text() + (f" {row.unit}" if row.unit else "")
 
 
 def source_tag(row):
