@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nepreg.mismatch import VALUE_PATTERN
+from nepreg.mismatch import MismatchError, printed_figures
 from nepreg.size import Limit, SizeError, corner_of, read_values as read_size_values
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -134,14 +134,12 @@ def printed(spec, bench, figure):
             path = corner / log
             if not path.is_file():
                 continue
-            for line in path.read_text(errors="replace").splitlines():
-                match = VALUE_PATTERN.match(line)
-                if match and match.group(1) == figure:
-                    try:
-                        found.setdefault(corner.name, []).append(float(match.group(2)))
-                    except ValueError:
-                        raise DatasheetError(f"{path}: unreadable {line.strip()!r}")
-            if corner.name in found:
+            try:
+                values = printed_figures(path.read_text(errors="replace"), [figure])
+            except MismatchError as error:
+                raise DatasheetError(f"{path}: {error}") from None
+            if values:
+                found[corner.name] = values[figure]
                 break
     if not found:
         raise DatasheetError(f"{bench} printed no {figure} in {folder}")

@@ -38,26 +38,37 @@ class Spread:
         return 3 * self.sigma
 
 
+def printed_figures(text, names=None):
+    """Every 'name = value' line of a log, in order, as {name: [values]}; only names if given."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_PATTERN.match(line)
+        if not match or (names is not None and match.group(1) not in names):
+            continue
+        name, value = match.groups()
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise MismatchError(f"{name} = {value} is not a number") from None
+    return found
+
+
 def read_sample(path, names):
     """Figures that one sample's ngspice log prints as 'name = value'."""
     path = Path(path)
     if not path.is_file():
         raise MismatchError(f"{path}: log not found")
+    try:
+        printed = printed_figures(path.read_text(errors="replace"), names)
+    except MismatchError as error:
+        raise MismatchError(f"{path}: {error}") from None
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = VALUE_PATTERN.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
+    for name, values in printed.items():
+        if len(values) > 1:
             raise MismatchError(f"{path}: {name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MismatchError(f"{path}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise MismatchError(f"{path}: {name} = {text} is not finite")
-        found[name] = value
+        if not math.isfinite(values[0]):
+            raise MismatchError(f"{path}: {name} = {values[0]} is not finite")
+        found[name] = values[0]
     missing = [name for name in names if name not in found]
     if missing:
         raise MismatchError(f"{path}: no {', '.join(missing)}")

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nepreg.measure import MeasureError, read_wrdata
-from nepreg.mismatch import VALUE_PATTERN, MismatchError, read_samples, spread
+from nepreg.mismatch import MismatchError, printed_figures, read_samples, spread
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 DECKS = PROJECT_ROOT / "benches" / "model"
@@ -160,15 +160,11 @@ def sigma(values):
 
 def read_values(text, names):
     """Every value printed as 'name = value' for the names asked, in order of appearance."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = VALUE_PATTERN.match(line)
-        if match and match.group(1) in found:
-            try:
-                found[match.group(1)].append(float(match.group(2)))
-            except ValueError:
-                raise ModelError(f"unreadable value in line {line.strip()!r}")
-    missing = [name for name, values in found.items() if not values]
+    try:
+        found = printed_figures(text, names)
+    except MismatchError as error:
+        raise ModelError(f"unreadable value: {error}") from None
+    missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"no value printed for {', '.join(missing)}")
     return found

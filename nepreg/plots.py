@@ -21,8 +21,8 @@ import numpy as np  # noqa: E402
 
 from nepreg import measure  # noqa: E402
 from nepreg.measure import LOADS, MeasureError  # noqa: E402
-from nepreg.mismatch import (VALUE_PATTERN, MismatchError, read_sample,  # noqa: E402
-                             read_samples, spread)
+from nepreg.mismatch import MismatchError, read_sample, read_samples, spread  # noqa: E402
+from nepreg.mismatch import printed_figures as mismatch_printed_figures  # noqa: E402
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
@@ -102,18 +102,10 @@ def printed_figures(path):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: log not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = VALUE_PATTERN.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise PlotError(f"{path}: {name} = {text} is not a number") from None
-        found.setdefault(name, []).append(value)
-    return found
+    try:
+        return mismatch_printed_figures(path.read_text(errors="replace"))
+    except MismatchError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def printed_values(found, source, name, count):
