@@ -121,7 +121,9 @@ def write_document(path, spreads, samples, command, date, minutes):
         f"The ``{BENCH}`` bench was run at ``{CORNER}`` with {samples} mismatch samples and "
         "signoff's default seed, so a rerun on the same tree gives the same figures. The error is "
         "the output less twice the reference, at 0.05 mA (light) and 5 mA (heavy). The sigma is "
-        "the sample standard deviation.",
+        "the sample standard deviation. The whole regulator ran as transistors, with the drawn "
+        "cells' extracted layouts and the other leaves' schematics on estimated wires, as "
+        "``signoff/nepreg.toml`` configures them.",
         "",
         f"The run was made on {date} with ``{command}`` and took {minutes:.1f} min.",
         "",
