@@ -62,6 +62,32 @@ is high, so the pull-up
 returns if the bias dies} 1320 850 0 0 0.2 0.2 {}
 T {holds the pass gate
 at vin until en rises} 1580 610 0 0 0.2 0.2 {}
+T {Undervoltage lockout} 20 1090 0 0 0.4 0.4 {}
+T {uvlo is high below the falling trip and empties en beside MIN,
+so the pull-up holds the gate and the release waits as at power-up} 20 1125 0 0 0.2 0.2 {}
+T {RU1 to RU23, RD1 to RD4: equal
+units of 0.35 x 100 um (110 kOhm),
+so the ratios hold over resistor
+corners; 100 um keeps them within
+the height of RS; 1.3 uA at 3.3 V} 620 1230 0 0 0.2 0.2 {}
+T {sense at 12/23 of vin:
+falling trip near 2.40 V} 620 1400 0 0 0.2 0.2 {}
+T {RU23 shorted by MUH:
+sense at 11/22 of vin,
+rising trip near 2.50 V} 620 1480 0 0 0.2 0.2 {}
+T {a quarter of the core
+current, 0.5 uA} 1040 1290 0 0 0.2 0.2 {}
+T {W 4 / L 5 at 0.5 uA over RD1
+to RD4: the IR drop rises with
+temperature and falls with R as
+Vgs falls, so the trip level at
+sense (1.25 V) holds within 1%
+over corners} 1140 1520 0 0 0.2 0.2 {}
+T {shorts RU23 while
+uvlo is high, for
+the hysteresis} 1440 1470 0 0 0.2 0.2 {}
+T {empties en while
+uvlo is high} 1680 1470 0 0 0.2 0.2 {}
 N 0 -340 820 -340 {lab=vin}
 N 0 300 1620 300 {lab=vss}
 N 0 480 1680 480 {lab=vin}
@@ -172,6 +198,57 @@ N 1480 700 1480 580 {lab=en}
 N 1480 580 1520 580 {lab=en}
 N 1560 610 1560 670 {lab=gate}
 N 1560 670 1640 670 {lab=gate}
+N 0 1180 1800 1180 {lab=vin}
+N 0 1900 1800 1900 {lab=vss}
+N 100 1180 100 1230 {lab=vin}
+N 100 1290 100 1310 {lab=#net1}
+N 100 1370 100 1390 {lab=#net2}
+N 100 1450 100 1470 {lab=#net3}
+N 100 1530 100 1550 {lab=#net4}
+N 100 1610 100 1630 {lab=#net5}
+N 100 1690 100 1710 {lab=#net6}
+N 100 1770 100 1790 {lab=#net7}
+N 100 1850 100 1880 {lab=#net8}
+N 100 1880 300 1880 {lab=#net8}
+N 300 1880 300 1850 {lab=#net8}
+N 80 1260 80 1900 {lab=vss}
+N 300 1770 300 1790 {lab=#net9}
+N 300 1690 300 1710 {lab=#net10}
+N 300 1610 300 1630 {lab=sense}
+N 300 1530 300 1550 {lab=#net11}
+N 300 1450 300 1470 {lab=#net12}
+N 300 1370 300 1390 {lab=#net13}
+N 300 1290 300 1310 {lab=#net14}
+N 300 1230 300 1210 {lab=#net15}
+N 300 1210 500 1210 {lab=#net15}
+N 500 1210 500 1230 {lab=#net15}
+N 280 1240 280 1820 {lab=vss}
+N 500 1290 500 1310 {lab=#net16}
+N 500 1370 500 1390 {lab=#net17}
+N 500 1450 500 1470 {lab=#net18}
+N 500 1530 500 1550 {lab=#net19}
+N 500 1610 500 1630 {lab=#net20}
+N 500 1690 500 1710 {lab=hyst}
+N 500 1770 500 1900 {lab=vss}
+N 480 1260 480 1900 {lab=vss}
+N 1020 1260 1020 1180 {lab=vin}
+N 1020 1290 1020 1410 {lab=uvlo}
+N 1020 1440 1110 1440 {lab=vss}
+N 1020 1470 1020 1500 {lab=degeneration}
+N 1020 1560 1020 1580 {lab=#net22}
+N 1020 1640 1020 1660 {lab=#net23}
+N 1020 1720 1020 1740 {lab=#net24}
+N 1020 1800 1020 1900 {lab=vss}
+N 1000 1530 1000 1900 {lab=vss}
+N 1020 1340 1620 1340 {lab=uvlo}
+N 1380 1340 1380 1440 {lab=uvlo}
+N 1420 1410 1420 1380 {lab=hyst}
+N 1420 1380 1440 1380 {lab=hyst}
+N 1420 1440 1420 1900 {lab=vss}
+N 1620 1340 1620 1440 {lab=uvlo}
+N 1660 1410 1660 1380 {lab=en}
+N 1660 1380 1680 1380 {lab=en}
+N 1660 1440 1660 1900 {lab=vss}
 C {devices/iopin.sym} 0 -340 0 1 {name=p1 lab=vin sim_pinnumber=1}
 C {devices/iopin.sym} 0 300 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} 920 710 0 0 {name=p3 lab=out sim_pinnumber=3}
@@ -222,3 +299,46 @@ C {devices/lab_pin.sym} 1060 820 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {devices/lab_wire.sym} 1100 720 0 1 {name=l14 sig_type=std_logic lab=sd}
 C {devices/lab_wire.sym} 1300 740 0 1 {name=l15 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1260 820 0 0 {name=l16 sig_type=std_logic lab=su}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1260 0 0 {name=RU1 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1340 0 0 {name=RU2 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1420 0 0 {name=RU3 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1500 0 0 {name=RU4 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1580 0 0 {name=RU5 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1660 0 0 {name=RU6 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1740 0 0 {name=RU7 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1820 0 0 {name=RU8 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1820 0 0 {name=RU9 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1740 0 0 {name=RU10 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1660 0 0 {name=RU11 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1580 0 0 {name=RU12 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1500 0 0 {name=RU13 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1420 0 0 {name=RU14 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1340 0 0 {name=RU15 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1260 0 0 {name=RU16 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1260 0 0 {name=RU17 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1340 0 0 {name=RU18 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1420 0 0 {name=RU19 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1500 0 0 {name=RU20 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1580 0 0 {name=RU21 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1660 0 0 {name=RU22 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1740 0 0 {name=RU23 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1260 0 0 {name=MUP W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1440 0 0 {name=MUV W=4 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1530 0 0 {name=RD1 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1610 0 0 {name=RD2 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1690 0 0 {name=RD3 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1770 0 0 {name=RD4 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1440 0 0 {name=MUH W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1440 0 0 {name=MUE W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1180 0 0 {name=l17 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 0 1900 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1240 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 300 1620 0 1 {name=l20 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} 500 1700 0 1 {name=l21 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 980 1260 0 0 {name=l22 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 980 1440 0 0 {name=l23 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} 1120 1340 0 0 {name=l24 sig_type=std_logic lab=uvlo}
+C {devices/lab_pin.sym} 1440 1380 0 1 {name=l25 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 1680 1380 0 1 {name=l26 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1110 1440 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1020 1485 0 1 {name=l28 sig_type=std_logic lab=degeneration}
