@@ -376,6 +376,38 @@ def power_up_peak(time, v_out):
     return float(v_out.max())
 
 
+# undervoltage lockout
+
+def lockout_trips(time, v_vin, v_flag):
+    """Supply at the lockout's assertion and at its release, in V.
+
+    The supply falls to its minimum and rises again. The flag counts as asserted above half
+    the supply, and must assert once while the supply falls and release once while it rises.
+    """
+    margin = v_flag - 0.5 * v_vin
+    if margin[0] >= 0:
+        raise MeasureError("the lockout is asserted at the start of the record")
+    if margin[-1] >= 0:
+        raise MeasureError("the lockout is still asserted at the end of the record")
+    edges = crossings(margin, 0.0)
+    if not edges:
+        raise MeasureError("the lockout never asserts")
+    if len(edges) != 2:
+        raise MeasureError(f"the lockout changes state {len(edges)} times, not twice (chatter)")
+
+    # the assertion must come on the falling supply, the release on the rising one
+    lowest = np.nonzero(v_vin <= v_vin.min() + 1e-3)[0]
+    (assert_k, assert_x), (release_k, release_x) = edges
+    if assert_k + 1 > lowest[-1]:
+        raise MeasureError(f"the lockout asserts at {linear_point(time, assert_k, assert_x):g} s, "
+                           "after the supply has stopped falling")
+    if release_k < lowest[0]:
+        raise MeasureError(f"the lockout releases at {linear_point(time, release_k, release_x):g} s, "
+                           "before the supply has started rising")
+    return (float(linear_point(v_vin, assert_k, assert_x)),
+            float(linear_point(v_vin, release_k, release_x)))
+
+
 # saturation headroom
 
 def device_key(name):
@@ -677,6 +709,23 @@ def run_power_up(args, report):
     report.figures(["power_up_peak_v"], lambda: peaks[worst])
 
 
+def run_lockout(args, report):
+    names = ["uvlo_falling_v", "uvlo_rising_v", "uvlo_hysteresis_mv"]
+    try:
+        table = load_table(report, args.dir, "lockout.dat", "time")
+        v_vin = table.vector("v(vin)", False)
+        v_flag = table.vector(args.flag, False)
+    except MeasureError as error:
+        report.fail(names, error)
+        return
+
+    def trips():
+        falling, rising = lockout_trips(table.scale, v_vin, v_flag)
+        return falling, rising, 1e3 * (rising - falling)
+
+    report.figures(names, trips)
+
+
 def run_headroom(args, report):
     exclude = [key.lower() for key in args.exclude]
     found = {}
@@ -731,6 +780,10 @@ def parse_args(argv):
     power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
                           help="ramp names of the case files, power_up_RAMP_LOAD.dat")
 
+    lockout = kinds.add_parser("lockout", help="supply at the lockout's trips on a slow ramp")
+    lockout.add_argument("--flag", default="v(uvlo)", metavar="VECTOR",
+                         help="node that is high while the lockout holds (default v(uvlo))")
+
     headroom = kinds.add_parser("headroom", help="smallest |vds| - vdsat at both loads")
     headroom.add_argument("--exclude", nargs="+", default=[], metavar="BLOCK.DEVICE",
                           help="switches and start-up devices left out, such as xbias.msu")
@@ -755,7 +808,7 @@ def main(argv=None):
     report = Report(args.kind)
     runners = {"loop": run_loop, "psrr": run_psrr, "step": run_step,
                "startup": run_startup, "iq": run_iq, "power_up": run_power_up,
-               "headroom": run_headroom}
+               "headroom": run_headroom, "lockout": run_lockout}
     runners[args.kind](args, report)
     if report.failures:
         report.note(f"{report.failures} item(s) failed")

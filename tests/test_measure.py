@@ -966,3 +966,87 @@ def test_headroom_swapped_device(tmp_path, vds):
     assert code == 0, stderr
     assert abs(values["headroom_mv"] - 30.0) < 1e-3
     assert "worst device xea.6" in stderr
+
+
+# undervoltage lockout
+
+def lockout_file(path, falling, rising, vdd=3.3, flag_name="v(xdut.xbias.uvlo)", glitch=None,
+                 supply=None):
+    """Supply from vdd to 1.8 V and back, with the flag at the supply while asserted.
+
+    supply, as (time, value) points, replaces the ramp; glitch, as (start, stop), asserts the
+    flag once more.
+    """
+    time = np.arange(0, 1.6e-3 + 1e-12, 0.2e-6)
+    points = supply or [(0.0, vdd), (20e-6, vdd), (770e-6, 1.8), (790e-6, 1.8), (1540e-6, vdd)]
+    v_vin = ramp(time, points)
+    lowest = time[np.argmin(v_vin)]
+    asserted = np.where(time <= lowest, v_vin < falling, v_vin < rising)
+    if glitch:
+        asserted |= (time >= glitch[0]) & (time <= glitch[1])
+    v_flag = np.where(asserted, v_vin, 0.1)
+    write_wrdata(path, "time", time, [("v(vin)", v_vin), (flag_name, v_flag),
+                                      ("v(out)", np.where(asserted, 0.0, 1.8))])
+
+
+def lockout_figures(figures):
+    assert [name for name, _ in figures] == ["uvlo_falling_v", "uvlo_rising_v",
+                                             "uvlo_hysteresis_mv"]
+    return dict(figures)
+
+
+@pytest.mark.parametrize("falling, rising", [(2.25, 2.40), (2.40, 2.25)])
+def test_lockout_known_trips(tmp_path, falling, rising):
+    lockout_file(tmp_path / "lockout.dat", falling, rising)
+    code, figures, stderr = run_cli("lockout", tmp_path)
+    values = lockout_figures(figures)
+    print(f"lockout at {falling} V falling and {rising} V rising: measured {values}")
+    assert code == 0, stderr
+    # the supply moves 0.4 mV a sample
+    assert abs(values["uvlo_falling_v"] - falling) < 1e-3
+    assert abs(values["uvlo_rising_v"] - rising) < 1e-3
+    assert abs(values["uvlo_hysteresis_mv"] - 1e3 * (rising - falling)) < 2.0
+
+
+@pytest.mark.parametrize("vdd, falling, rising, glitch, message", [
+    (2.2, 2.25, 2.40, None, "asserted at the start"),
+    (3.3, 2.25, 3.40, None, "still asserted at the end"),
+    (3.3, 1.70, 1.75, None, "never asserts"),
+    (3.3, 2.25, 2.40, (100e-6, 110e-6), "changes state 4 times, not twice (chatter)"),
+])
+def test_lockout_bad_record(tmp_path, vdd, falling, rising, glitch, message):
+    lockout_file(tmp_path / "lockout.dat", falling, rising, vdd=vdd, glitch=glitch)
+    code, figures, stderr = run_cli("lockout", tmp_path)
+    print(f"lockout at {falling} / {rising} V from {vdd} V, glitch {glitch}: exit {code}, "
+          f"{len(figures)} figures")
+    assert code != 0 and not figures
+    assert message in stderr
+
+
+def test_lockout_asserts_on_rising_supply(tmp_path):
+    # the flag asserts and releases while the supply rises
+    supply = [(0.0, 3.3), (20e-6, 3.3), (100e-6, 1.8), (1500e-6, 3.3)]
+    lockout_file(tmp_path / "lockout.dat", 1.0, 1.0, supply=supply,
+                 glitch=(800e-6, 900e-6))
+    code, figures, stderr = run_cli("lockout", tmp_path)
+    print(f"lockout asserting on the rising supply: exit {code}, {len(figures)} figures")
+    assert code != 0 and not figures
+    assert "after the supply has stopped falling" in stderr
+
+
+@pytest.mark.parametrize("mode", ["missing", "text", "short", "few", "noheader", "noflag"])
+def test_lockout_bad_file(tmp_path, mode):
+    path = tmp_path / "lockout.dat"
+    if mode == "noflag":
+        lockout_file(path, 2.25, 2.40, flag_name="v(en)")
+    elif mode != "missing":
+        lockout_file(path, 2.25, 2.40)
+        garble(path, mode)
+    code, figures, stderr = run_cli("lockout", tmp_path)
+    reason = stderr.strip().splitlines()[-2] if stderr.count("\n") > 1 else stderr.strip()
+    print(f"lockout file {mode}: exit {code}, {len(figures)} figures, {reason}")
+    assert code != 0 and not figures
+    if mode == "noflag":
+        assert "no vector v(uvlo)" in stderr
+    if mode == "missing":
+        assert "missing" in stderr
