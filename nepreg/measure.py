@@ -376,6 +376,34 @@ def power_up_peak(time, v_out):
     return float(v_out.max())
 
 
+def first_settled(time, v_out, nominal=VOUT_NOMINAL, tolerance=VOUT_TOLERANCE,
+                  window=SETTLE_WINDOW):
+    """Start of the first stretch of at least window seconds within tolerance of nominal."""
+    inside = np.abs(v_out - nominal) <= tolerance * nominal
+    start = None
+    for k in range(len(time)):
+        if not inside[k]:
+            start = None
+            continue
+        if start is None:
+            start = k
+        if time[k] - time[start] >= window:
+            return float(time[start])
+    raise MeasureError(f"output never stays within {tolerance * 100:g}% of {nominal:g} V "
+                       f"for {window * 1e6:g} us")
+
+
+def brownout_peak(time, v_out):
+    """Highest output after the output first settled, in a run that ends settled.
+
+    Returns the peak and its time.
+    """
+    check_settled(time, v_out)
+    after = time >= first_settled(time, v_out)
+    k = int(np.argmax(np.where(after, v_out, -np.inf)))
+    return float(v_out[k]), float(time[k])
+
+
 # undervoltage lockout
 
 def lockout_trips(time, v_vin, v_flag):
@@ -684,6 +712,9 @@ def run_iq(args, report):
 
 
 def run_power_up(args, report):
+    if args.dips:
+        run_brownout(args, report)
+
     cases = [f"{ramp}_{load}" for ramp in args.ramps for load in LOADS]
     peaks = {}
     for case in cases:
@@ -707,6 +738,34 @@ def run_power_up(args, report):
     worst = max(peaks, key=peaks.get)
     report.note(f"highest peak in case {worst}")
     report.figures(["power_up_peak_v"], lambda: peaks[worst])
+
+
+def run_brownout(args, report):
+    cases = [f"{edge}_{load}" for edge in args.dips for load in LOADS]
+    peaks = {}
+    for case in cases:
+        name = f"brownout_{case}_v"
+        try:
+            table = load_table(report, args.dir, f"power_up_dips_{case}.dat", "time")
+            v_out = table.vector("v(out)", False)
+            v_vin = table.vector("v(vin)", False)
+            peak, when = brownout_peak(table.scale, v_out)
+        except MeasureError as error:
+            report.fail([name], f"dips {case}: {error}")
+            continue
+        report.note(f"dips {case}: peak at {when * 1e6:.2f} us, supply "
+                    f"{np.interp(when, table.scale, v_vin):.3f} V")
+        report.figures([name], lambda: peak)
+        peaks[case] = peak
+
+    # the worst peak stands only when every case was measured
+    if len(peaks) < len(cases):
+        report.fail(["brownout_peak_v"], f"{len(cases) - len(peaks)} of {len(cases)} dip cases "
+                    "have no peak")
+        return
+    worst = max(peaks, key=peaks.get)
+    report.note(f"highest dip peak in case {worst}")
+    report.figures(["brownout_peak_v"], lambda: peaks[worst])
 
 
 def run_lockout(args, report):
@@ -779,6 +838,8 @@ def parse_args(argv):
     power_up = kinds.add_parser("power_up", help="output peak over supply ramps at both loads")
     power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
                           help="ramp names of the case files, power_up_RAMP_LOAD.dat")
+    power_up.add_argument("--dips", nargs="+", default=[], metavar="EDGE",
+                          help="edge names of the supply dip files, power_up_dips_EDGE_LOAD.dat")
 
     lockout = kinds.add_parser("lockout", help="supply at the lockout's trips on a slow ramp")
     lockout.add_argument("--flag", default="v(uvlo)", metavar="VECTOR",
@@ -793,7 +854,7 @@ def parse_args(argv):
         sub.add_argument("--dir", dest="sub_dir", help=argparse.SUPPRESS)
 
     args = parser.parse_args(argv)
-    for listed in ("ramps", "exclude"):
+    for listed in ("ramps", "dips", "exclude"):
         names = getattr(args, listed, [])
         if len(set(names)) < len(names):
             parser.error(f"--{listed} names an entry twice")

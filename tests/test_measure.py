@@ -968,6 +968,126 @@ def test_headroom_swapped_device(tmp_path, vds):
     assert "worst device xea.6" in stderr
 
 
+# supply dips
+
+DIP_EDGES = ["100n", "1u"]
+
+
+def dips_file(path, bumps, start=None, end=1.8):
+    """Dip record at 1.8 V with bumps as (time, peak) points, ending at end.
+
+    start, as (time, value) points, replaces the output before 10 us.
+    """
+    time = np.linspace(0, 100e-6, 4001)
+    points = list(start or [(0.0, 1.8)]) + [(10e-6, 1.8)]
+    for when, peak in bumps:
+        points += [(when - 1e-6, 1.8), (when, peak), (when + 2e-6, 1.8)]
+    points += [(90e-6, 1.8), (94e-6, end)]
+    time = np.union1d(time, [when for when, _ in points])
+    v_vin = ramp(time, [(0.0, 3.3), (20e-6, 3.3), (21e-6, 1.5), (41e-6, 1.5), (42e-6, 3.3)])
+    write_wrdata(path, "time", time, [("v(out)", ramp(time, points)), ("v(vin)", v_vin)])
+
+
+def dips_cases(directory, records=None):
+    """Ramp files at 1.85 V and one dip file a case, records as {case: bumps}."""
+    options = power_up_cases(directory, {})
+    for edge in DIP_EDGES:
+        for load in measure.LOADS:
+            case = f"{edge}_{load}"
+            dips_file(directory / f"power_up_dips_{case}.dat", (records or {}).get(case, []))
+    return options + ["--dips", *DIP_EDGES]
+
+
+def test_brownout_known_peaks(tmp_path):
+    records = {"100n_light": [(45e-6, 1.93)], "100n_heavy": [(50e-6, 1.86)],
+               "1u_light": [(30e-6, 1.88), (60e-6, 1.90)], "1u_heavy": []}
+    options = dips_cases(tmp_path, records)
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"dip peaks {records}: measured "
+          f"{ {name: value for name, value in values.items() if 'brownout' in name} }")
+    assert code == 0, stderr
+    expected = {"100n_light": 1.93, "100n_heavy": 1.86, "1u_light": 1.90, "1u_heavy": 1.8}
+    for case, peak in expected.items():
+        assert abs(values[f"brownout_{case}_v"] - peak) < 1e-6
+    assert abs(values["brownout_peak_v"] - 1.93) < 1e-6
+    assert abs(values["power_up_peak_v"] - 1.85) < 1e-6
+    assert "highest dip peak in case 100n_light" in stderr
+    assert "dips 100n_light: peak at 45.00 us, supply 3.300 V" in stderr
+
+
+@pytest.mark.parametrize("first, second", [(1.95, 1.91), (1.91, 1.95)])
+def test_brownout_worst_case(tmp_path, first, second):
+    options = dips_cases(tmp_path, {"100n_heavy": [(50e-6, first)], "1u_light": [(50e-6, second)]})
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    worst = "100n_heavy" if first > second else "1u_light"
+    print(f"dip peaks {first} V (100n_heavy) and {second} V (1u_light): worst "
+          f"{values.get('brownout_peak_v')} V, expected {max(first, second)} V in {worst}")
+    assert code == 0, stderr
+    assert abs(values["brownout_peak_v"] - max(first, second)) < 1e-6
+    assert f"highest dip peak in case {worst}" in stderr
+
+
+def test_brownout_ignores_rise_before_settling(tmp_path):
+    # the output rises from 0 V with a 2.1 V overshoot, then settles before the dips
+    start = [(0.0, 0.0), (2e-6, 2.1), (4e-6, 1.8)]
+    options = dips_cases(tmp_path)
+    dips_file(tmp_path / "power_up_dips_1u_heavy.dat", [(50e-6, 1.87)], start=start)
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"dips with a 2.1 V rise before settling and a 1.87 V bump after it: "
+          f"{values.get('brownout_1u_heavy_v')} V (expected 1.87)")
+    assert code == 0, stderr
+    assert abs(values["brownout_1u_heavy_v"] - 1.87) < 1e-6
+
+
+@pytest.mark.parametrize("end, start, message", [
+    (0.3, None, "not within 2% of 1.8 V"),
+    (1.8, [(0.0, 0.0), (10e-6, 0.0)], "not within 2% of 1.8 V"),
+])
+def test_brownout_unsettled(tmp_path, end, start, message):
+    options = dips_cases(tmp_path)
+    path = tmp_path / "power_up_dips_100n_light.dat"
+    dips_file(path, [], start=start, end=end)
+    if start:
+        # the output stays at 0 V to the end
+        table = measure.read_wrdata(path, "time")
+        write_wrdata(path, "time", table.scale, [("v(out)", np.zeros_like(table.scale)),
+                                                 ("v(vin)", table.vector("v(vin)", False))])
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"dips with the 100n_light output ending at {end} V, start {start}: exit {code}, "
+          f"brownout peak printed {'brownout_peak_v' in values}")
+    assert code != 0
+    assert "brownout_100n_light_v" not in values and "brownout_peak_v" not in values
+    assert "dips 100n_light" in stderr and message in stderr
+    assert "power_up_peak_v" in values
+
+
+def test_first_settled_never():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="never stays within"):
+        measure.first_settled(time, np.where(time < 9.5e-6, 0.0, 1.8))
+
+
+@pytest.mark.parametrize("mode", ["missing", "text", "short", "noheader"])
+def test_brownout_bad_file(tmp_path, mode):
+    options = dips_cases(tmp_path)
+    path = tmp_path / "power_up_dips_1u_light.dat"
+    if mode == "missing":
+        path.unlink()
+    else:
+        garble(path, mode)
+    code, figures, stderr = run_cli("power_up", tmp_path, *options)
+    values = figure_map(figures)
+    print(f"dips with the 1u_light file {mode}: exit {code}, printed "
+          f"{sorted(name for name in values if 'brownout' in name)}")
+    assert code != 0
+    assert "brownout_1u_light_v" not in values and "brownout_peak_v" not in values
+    assert "dips 1u_light" in stderr
+
+
 # undervoltage lockout
 
 def lockout_file(path, falling, rising, vdd=3.3, flag_name="v(xdut.xbias.uvlo)", glitch=None,
