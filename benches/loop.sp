@@ -1,4 +1,4 @@
-* Nepreg loop gain by Tian's method at light and heavy load
+* Nepreg loop gain by Tian's method at light, heavy and no load, and with added output capacitance
 .include $ROOT/benches/fixture.inc
 
 Vsupply supply 0 dc {vdd}
@@ -6,12 +6,21 @@ Vsupply supply 0 dc {vdd}
 Vload load 0 dc 50u
 Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
 
+* capacitance of the integrator's load on out, zero unless a case adds it
+Cext out 0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.fb_div) v(xdut.fb_ea) i(v.xdut.vloop)
-* the second pass runs at 5 mA
-foreach load light heavy
+
+* load current and added capacitance of each case, in the order of the foreach below
+set loads = ( 50u 5m 0 50u 5m )
+set caps = ( 0 0 0 20p 20p )
+let k = 1
+foreach load light heavy none light_cload heavy_cload
+  alter vload dc=$loads[$&k]
+  alter cext $caps[$&k]
 
   * voltage injection
   alter @v.xdut.vloop[acmag]=1
@@ -24,7 +33,7 @@ foreach load light heavy
   alter @i.xdut.iloop[acmag]=1
   ac dec 40 0.1 1g
   wrdata loop_{$load}_i.dat v(xdut.fb_div) v(xdut.fb_ea) i(v.xdut.vloop)
-  alter vload dc=5m
+  let k = k + 1
 end
 .endc
 .end

@@ -13,6 +13,8 @@ MIN_POINTS = 5
 SETTLE_TAIL = 0.05
 SETTLE_WINDOW = 1e-6
 LOADS = ("light", "heavy")
+LOOP_CASES = ("light", "heavy", "none", "light_cload", "heavy_cload")
+CLOAD_CASES = ("light_cload", "heavy_cload")
 VOUT_NOMINAL = 1.8
 VOUT_TOLERANCE = 0.02
 POWER_UP_TAIL = 5e-6
@@ -559,7 +561,8 @@ def loop_data(report, directory, load):
 
 
 def run_loop(args, report):
-    for load in LOADS:
+    margins = {}
+    for load in LOOP_CASES:
         pm, fc, gm, pole = (f"pm_{load}_deg", f"fc_{load}_hz", f"gm_{load}_db", f"pole_{load}_hz")
         try:
             freq, gain = loop_data(report, args.dir, load)
@@ -571,7 +574,9 @@ def run_loop(args, report):
         if len(found) > 1:
             listed = ", ".join(f"{f:.4g} Hz" for f, _ in found)
             report.note(f"{load}: {len(found)} unity crossings ({listed}), the worst margin is kept")
-        report.figures([pm, fc], lambda: phase_margin(freq, gain))
+        values = report.figures([pm, fc], lambda: phase_margin(freq, gain))
+        if values:
+            margins[load] = values[0]
 
         margin = gain_margin(freq, gain)
         if margin is None:
@@ -581,6 +586,15 @@ def run_loop(args, report):
             report.figures([gm], lambda: margin)
 
         report.figures([pole], lambda: output_pole(freq, gain))
+
+    # the worst margin with added capacitance stands only when both loads were measured
+    missing = [load for load in CLOAD_CASES if load not in margins]
+    if missing:
+        report.fail(["pm_cload_deg"], f"no phase margin for {', '.join(missing)}")
+        return
+    worst = min(CLOAD_CASES, key=margins.get)
+    report.note(f"smallest margin with added capacitance in case {worst}")
+    report.figures(["pm_cload_deg"], lambda: margins[worst])
 
 
 def run_psrr(args, report):

@@ -124,7 +124,13 @@ def read_deck_params(path):
     return params
 
 
-def deck_loop_gain(params, r_load):
+def deck_case(params, load):
+    """Load resistance and added capacitance of one case of measure_loop.cir."""
+    base = load.removesuffix("_cload")
+    return params[f"r{base}"], params["cext"] if load.endswith("_cload") else 0.0
+
+
+def deck_loop_gain(params, r_load, c_added=0.0):
     """Analytic T of measure_loop.cir as (gain, phase) functions of frequency."""
     def parallel(a, b):
         return a * b / (a + b)
@@ -132,7 +138,7 @@ def deck_loop_gain(params, r_load):
     def factors(f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
         z1 = parallel(params["r1"], 1 / (s * params["c1"]))
-        z2 = parallel(r_load, 1 / (s * params["c2"]))
+        z2 = parallel(r_load, 1 / (s * (params["c2"] + c_added)))
         zb = parallel(params["rbot"], parallel(params["rin"], 1 / (s * params["cin"])))
         zo = parallel(z2, params["rtop"] + zb)
         return [params["gm1"] * z1, params["gm2"] * zo, zb / (params["rtop"] + zb)]
@@ -155,7 +161,7 @@ def deck_run(tmp_path_factory):
                             text=True, timeout=300)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"ngspice failed, see {folder / 'ngspice.log'}"
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         for run in "vi":
             assert (folder / f"loop_{load}_{run}.dat").is_file()
     return folder, read_deck_params(deck)
@@ -163,14 +169,14 @@ def deck_run(tmp_path_factory):
 
 def test_loop_deck_tian_matches_analytic(deck_run):
     folder, params = deck_run
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         v_run = measure.read_wrdata(folder / f"loop_{load}_v.dat", "frequency")
         i_run = measure.read_wrdata(folder / f"loop_{load}_i.dat", "frequency")
         gain = measure.tian_loop_gain(v_run.vector("v(fb_div)", True),
                                       v_run.vector("i(vloop)", True),
                                       i_run.vector("v(fb_div)", True),
                                       i_run.vector("i(vloop)", True))
-        expected, _ = deck_loop_gain(params, params[f"r{load}"])
+        expected, _ = deck_loop_gain(params, *deck_case(params, load))
         band = v_run.scale <= 1e8
         error = np.max(np.abs(gain[band] / expected(v_run.scale[band]) - 1))
         print(f"loop deck {load}: Tian T against analytic T up to 100 MHz, "
@@ -183,8 +189,9 @@ def test_loop_deck_cli(deck_run):
     code, figures, stderr = run_cli("loop", folder)
     values = figure_map(figures)
     assert code == 0, stderr
-    for load in measure.LOADS:
-        gain, phase = deck_loop_gain(params, params[f"r{load}"])
+    margins = {}
+    for load in measure.LOOP_CASES:
+        gain, phase = deck_loop_gain(params, *deck_case(params, load))
         pm, fc, gm, pole = reference_figures(lambda f: abs(gain(f)), phase, 1.0, 1e9)
         got = [values[f"{name}_{load}_{unit}"] for name, unit in
                (("pm", "deg"), ("fc", "hz"), ("gm", "db"), ("pole", "hz"))]
@@ -194,6 +201,10 @@ def test_loop_deck_cli(deck_run):
         assert abs(got[1] / fc - 1) < 0.02
         assert abs(got[2] - gm) < 0.5
         assert abs(got[3] / pole - 1) < 0.02
+        margins[load] = pm
+    worst = min(margins[load] for load in measure.CLOAD_CASES)
+    print(f"loop deck with added capacitance: worst PM {values['pm_cload_deg']:.3f}/{worst:.3f} deg")
+    assert abs(values["pm_cload_deg"] - worst) < 1.0
 
 
 def test_loop_synthetic_three_poles():
@@ -225,7 +236,7 @@ def test_loop_gain_margin_not_reached(tmp_path):
     gain, _ = poles_gain(1000, (100.0, 3e5))
     freq = np.logspace(0, 9, 9 * 20 + 1)
     direct = measure.gain_margin(freq, gain(freq))
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         write_loop_files(tmp_path, load, freq, gain(freq))
     code, figures, stderr = run_cli("loop", tmp_path)
     values = figure_map(figures)
@@ -260,7 +271,7 @@ def test_loop_two_crossings_worst_margin(first_pm, second_pm):
 def test_loop_subcircuit_names(tmp_path):
     gain, phase = poles_gain(1000, (100.0, 3e5, 5e6))
     freq = np.logspace(0, 9, 181)
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         write_loop_files(tmp_path, load, freq, gain(freq),
                          names=("v(xdut.fb_div)", "v(xdut.fb_ea)", "i(v.xdut.vloop)"))
     code, figures, stderr = run_cli("loop", tmp_path)
@@ -286,7 +297,7 @@ def test_ambiguous_vector_name(tmp_path):
 def test_loop_rejects_swapped_runs(tmp_path):
     gain, _ = poles_gain(1000, (100.0, 3e5, 5e6))
     freq = np.logspace(0, 9, 181)
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         write_loop_files(tmp_path, load, freq, gain(freq))
     light_v = (tmp_path / "loop_light_v.dat").read_text()
     (tmp_path / "loop_light_v.dat").write_text((tmp_path / "loop_light_i.dat").read_text())
@@ -295,15 +306,48 @@ def test_loop_rejects_swapped_runs(tmp_path):
     names = [name for name, _ in figures]
     print(f"loop with light runs swapped: exit {code}, printed {names}")
     assert code != 0
-    assert not any("light" in name for name in names)
-    assert "pm_heavy_deg" in names
+    assert not any(name.startswith(("pm_light_deg", "fc_light_hz", "gm_light_db", "pole_light_hz"))
+                   for name in names)
+    assert "pm_heavy_deg" in names and "pm_light_cload_deg" in names
     assert "injection run" in stderr
+
+
+@pytest.mark.parametrize("light_pole, heavy_pole", [(2e6, 8e6), (8e6, 2e6)])
+def test_loop_cload_worst_of_both_loads(tmp_path, light_pole, heavy_pole):
+    freq = np.logspace(0, 9, 181)
+    poles = {"light_cload": light_pole, "heavy_cload": heavy_pole}
+    for load in measure.LOOP_CASES:
+        gain, _ = poles_gain(1000, (100.0, poles.get(load, 5e6)))
+        write_loop_files(tmp_path, load, freq, gain(freq))
+    code, figures, stderr = run_cli("loop", tmp_path)
+    values = figure_map(figures)
+    worst = min(values["pm_light_cload_deg"], values["pm_heavy_cload_deg"])
+    print(f"cload poles {light_pole:g}/{heavy_pole:g} Hz: PM light {values['pm_light_cload_deg']:.2f}, "
+          f"heavy {values['pm_heavy_cload_deg']:.2f}, pm_cload_deg {values['pm_cload_deg']:.2f}")
+    assert code == 0, stderr
+    assert values["pm_cload_deg"] == worst
+    lower = "light" if light_pole < heavy_pole else "heavy"
+    assert values[f"pm_{lower}_cload_deg"] == worst
+
+
+def test_loop_cload_missing_case_fails(tmp_path):
+    gain, _ = poles_gain(1000, (100.0, 3e5, 5e6))
+    freq = np.logspace(0, 9, 181)
+    for load in measure.LOOP_CASES:
+        if load != "heavy_cload":
+            write_loop_files(tmp_path, load, freq, gain(freq))
+    code, figures, stderr = run_cli("loop", tmp_path)
+    names = [name for name, _ in figures]
+    print(f"loop without the heavy_cload runs: exit {code}, printed {names}")
+    assert code != 0
+    assert "pm_cload_deg" not in names and "pm_light_cload_deg" in names
+    assert "heavy_cload" in stderr
 
 
 def test_loop_rejects_positive_feedback(tmp_path):
     gain, _ = poles_gain(-1000, (100.0, 3e5, 5e6))
     freq = np.logspace(0, 9, 181)
-    for load in measure.LOADS:
+    for load in measure.LOOP_CASES:
         write_loop_files(tmp_path, load, freq, gain(freq))
     code, figures, stderr = run_cli("loop", tmp_path)
     print(f"loop with T(0) = -1000: exit {code}, {len(figures)} figures printed")
@@ -835,7 +879,7 @@ def write_valid(kind, directory):
     if kind == "loop":
         gain, _ = poles_gain(1000, (100.0, 3e5, 5e6))
         freq = np.logspace(0, 9, 181)
-        for load in measure.LOADS:
+        for load in measure.LOOP_CASES:
             write_loop_files(directory, load, freq, gain(freq))
         return []
     if kind == "psrr":
@@ -902,10 +946,11 @@ def test_cli_one_load_missing(tmp_path, kind):
     for path in tmp_path.glob("*heavy*.dat"):
         path.unlink()
     code, figures, stderr = run_cli(kind, tmp_path, *options)
-    print(f"{kind}: heavy-load file missing, exit {code}, {len(figures)} figures (light only)")
+    print(f"{kind}: heavy-load files missing, exit {code}, {len(figures)} figures (the others only)")
     assert code != 0
     assert not any("heavy" in name for name, _ in figures)
-    assert len(figures) in (4, 5)
+    # loop: four figures for each of light, none and light_cload; startup: light only
+    assert len(figures) == 12 if kind == "loop" else len(figures) in (4, 5)
 
 
 @pytest.mark.parametrize("mode", ["text", "short", "few", "noheader"])
