@@ -25,6 +25,14 @@ EXTRA = [
     ("loop", "fc_light_hz", "crossover at 0.05 mA", "MHz", 1e-6, "range"),
     ("loop", "pole_light_hz", "output pole at 0.05 mA", "MHz", 1e-6, "min"),
     ("loop", "gm_light_db", "gain margin at 0.05 mA", "dB", 1, "min"),
+    ("loop", "pm_none_deg", "phase margin with no load (below the 0.05 mA minimum)", "deg", 1,
+     "min"),
+    ("loop", "gm_none_db", "gain margin with no load", "dB", 1, "min"),
+    ("loop", "pm_light_cload_deg", "phase margin at 0.05 mA with 20 pF added on out", "deg", 1,
+     "min"),
+    ("loop", "pm_heavy_cload_deg", "phase margin at 5 mA with 20 pF added on out", "deg", 1,
+     "min"),
+    ("iq", "iq_ua", "quiescent current at 0.05 mA", "uA", 1, "max"),
     ("step", "overshoot_mv", "load release overshoot", "mV", 1, "max"),
     ("startup", "startup_peak_v", "peak output at start-up (10 us ramp)", "V", 1, "max"),
     ("startup", "bias_vin_v", "vin when the bias reaches 90%", "V", 1, "max"),
@@ -39,7 +47,7 @@ NOISE = [
     ("noise_amplifier_uvrms", "model, amplifier", "model"),
     ("noise_divider_uvrms", "model, divider", "model"),
     ("noise_bias_uvrms", "model, bias", "model"),
-    ("noise_transistors_uvrms", "whole regulator, .noise", "extracted core"),
+    ("noise_transistors_uvrms", "whole regulator, .noise", "transistors"),
 ]
 
 
@@ -57,6 +65,7 @@ class Row:
     about: str = ""
     stretch: bool = False
     project: bool = False
+    corners: tuple = ()
 
 
 @dataclass
@@ -84,7 +93,8 @@ def read_rows(config=CONFIG, root=PROJECT_ROOT):
     for entry in data.get("spec", []):
         rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                         entry.get("unit", ""), entry.get("about", ""),
-                        entry.get("stretch", False), project="include" in data))
+                        entry.get("stretch", False), project="include" in data,
+                        corners=tuple(entry.get("corners", ()))))
     return rows
 
 
@@ -201,21 +211,44 @@ def limit_text(row):
     return Limit(row.low, row.high).text() + (f" {row.unit}" if row.unit else "")
 
 
-def source_tag(row):
-    return "model" if row.figure.startswith("model.") else "extracted core"
+def netlist_tag(folder, drawn=DRAWN):
+    """What a run simulated, from the cells that signoff gave it in cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}, so the run's netlists are unknown")
+    extracted = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if line.startswith("*") and line.rstrip().endswith("extracted by Magic") and len(words) > 1:
+            extracted.add(words[1].rstrip(","))
+    if extracted == set(drawn):
+        return "extracted core"
+    if not extracted:
+        return "schematic, estimated wires"
+    return "extracted " + ", ".join(sorted(extracted)) + "; other leaves schematic"
 
 
-def row_words(summary):
+def source_tag(spec, bench, corner):
+    """Tag of a figure from the run that printed it; the model's bench computes from blocks."""
+    tag = netlist_tag(Path(spec) / bench / corner)
+    return f"model, blocks as {tag}" if bench == "model" else tag
+
+
+def row_words(summary, spec):
     row = summary.row
     unit = f" {row.unit}" if row.unit else ""
     name = row.name + (" (stretch)" if row.stretch else "") + (" (project row)" if row.project
                                                                  else "")
     typical = (f"{number(summary.typical, 5)}{unit}" if summary.typical is not None
                else "not judged at tt")
+    worst = f"{number(summary.worst, 5)}{unit}"
+    if row.corners:
+        # a row judged at fewer corners has no worst over the others
+        worst = f"{worst}, judged at {', '.join(row.corners)} only"
     worst_margin = (f"{number(summary.margin, 3)}{unit}" if summary.margin >= 0
                     else f"unmet by {number(-summary.margin, 3)}{unit}")
-    return [name, limit_text(row), typical, f"{number(summary.worst, 5)}{unit}",
-            summary.worst_where, worst_margin, source_tag(row)]
+    tag = source_tag(spec, row.figure.split(".")[0], corner_of(summary.worst_where))
+    return [name, limit_text(row), typical, worst, summary.worst_where, worst_margin, tag]
 
 
 def rst_table(header, rows, widths=None):
@@ -259,28 +292,29 @@ def budget_rows(spec, values, run):
                           ("gain_heavy_mv", "finite loop gain at 5 mA"),
                           ("spread_mv", "spread over load and supply (2.7 to 3.6 V)")):
         value, corner = worst_of(figure)
-        rows.append([words, "worst case", share(value), corner, "model"])
+        rows.append([words, "worst case", share(value), corner, source_tag(spec, "model", corner)])
 
     # Systematic totals
     vout, corner = worst_of("vout_v")
     rows.append(["systematic total, model's output less 1.8 V", "worst case",
-                 share(1e3 * (vout - 1.8)), corner, "model"])
+                 share(1e3 * (vout - 1.8)), corner, source_tag(spec, "model", corner)])
     systematic = [(value, where) for name in ("systematic_error_light", "systematic_error_heavy")
                   for where, value in values[name]]
     value, where = max(systematic, key=lambda pair: abs(pair[0]))
     rows.append(["systematic total, transistors", "worst case", share(value), where,
-                 "extracted core"])
+                 source_tag(spec, "dc", corner_of(where))])
     value, corner = worst_of("dc_delta_mv")
-    rows.append(["model less transistors", "worst case", share(value), corner, "model"])
+    rows.append(["model less transistors", "worst case", share(value), corner,
+                 source_tag(spec, "model", corner)])
 
     # Matching
     for figure, words in (("offset_3sigma_mv", "amplifier input offset, mismatch"),
                           ("divider_3sigma_mv", "divider ratio, mismatch"),
                           ("mismatch_3sigma_mv", "mismatch, both terms")):
         rows.append([words, "3 sigma, 50 samples of the block", share(at_typical(figure)),
-                     TYPICAL, "model"])
+                     TYPICAL, source_tag(spec, "model", TYPICAL)])
     rows.append(["mismatch, transistors", "3 sigma about the mean, 50 samples",
-                 share(transistor_three_sigma(run)), TYPICAL, "extracted core"])
+                 share(transistor_three_sigma(run)), TYPICAL, source_tag(spec, "dc", TYPICAL)])
     return rows
 
 
@@ -299,8 +333,22 @@ def noise_rows(spec):
     for figure, words, source in NOISE:
         found = printed(spec, "model", figure)
         value, corner = extreme(found, "max")
+        tag = source_tag(spec, "model", corner)
+        if source != "model":
+            tag = netlist_tag(Path(spec) / "model" / corner)
         rows.append([words, f"{found[TYPICAL][0]:.1f} uV rms" if TYPICAL in found else "",
-                     f"{value:.1f} uV rms", corner, source])
+                     f"{value:.1f} uV rms", corner, tag])
+    return rows
+
+
+def iq_rows(spec):
+    found = printed(spec, "iq", "iq_ua")
+    worst = max(found, key=lambda corner: max(found[corner]))
+    rows = []
+    for corner in sorted(found, key=lambda name: (name != TYPICAL, name)):
+        value = max(found[corner])
+        words = f"{value:.1f} uA" + (" (highest)" if corner == worst else "")
+        rows.append([corner, words, source_tag(spec, "iq", corner)])
     return rows
 
 
@@ -314,7 +362,7 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
         summaries.append(summarise(row, values[row.name]))
 
     header = ["Row", "Limit", "At tt", "Worst", "Where", "Margin", "Source"]
-    characteristic_rows = [row_words(summary) for summary in summaries]
+    characteristic_rows = [row_words(summary, spec) for summary in summaries]
 
     extra_rows = []
     for bench, figure, words, unit, scale, pick in EXTRA:
@@ -324,10 +372,16 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
         if pick == "range":
             worst = f"{number(picked[0] * scale, 3)} to {number(picked[1] * scale, 3)} {unit}"
             where = "over the corners"
+            tags = {source_tag(spec, bench, corner) for corner in found}
+            if len(tags) > 1:
+                raise DatasheetError(f"{bench}.{figure} ran on different netlists: {sorted(tags)}")
+            source = tags.pop()
         else:
             worst, where = f"{number(picked[0] * scale, 4)} {unit}", picked[1]
-        source = "model" if bench == "model" and not figure.startswith("noise_transistors") \
-            else "extracted core"
+            source = source_tag(spec, bench, where)
+        if bench == "model" and figure.startswith("noise_transistors"):
+            # the whole regulator's own .noise, not a prediction
+            source = netlist_tag(Path(spec) / bench / (where if pick != "range" else TYPICAL))
         extra_rows.append([words, f"{number(typical * scale, 4)} {unit}" if typical is not None
                            else "", worst, where, source])
 
@@ -353,6 +407,10 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
     lines += ["Other figures", "-------------", "",
               "The benches print these beside the rows, in the same run.", ""]
     lines += rst_table(["Figure", "At tt", "Worst or range", "Where", "Source"], extra_rows)
+    lines += ["Quiescent current", "-----------------", "",
+              "Supply current at 0.05 mA less the load, at each corner. The specification's limit "
+              "of 100 uA applies at tt.", ""]
+    lines += rst_table(["Corner", "Iq", "Source"], iq_rows(spec))
     lines += ["Error budget", "------------", "",
               "Each term is referred to the output, with the reference excluded. Systematic terms "
               "are the worst over the corners, 2.7 to 3.6 V and both loads; mismatch terms are "

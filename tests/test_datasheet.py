@@ -77,3 +77,37 @@ def test_limit_words():
     assert datasheet.limit_text(MARGIN_ROW) == "at least 45 deg"
     assert datasheet.limit_text(Row("vout", "x", low=1.764, high=1.836, unit="V")) == \
         "1.764 to 1.836 V"
+
+
+def test_netlist_tag_from_the_cells_of_the_run():
+    tags = {name: datasheet.netlist_tag(CASES / "datasheet_netlists" / name)
+            for name in ("schematic", "partial")}
+    tags["extracted"] = datasheet.netlist_tag(CASES / "datasheet_run" / "model" / "tt")
+    print(f"netlist tags: {tags}")
+    assert tags["extracted"] == "extracted core"
+    assert tags["schematic"] == "schematic, estimated wires"
+    assert tags["partial"] == "extracted nepreg_comp; other leaves schematic"
+    assert datasheet.source_tag(CASES / "datasheet_run", "model", "tt") == \
+        "model, blocks as extracted core"
+
+
+def test_netlist_tag_without_cells_fails():
+    with pytest.raises(DatasheetError, match="run's netlists are unknown"):
+        datasheet.netlist_tag(CASES / "datasheet_netlists" / "empty")
+
+
+def test_row_of_one_corner_says_so():
+    row = Row("function_typical", "model.vout_v", low=1.764, high=1.836, unit="V", corners=("tt",))
+    summary = datasheet.summarise(row, [("tt", 1.8)])
+    words = datasheet.row_words(summary, CASES / "datasheet_run")
+    print(f"one-corner row: {words}")
+    assert words[3] == "1.8000 V, judged at tt only"
+    assert words[6] == "model, blocks as extracted core"
+
+
+def test_quiescent_current_at_every_corner():
+    rows = datasheet.iq_rows(CASES / "datasheet_run")
+    print(f"Iq rows: {rows}")
+    assert [row[0] for row in rows] == ["tt", "fast_hot", "slow_cold"]
+    assert rows[1][1] == "92.3 uA (highest)"
+    assert rows[0][1] == "67.0 uA" and rows[0][2] == "extracted core"
