@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the table below keeps each finding with the fix
-that was taken and the test or run that covers it. The second half holds the cases found in a
-later reading of the plan and the specification. A run named in the last column is a row of
+The plan was reviewed before design work, and the tables below keep each finding with the fix
+that was taken and the test or run that covers it. Rows are numbered as in the plan's review.
+Row A, found in a later reading of the plan and the specification, is the project's own. A run named in the last column is a row of
 ``signoff/nepreg.toml`` unless it says otherwise, and a finding whose part is not built yet is
 listed in ``signoff/pending``.
 
@@ -117,7 +117,7 @@ Cases from the second reading
      - Severity
      - Fix
      - Test or run
-   * - 12
+   * - A
      - Slow transistors were only ever simulated with high R and C, and fast ones with low R and
        C. At ff, 125 C with high R and C the crossover falls, so the undershoot can grow to
        168 mV. At ss, -40 C, 2.7 V with low R and C the bias current rises where the tail has
@@ -144,7 +144,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
      - Severity
      - Fix
      - Test or run
-   * - 13
+   * - 12
      - At ff, 125 C, a supply ramp from 0 to 3.6 V in 1 us let ``en`` follow ``vin`` from
        0.3 us while the core current was zero, so the pull-up of the pass gate let go and the
        output peaked at 2.85 V.
@@ -154,7 +154,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
        later. Two earlier attempts are in ``doc/failures.rst``.
      - Project row ``power_up_peak`` (at most 1.98 V) at every corner, worst over ramps of 1,
        2, 3, 4, 5, 7 and 10 us and 1 ms at both loads (``benches/power_up.sp``).
-   * - 14
+   * - 13
      - With an ideal release the loop still trails a rising supply by about its slope over
        2 pi fc, so a 4 us ramp peaked near 2.0 V.
      - loses margin
@@ -162,35 +162,35 @@ simulated on the wired netlists. The rows below keep those cases in the order of
        ended, so the loop starts on a settled supply. An over-voltage clamp was tried and not
        kept (too slow at its current).
      - ``power_up_peak``, as above.
-   * - 15
+   * - 14
      - At ss, 2.7 V, 125 C the load-step undershoot was 142.6 mV, 5% short of its limit, before
        any extraction.
      - loses margin
      - A fast path from ``out`` into the folding node ``fa`` (``CF``, 2.45 pF), with Cc, Cf and
        the pair sized by ``make size`` against every corner.
      - load_step_undershoot at every corner on the extracted core.
-   * - 16
+   * - 15
      - At ss, 2.7 V, -40 C and 5 mA the load mirror ``MLA``/``MLB`` sat at Vds 0.122 V against
        a Vdsat of 0.129 V.
      - loses margin
      - ``MP7`` of W = 2.5 um with ``MQA``/``MQB`` of 40 um and ``MLA``/``MLB`` of 80 um.
      - Project row ``saturation_headroom`` (at least 50 mV) at every corner, both loads
        (``benches/headroom.sp``).
-   * - 17
+   * - 16
      - A ``[[goal]]`` sees only the rows' worst figures, so it can't bound a figure at every
        corner.
      - blocks the own rows
      - ``power_up_peak`` and ``saturation_headroom`` are ``[[spec]]`` rows of
        ``signoff/nepreg.toml`` outside the locked file.
      - ``signoff run signoff/nepreg.toml``.
-   * - 18
+   * - 17
      - Once ``nepreg_comp`` is extracted, a patch of its schematic alone no longer reaches the
        simulation, so ``cc_tenth`` would escape.
      - blocks the faults check
      - ``cc_tenth`` patches the schematic and ``layout/nepreg_comp.tcl`` alike, a slip
        carried into the layout.
      - The faults check of ``signoff/nepreg.toml`` on the extracted core.
-   * - 19
+   * - 18
      - The whole systematic error is within 0.25 mV, so ``model_dc_agreement`` passes for a
        model that returns twice the reference.
      - minor
@@ -199,7 +199,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
      - ``model_mismatch_3sigma`` at tt with a goal on its ratio to ``mismatch_error`` (0.75
        to 1.33), ``model_vout`` at every corner, and the fault ``divider_off_centre_model``,
        which moves the model's output to 1.543 V in the sign-off run of commit 51cff98.
-   * - 20
+   * - 19
      - The leaf schematics are typed out by a writer from Python descriptions, so they show no
        topology.
      - minor
