@@ -17,6 +17,7 @@ VOUT_NOMINAL = 1.8
 VOUT_TOLERANCE = 0.02
 POWER_UP_TAIL = 5e-6
 SHOW_ROWS = ("vds", "vdsat", "vgs", "id")
+SUPPLY_STEP_TOLERANCE = 0.05
 DUMMY_LIMIT = 1e-3
 
 
@@ -315,6 +316,44 @@ def overshoot(time, v_out, rise_start, fall_start, fall_end, window=SETTLE_WINDO
 
 def step_peak(time, v_out, rise_start):
     return window_max(time, v_out, rise_start, time[-1])
+
+
+# line step
+
+def largest_excursion(time, v_out, before, start, stop):
+    """Output minus before at the sample of largest magnitude from start to stop, in V."""
+    inside = window_samples(time, start, stop)
+    excursion = v_out[inside] - before
+    return float(excursion[np.argmax(np.abs(excursion))])
+
+
+def check_supply_step(time, v_vin, before, after, step):
+    """The supply must move by step, within tolerance, from before one edge to after it."""
+    moved = (window_mean(time, v_vin, after, after + SETTLE_WINDOW)
+             - window_mean(time, v_vin, before - SETTLE_WINDOW, before))
+    if abs(moved - step) > SUPPLY_STEP_TOLERANCE:
+        raise MeasureError(f"supply moves {moved:.3f} V across the edge at {before:g} s, "
+                           f"{step:g} V expected")
+
+
+def line_step_excursions(time, v_out, v_vin, rise_start, rise_end, fall_start, fall_end,
+                         step, window=SETTLE_WINDOW):
+    """Signed largest excursions after the rising and the falling supply edge, in V.
+
+    Each is taken from the output's mean over the window before its own edge, up to the next
+    edge or the end of the record.
+    """
+    check_edges(rise_start, rise_end, fall_start, fall_end)
+    if time[-1] < fall_end + window:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before the fall end {fall_end:g} s "
+                           "has settled")
+    check_supply_step(time, v_vin, rise_start, rise_end, step)
+    check_supply_step(time, v_vin, fall_start, fall_end, -step)
+    rise = largest_excursion(time, v_out, settled_before(time, v_out, rise_start, window),
+                             rise_start, fall_start)
+    fall = largest_excursion(time, v_out, settled_before(time, v_out, fall_start, window),
+                             fall_start, time[-1])
+    return rise, fall
 
 
 # start-up
@@ -677,6 +716,30 @@ def run_power_up(args, report):
     report.figures(["power_up_peak_v"], lambda: peaks[worst])
 
 
+def run_line_step(args, report):
+    found = []
+    for load in LOADS:
+        names = [f"rise_{load}_mv", f"fall_{load}_mv"]
+        try:
+            table = load_table(report, args.dir, f"line_step_{load}.dat", "time")
+            v_out = table.vector("v(out)", False)
+            v_vin = table.vector("v(vin)", False)
+        except MeasureError as error:
+            report.fail(names, error)
+            continue
+        values = report.figures(names, lambda: [1e3 * value for value in line_step_excursions(
+            table.scale, v_out, v_vin, args.rise_start, args.rise_end, args.fall_start,
+            args.fall_end, args.supply_step, args.settle_window)], f" ({load})")
+        if values:
+            found += values
+
+    # the worst excursion stands only when both loads were measured
+    if len(found) < 2 * len(LOADS):
+        report.fail(["line_step_mv"], "a load has no excursion")
+        return
+    report.figures(["line_step_mv"], lambda: max(found, key=abs))
+
+
 def run_headroom(args, report):
     exclude = [key.lower() for key in args.exclude]
     found = {}
@@ -719,6 +782,15 @@ def parse_args(argv):
     step.add_argument("--settle-window", type=float, default=SETTLE_WINDOW, metavar="SECONDS",
                       help="averaging window before the rise start (default 1e-6)")
 
+    line_step = kinds.add_parser("line_step", help="output excursions after supply steps, both loads")
+    for edge in ("rise-start", "rise-end", "fall-start", "fall-end"):
+        line_step.add_argument(f"--{edge}", type=float, required=True, metavar="SECONDS")
+    line_step.add_argument("--supply-step", type=float, required=True, metavar="VOLTS",
+                           help="height of the supply step, checked on v(vin)")
+    line_step.add_argument("--settle-window", type=float, default=SETTLE_WINDOW,
+                           metavar="SECONDS", help="averaging window before each edge "
+                           "(default 1e-6)")
+
     startup = kinds.add_parser("startup", help="start-up t90 and bias checks")
     startup.add_argument("--ramp-start", type=float, required=True, metavar="SECONDS")
     startup.add_argument("--bias-design", type=float, metavar="AMPS")
@@ -755,7 +827,7 @@ def main(argv=None):
     report = Report(args.kind)
     runners = {"loop": run_loop, "psrr": run_psrr, "step": run_step,
                "startup": run_startup, "iq": run_iq, "power_up": run_power_up,
-               "headroom": run_headroom}
+               "headroom": run_headroom, "line_step": run_line_step}
     runners[args.kind](args, report)
     if report.failures:
         report.note(f"{report.failures} item(s) failed")

@@ -415,6 +415,94 @@ def test_step_window_outside_record(tmp_path):
     assert "step_peak_v" in values
 
 
+# line step
+
+LINE_EDGES = {"rise-start": 20e-6, "rise-end": 21e-6, "fall-start": 60e-6, "fall-end": 61e-6}
+
+
+def line_options(**extra):
+    options = ["--supply-step", "0.9"]
+    for name, value in {**LINE_EDGES, **extra}.items():
+        options += [f"--{name}", repr(value)]
+    return options
+
+
+def line_waveform(rise, fall, level=1.8, step=0.9, tau=2e-6):
+    """Supply steps of the given height and an output with a bump after each edge.
+
+    Each bump is followed 8 us later by one of the opposite sign and 0.6 times the size, so
+    that a search for the maximum alone, or for the first extremum, finds the wrong one. The
+    output settles 1 mV higher while the supply is high, as line regulation would leave it.
+    """
+    time = np.linspace(0, 100e-6, 10001)
+    v_vin = 2.7 + step * (ramp(time, [(20e-6, 0), (21e-6, 1)]) - ramp(time, [(60e-6, 0),
+                                                                           (61e-6, 1)]))
+
+    def bump(start):
+        u = (time - start) / tau
+        return np.where((u > 0) & (u < 2), np.sin(np.pi * u / 2) ** 2, 0.0)
+
+    v_out = (level + 1e-3 * (v_vin - 2.7) / 0.9
+             + rise * (bump(20e-6) - 0.6 * bump(28e-6))
+             + fall * (bump(60e-6) - 0.6 * bump(68e-6)))
+    return time, v_out, v_vin
+
+
+def write_line_step(directory, cases):
+    for load, (rise, fall) in cases.items():
+        time, v_out, v_vin = line_waveform(rise, fall)
+        write_wrdata(directory / f"line_step_{load}.dat", "time", time,
+                     [("v(out)", v_out), ("v(vin)", v_vin)])
+
+
+# the output settles 1 mV higher on the high supply, which each excursion includes
+@pytest.mark.parametrize("light, heavy, worst", [
+    ((0.070, -0.050), (-0.040, 0.030), 71.0),
+    ((-0.050, 0.070), (0.040, -0.030), 69.0),
+    ((0.040, -0.030), (-0.080, 0.050), -79.0),
+    ((-0.030, 0.040), (0.050, -0.080), -81.0),
+])
+def test_line_step_known_excursions(tmp_path, light, heavy, worst):
+    write_line_step(tmp_path, {"light": light, "heavy": heavy})
+    code, figures, stderr = run_cli("line_step", tmp_path, *line_options())
+    values = figure_map(figures)
+    print(f"line step, light {light}, heavy {heavy} V: {values}")
+    assert code == 0, stderr
+    for load, (rise, fall) in (("light", light), ("heavy", heavy)):
+        assert abs(values[f"rise_{load}_mv"] - (1e3 * rise + 1)) < 1e-3
+        assert abs(values[f"fall_{load}_mv"] - (1e3 * fall - 1)) < 1e-3
+    assert abs(values["line_step_mv"] - worst) < 1e-3
+
+
+def test_line_step_supply_that_does_not_step(tmp_path):
+    time, v_out, v_vin = line_waveform(0.05, -0.05, step=0.45)
+    for load in measure.LOADS:
+        write_wrdata(tmp_path / f"line_step_{load}.dat", "time", time,
+                     [("v(out)", v_out), ("v(vin)", v_vin)])
+    code, figures, stderr = run_cli("line_step", tmp_path, *line_options())
+    print(f"supply stepping 0.45 V against 0.9 V: exit {code}, printed {figures}")
+    assert code != 0 and not figures
+    assert "supply moves 0.450 V" in stderr
+
+
+def test_line_step_record_too_short(tmp_path):
+    write_line_step(tmp_path, {"light": (0.05, -0.05), "heavy": (0.05, -0.05)})
+    code, figures, stderr = run_cli("line_step", tmp_path,
+                                    *line_options(**{"fall-start": 99.5e-6, "fall-end": 100e-6}))
+    print(f"falling edge at the end of the record: exit {code}, printed {figures}")
+    assert code != 0 and not figures
+    assert "before the fall end" in stderr
+
+
+def test_line_step_edges_out_of_order(tmp_path):
+    write_line_step(tmp_path, {"light": (0.05, -0.05), "heavy": (0.05, -0.05)})
+    code, figures, stderr = run_cli("line_step", tmp_path,
+                                    *line_options(**{"rise-end": 19e-6}))
+    print(f"rise end before the rise start: exit {code}")
+    assert code != 0 and not figures
+    assert "must be ordered" in stderr
+
+
 # start-up
 
 def ramp(time, points):
@@ -851,6 +939,9 @@ def write_valid(kind, directory):
         return RAMP
     if kind == "power_up":
         return power_up_cases(directory, {})
+    if kind == "line_step":
+        write_line_step(directory, {"light": (0.05, -0.04), "heavy": (0.03, -0.06)})
+        return line_options()
     time = np.linspace(0, 100e-6, 101)
     write_wrdata(directory / "iq.dat", "time", time,
                  [("isupply", np.full_like(time, 1.03e-3)), ("iload", np.full_like(time, 1e-3))])
@@ -872,7 +963,7 @@ def garble(path, mode):
     path.write_text("\n".join(lines) + "\n")
 
 
-KINDS = ["loop", "psrr", "step", "startup", "iq", "power_up"]
+KINDS = ["loop", "psrr", "step", "startup", "iq", "power_up", "line_step"]
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -896,7 +987,7 @@ def test_cli_missing_file(tmp_path, kind):
     assert "missing" in stderr
 
 
-@pytest.mark.parametrize("kind", ["loop", "startup"])
+@pytest.mark.parametrize("kind", ["loop", "startup", "line_step"])
 def test_cli_one_load_missing(tmp_path, kind):
     options = write_valid(kind, tmp_path)
     for path in tmp_path.glob("*heavy*.dat"):
@@ -905,7 +996,8 @@ def test_cli_one_load_missing(tmp_path, kind):
     print(f"{kind}: heavy-load file missing, exit {code}, {len(figures)} figures (light only)")
     assert code != 0
     assert not any("heavy" in name for name, _ in figures)
-    assert len(figures) in (4, 5)
+    assert len(figures) in (2, 4, 5)
+    assert "line_step_mv" not in dict(figures)
 
 
 @pytest.mark.parametrize("mode", ["text", "short", "few", "noheader"])
