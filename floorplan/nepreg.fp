@@ -24,7 +24,7 @@ route nbias metal2 0.5 bias ea
 route ncasc metal2 0.5 bias ea
 
 # supply
-route vin   metal3 5.0 pass ea bias
+route vin   metal3 5.0 pass comp ea bias
 
 # ports of nepreg_wires, in the order of the instance in spice/nepreg.spice
 ports vss
@@ -36,4 +36,4 @@ ports pbias pbias__bias pbias__ea
 ports pcasc pcasc__bias pcasc__ea
 ports nbias nbias__bias nbias__ea
 ports ncasc ncasc__bias ncasc__ea
-ports vin vin__pass vin__ea vin__bias
+ports vin vin__pass vin__comp vin__ea vin__bias

@@ -17,9 +17,19 @@ set cc_top [expr {$cc_bottom + 4 * $cc_pitch - 1.2}]
 set rz_x 15.93
 set rz_y [expr {$cf_top + $gap / 2.0}]
 
+# The supply feed-forward capacitor stands left of the fast-path one, 2 um clear of its plates.
+set cff_w 30
+set cff_l 22.5
+set cff_pitch [expr {$cff_l + 1.6}]
+set cff_x [expr {-($cff_w + 1.86 + 2.0)}]
+
 # Place the fast-path capacitor, two units in a column
 box position 0 $cf_pitch
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w $cf_side l $cf_side nx 1 ny 2
+
+# Place the supply feed-forward capacitor, four units in a column
+box position $cff_x [expr {3 * $cff_pitch}]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cff w $cff_w l $cff_l nx 1 ny 4
 
 # Place the Miller capacitor, four units in a column
 # The generator's box is that of the top unit, so the array hangs three unit pitches below it.
@@ -58,6 +68,18 @@ paint via2
 box values $left [expr {$cf_top - 0.5}] $right [expr {$rz_y - 0.65}]
 paint metal3
 
+# Join the top plates of the two fa capacitors below the stack
+# The strap stays 0.5 um below the ends of the bottom-plate strips, which reach down as far as
+# the top-plate stubs.
+set cff_stub [expr {$cff_x + $cff_w / 2.0 - 0.06}]
+set cf_stub [expr {$cf_side / 2.0 - 0.06}]
+box values $cff_stub -1.1 [expr {$cff_stub + 0.52}] -0.6
+paint metal4
+box values $cf_stub -1.1 [expr {$cf_stub + 0.52}] -0.6
+paint metal4
+box values $cff_stub -1.9 [expr {$cf_stub + 0.52}] -1.1
+paint metal4
+
 # Label gate and fa at the far ends of the stack
 box values 14.5 [expr {$cc_top - 1.4}] 16.5 [expr {$cc_top - 0.4}]
 paint metal4
@@ -72,6 +94,12 @@ port make
 box values [expr {$cf_side + 1.36}] 1.0 [expr {$cf_side + 1.84}] 3.0
 paint metal4
 label out c metal4
+port make
+
+# Label vin on the feed-forward capacitor's bottom-plate strip
+box values [expr {$cff_x + $cff_w + 1.36}] 1.0 [expr {$cff_x + $cff_w + 1.84}] 3.0
+paint metal4
+label vin c metal4
 port make
 
 # Label vss on the resistor's guard ring

@@ -5,7 +5,7 @@
 .subckt nepreg vin vss ref out
 Xbias vin_bias vss out_bias gate_bias pbias_bias pcasc_bias nbias_bias ncasc_bias nepreg_bias
 Xea vin_ea vss ref fb_ea gate_ea fa_ea pbias_ea pcasc_ea nbias_ea ncasc_ea nepreg_ea
-Xcomp out_comp gate_comp fa_comp vss nepreg_comp
+Xcomp vin_comp out_comp gate_comp fa_comp vss nepreg_comp
 Xpass vin_pass gate_pass out_pass nepreg_pass
 Xdivider out_divider fb_divider vss nepreg_divider
 Xcout out_cout vss nepreg_cout
@@ -20,7 +20,7 @@ Xwires vss
 + pcasc pcasc_bias pcasc_ea
 + nbias nbias_bias nbias_ea
 + ncasc ncasc_bias ncasc_ea
-+ vin vin_pass vin_ea vin_bias
++ vin vin_pass vin_comp vin_ea vin_bias
 + nepreg_wires
 
 * loop probe at the amplifier's fb input, zero unless a bench sets its AC value
