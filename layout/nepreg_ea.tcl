@@ -72,9 +72,14 @@ set yP0 6.485
 set yR2 18.505
 set yR1 30.525
 set yP3 42.545
-set yN1 54.485
-set yN2 61.415
-set yL 78.415
+set yN1 54.985
+set yN2 62.915
+set yL 80.415
+
+# Set the nmos unit width, the sinks' and the cascodes' alike, and the offsets that follow it
+# The rings of one nmos row share their sides, so the cascodes take the sinks' height.
+set nw 6
+set nh [expr {$nw / 2.0}]
 
 # Place the tail source beside the pair, three bias units a side, aligned with its bottom
 # Each unit has the bias cell's 8/4 um size, so the tail mirror ratio holds.
@@ -91,25 +96,25 @@ device $pfet PD3 0 $yP3 10 2 12 viagt 100
 # Place the folding sinks, two rows crossed, and the nmos cascodes
 # Neighbouring nmos rings are offset by 0.34 um, which keeps their n-tip implants 0.7 um
 # apart while the two rings still share one diffusion.
-device $nfet SD1 -14.955 $yN1 5 8 1 viagb 80
-device $nfet SB1 -4.985 $yN1 5 8 1 viagb 80
-device $nfet SA1 4.985 $yN1 5 8 1 viagb 80
-device $nfet SD2 14.955 $yN1 5 8 1 viagb 80
-device $nfet MCA -22.07 $yN2 5 1 2 viagt 80
-device $nfet SD3 -14.955 $yN2 5 8 1 viagt 80
-device $nfet SA2 -4.985 $yN2 5 8 1 viagt 80
-device $nfet SB2 4.985 $yN2 5 8 1 viagt 80
-device $nfet SD4 14.955 $yN2 5 8 1 viagt 80
-device $nfet MCB 22.07 $yN2 5 1 2 viagt 80
+device $nfet SD1 -14.955 $yN1 $nw 8 1 viagb 80
+device $nfet SB1 -4.985 $yN1 $nw 8 1 viagb 80
+device $nfet SA1 4.985 $yN1 $nw 8 1 viagb 80
+device $nfet SD2 14.955 $yN1 $nw 8 1 viagb 80
+device $nfet MCA -22.07 $yN2 $nw 1 2 viagt 80
+device $nfet SD3 -14.955 $yN2 $nw 8 1 viagt 80
+device $nfet SA2 -4.985 $yN2 $nw 8 1 viagt 80
+device $nfet SB2 4.985 $yN2 $nw 8 1 viagt 80
+device $nfet SD4 14.955 $yN2 $nw 8 1 viagt 80
+device $nfet MCB 22.07 $yN2 $nw 1 2 viagt 80
 
 # Fill the notch between offset rings with tap diffusion
-set nmosBottom [expr {$yN1 - 3.61}]
-set nmosTop [expr {$yN2 + 3.61}]
+set nmosBottom [expr {$yN1 - $nh - 1.11}]
+set nmosTop [expr {$yN2 + $nh + 1.11}]
 foreach x {-10.14 -0.17 9.8} {
     rect mvpsubdiff [expr {$x - 0.145}] $nmosBottom [expr {$x + 0.485}] $nmosTop
 }
-rect mvpsubdiff -20.255 [expr {$yN2 - 3.61}] -19.625 $nmosTop
-rect mvpsubdiff 19.625 [expr {$yN2 - 3.61}] 20.255 $nmosTop
+rect mvpsubdiff -20.255 [expr {$yN2 - $nh - 1.11}] -19.625 $nmosTop
+rect mvpsubdiff 19.625 [expr {$yN2 - $nh - 1.11}] 20.255 $nmosTop
 
 # Place the pmos cascodes and the load mirror
 device $pfet MQA -24.08 $yL 20 1 2 viagt 80
@@ -230,11 +235,11 @@ puts "nepreg_ea: wiring the sinks and nmos cascodes"
 
 # Short the dummies to the substrate ring
 foreach x {-14.955 14.955} {
-    rect metal1 [expr {$x - 4.26}] [expr {$yN1 - 3.4}] [expr {$x + 4.26}] [expr {$yN1 - 2.4}]
-    rect metal1 [expr {$x - 4.26}] [expr {$yN2 + 2.4}] [expr {$x + 4.26}] [expr {$yN2 + 3.4}]
+    rect metal1 [expr {$x - 4.26}] [expr {$yN1 - $nh - 0.9}] [expr {$x + 4.26}] [expr {$yN1 - $nh + 0.1}]
+    rect metal1 [expr {$x - 4.26}] [expr {$yN2 + $nh - 0.1}] [expr {$x + 4.26}] [expr {$yN2 + $nh + 0.9}]
 }
-rect metal1 -19.885 [expr {$yN1 - 3.58}] 19.885 [expr {$yN1 - 3.35}]
-rect metal1 -24.145 [expr {$yN2 + 3.35}] 24.145 [expr {$yN2 + 3.58}]
+rect metal1 -19.885 [expr {$yN1 - $nh - 1.08}] 19.885 [expr {$yN1 - $nh - 0.85}]
+rect metal1 -24.145 [expr {$yN2 + $nh + 0.85}] 24.145 [expr {$yN2 + $nh + 1.08}]
 
 # Tie the sink sources to vss through the dummies
 foreach y [list $yN1 [expr {$yN2 - 1.5}]] {
@@ -255,18 +260,18 @@ hwire metal2 0.32 8.97 23.52 $yN2
 
 # Join the sink gates for nbias and run it to the left edge
 # A stub to the right crosses the fbf trunk as the exit crosses the fa one.
-rect metal1 -8.965 [expr {$yN1 + 2.66}] 8.965 [expr {$yN1 + 2.89}]
-rect metal1 -8.965 [expr {$yN2 - 2.89}] 8.965 [expr {$yN2 - 2.66}]
-vwire metal1 0.32 0 [expr {$yN1 + 2.66}] [expr {$yN2 - 2.66}]
-via1 0 [expr {$yN1 + 3.465}]
-hwire metal2 0.32 -26.04 11.7 [expr {$yN1 + 3.465}]
+rect metal1 -8.965 [expr {$yN1 + $nh + 0.16}] 8.965 [expr {$yN1 + $nh + 0.39}]
+rect metal1 -8.965 [expr {$yN2 - $nh - 0.39}] 8.965 [expr {$yN2 - $nh - 0.16}]
+vwire metal1 0.32 0 [expr {$yN1 + $nh + 0.16}] [expr {$yN2 - $nh - 0.16}]
+via1 0 [expr {$yN1 + $nh + 0.965}]
+hwire metal2 0.32 -26.04 11.7 [expr {$yN1 + $nh + 0.965}]
 
 # Join the cascode gates for ncasc and run it to the left edge
 foreach x {-22.07 22.07} {
-    padbar $x $yN2 2 1 5 1 2 1 0.16
-    via1 $x [expr {$yN2 + 2.83}]
+    padbar $x $yN2 2 1 $nw 1 2 1 0.16
+    via1 $x [expr {$yN2 + $nh + 0.33}]
 }
-hwire metal2 0.32 -26.04 22.23 [expr {$yN2 + 2.83}]
+hwire metal2 0.32 -26.04 22.23 [expr {$yN2 + $nh + 0.33}]
 
 puts "nepreg_ea: wiring the pmos cascodes and the mirror"
 
@@ -332,15 +337,15 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin vin metal1 -1 [expr {$yL + 10.9}] 1 [expr {$yL + 11.12}]
-pin vss metal1 -1 [expr {$yN1 - 3.575}] 1 [expr {$yN1 - 3.355}]
+pin vss metal1 -1 [expr {$yN1 - $nh - 1.075}] 1 [expr {$yN1 - $nh - 0.855}]
 pin ref metal2 -15.7 [expr {$yRef - 0.135}] -15.4 [expr {$yRef + 0.135}]
 pin fb metal2 15.4 [expr {$yFb - 0.135}] 15.7 [expr {$yFb + 0.135}]
 pin gate metal3 -24.23 [expr {$yN2 + 6.3}] -23.93 [expr {$yN2 + 7.5}]
 pin fa metal3 -11.6 [expr {$yN1 - 6}] -11.3 [expr {$yN1 - 4}]
 pin pbias metal2 -26.04 [expr {$yT - 13.635}] -25.74 [expr {$yT - 13.365}]
 pin pcasc metal2 -26.04 [expr {$yL + 10.23}] -25.74 [expr {$yL + 10.5}]
-pin nbias metal2 -26.04 [expr {$yN1 + 3.33}] -25.74 [expr {$yN1 + 3.6}]
-pin ncasc metal2 -26.04 [expr {$yN2 + 2.695}] -25.74 [expr {$yN2 + 2.965}]
+pin nbias metal2 -26.04 [expr {$yN1 + $nh + 0.83}] -25.74 [expr {$yN1 + $nh + 1.1}]
+pin ncasc metal2 -26.04 [expr {$yN2 + $nh + 0.195}] -25.74 [expr {$yN2 + $nh + 0.465}]
 
 # Save the cells and write the GDS
 puts "nepreg_ea: writing nepreg_ea.gds"

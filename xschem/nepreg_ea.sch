@@ -81,10 +81,10 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -80 0 0 {name=MB1 W=20 L=2 nf=2 mult=1 m
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -80 0 0 {name=MB2 W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -80 0 0 {name=MB3 W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -80 0 0 {name=MB4 W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 40 0 0 {name=MSA W=10 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 40 0 1 {name=MSB W=10 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=MCA W=10 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 -80 0 1 {name=MCB W=10 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 40 0 0 {name=MSA W=12 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 40 0 1 {name=MSB W=12 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -80 0 0 {name=MCA W=12 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 -80 0 1 {name=MCB W=12 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -200 0 0 {name=MQA W=40 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -200 0 1 {name=MQB W=40 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -320 0 0 {name=MLA W=80 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -108,6 +108,9 @@ T {load mirror: 320 um2 each for matching, with
 a low Vdsat that leaves MQA room at fast_hot
 and light load} 1520 -300 0 0 0.2 0.2 {}
 T {PMOS cascodes, wide for a low Vdsat near vin} 1520 -180 0 0 0.2 0.2 {}
-T {NMOS cascodes at the folding nodes} 1520 -60 0 0 0.2 0.2 {}
-T {sinks: five nbias units, 11 uA; strong inversion
-keeps their share of the offset low} 1480 60 0 0 0.2 0.2 {}
+T {NMOS cascodes at the folding nodes, as tall
+as the sinks so that their rings line up} 1520 -60 0 0 0.2 0.2 {}
+T {sinks: six nbias units, 13 uA; strong inversion
+keeps their share of the offset low, and the 7 uA
+left for each branch carries Cff's charge on a
+rising supply edge} 1480 60 0 0 0.2 0.2 {}
