@@ -21,35 +21,37 @@ from nepreg.estimate import device_key, spice_number, token_spans
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
-PAIR_UNITS = [(0.5, 80), (1, 40), (2, 20)]   # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [70, 80, 90, 110]               # Miller capacitor length in um, W stays 30
+PAIR_UNITS = [(2, 20)]                       # input pair unit (L, W) in um, nf stays 2
+CC_LENGTHS = [70, 80, 90]                    # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
-CF_SIDES = [25, 30, 35]                      # fast-path capacitor side in um, as one square
+CF_SIDES = [30, 35]                          # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
+CFF_LENGTHS = [60, 70, 80, 90]               # supply feed-forward capacitor length in um, W 30
+CFF_UNITS = 4                                # the length is shared by four parallel units
+MOST_CANDIDATES = 36
 
 PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
 # Figures and the project's own targets, tighter than the locked limits
 FIGURES = ["phase_margin_light", "phase_margin_heavy", "load_step_undershoot", "psrr_10k",
-           "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
+           "line_step", "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
 TARGETS = {
     "phase_margin_light": 50,
     "phase_margin_heavy": 50,
     "load_step_undershoot": 130,
     "psrr_10k": 37,
+    "line_step": 60,
 }
 MISMATCH_ROW = "mismatch_error"
 
 CONFIG = "signoff/nepreg.toml"
-LIMITS = "signoff/nepreg.limits.toml"
-BENCHES = ["loop", "step", "psrr", "dc"]
+BENCHES = ["loop", "step", "psrr", "line_step", "dc"]
 MISMATCH_CORNER = "tt"
 MISMATCH_SAMPLES = 50
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# Run bounds
-MOST_PARALLEL = 3
-MOST_CORES = 2
+# Run bounds: candidates at once times the cores of each never exceeds MOST_RUNS
+MOST_RUNS = 2
 
 
 class SizeError(Exception):
@@ -72,11 +74,12 @@ class Candidate:
     pair_width: float
     cc_length: float
     cf_side: float
+    cff_length: float
 
     @property
     def name(self):
         return (f"l{name_part(self.pair_length)}_cc{name_part(self.cc_length)}"
-                f"_cf{name_part(self.cf_side)}")
+                f"_cf{name_part(self.cf_side)}_cff{name_part(self.cff_length)}")
 
     @property
     def cf_unit(self):
@@ -88,13 +91,18 @@ class Candidate:
         return {
             "nepreg_ea": {device: dict(pair) for device in PAIR_DEVICES},
             "nepreg_comp": {"CC": {"L": self.cc_length / CC_UNITS, "MF": CC_UNITS},
-                            "CF": {"W": self.cf_unit, "L": self.cf_unit, "MF": CF_UNITS}},
+                            "CF": {"W": self.cf_unit, "L": self.cf_unit, "MF": CF_UNITS},
+                            "CFF": {"L": self.cff_length / CFF_UNITS, "MF": CFF_UNITS}},
         }
 
 
 def candidates():
-    return [Candidate(length, width, cc, cf)
-            for length, width in PAIR_UNITS for cc in CC_LENGTHS for cf in CF_SIDES]
+    found = [Candidate(length, width, cc, cf, cff)
+             for length, width in PAIR_UNITS for cc in CC_LENGTHS for cf in CF_SIDES
+             for cff in CFF_LENGTHS]
+    if len(found) > MOST_CANDIDATES:
+        raise SizeError(f"{len(found)} candidates, at most {MOST_CANDIDATES} are allowed")
+    return found
 
 
 # Netlist edits
@@ -243,23 +251,37 @@ class Limit:
         return f"at most {number_text(self.high)}"
 
 
-def read_limits(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: limits file not found")
-    rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+def is_window(limit):
+    return limit.low is not None and limit.high is not None
+
+
+def read_limits(paths, names):
+    """Limits of the named rows from the [[spec]] tables of the files, the locked and the own."""
+    paths = [Path(path) for path in paths]
+    rows = {}
+    for path in paths:
+        if not path.is_file():
+            raise SizeError(f"{path}: configuration file not found")
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if row["name"] in rows:
+                raise SizeError(f"{path}: row {row['name']} appears twice")
+            rows[row["name"]] = row
+    where = ", ".join(str(path) for path in paths)
     limits = {}
     for name in names:
         row = rows.get(name)
         if row is None:
-            raise SizeError(f"{path}: no row {name}")
+            raise SizeError(f"{where}: no row {name}")
         if "min" not in row and "max" not in row:
-            raise SizeError(f"{path}: row {name} has no limit")
+            raise SizeError(f"{where}: row {name} has no limit")
         limits[name] = Limit(row.get("min"), row.get("max"), row.get("unit", ""))
+
+    # a target is a single bound, or a magnitude within a window centred on zero
     for name, target in TARGETS.items():
         limit = limits[name]
-        if (limit.low is None) == (limit.high is None):
-            raise SizeError(f"{path}: row {name} needs a single bound for its target")
+        if is_window(limit) and limit.low != -limit.high:
+            raise SizeError(f"{where}: row {name} needs a single bound or a window about zero "
+                            "for its target")
     return limits
 
 
@@ -336,6 +358,14 @@ def corner_figure(rows, name, limit, corners, path):
     return worst(values, limit)
 
 
+def corner_table(rows, name, limit, corners, path):
+    """The worst value of one row at each corner, in the order of corners."""
+    corner_figure(rows, name, limit, corners, path)
+    return {corner: worst([item for item in rows[name] if corner_of(item[0]) == corner],
+                          limit).value
+            for corner in corners}
+
+
 def mismatch_figure(rows, name, limit, samples, path):
     """3 sigma about the mean, from the mean - 3 sigma and mean + 3 sigma that signoff writes."""
     values = rows.get(name)
@@ -352,13 +382,18 @@ def mismatch_figure(rows, name, limit, samples, path):
 
 
 def candidate_figures(corner_values, mismatch_values, limits, corners, samples):
+    """Worst figures, and the worst of each corner-judged row at every corner."""
     rows = read_values(corner_values)
-    figures = {name: corner_figure(rows, name, limits[name], corners, corner_values)
-               for name in FIGURES if name != MISMATCH_ROW}
+    figures, tables = {}, {}
+    for name in FIGURES:
+        if name == MISMATCH_ROW:
+            continue
+        figures[name] = corner_figure(rows, name, limits[name], corners, corner_values)
+        tables[name] = corner_table(rows, name, limits[name], corners, corner_values)
     rows = read_values(mismatch_values)
     figures[MISMATCH_ROW] = mismatch_figure(rows, MISMATCH_ROW, limits[MISMATCH_ROW], samples,
                                             mismatch_values)
-    return figures
+    return figures, tables
 
 
 # Choice
@@ -367,9 +402,20 @@ def meets_target(name, figure, limit):
     target = TARGETS.get(name)
     if target is None:
         return figure.margin >= 0
+    if is_window(limit):
+        return abs(figure.value) <= target
     if limit.low is not None:
         return figure.value >= target
     return figure.value <= target
+
+
+def target_text(name, limit):
+    target = TARGETS.get(name)
+    if target is None:
+        return "the limit"
+    if is_window(limit):
+        return f"±{number_text(target)}"
+    return f"at least {target}" if limit.low is not None else f"at most {target}"
 
 
 def smallest_share(result):
@@ -396,6 +442,7 @@ def pick(results, limits):
 class Result:
     candidate: Candidate
     figures: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
     failure: str = ""
     seconds: float = 0.0
 
@@ -483,7 +530,7 @@ class Sweep:
                                    "--samples", str(MISMATCH_SAMPLES),
                                    "-j", str(self.cores), "--out", mismatch_out], allowed=(0, 1))
 
-            result.figures = candidate_figures(
+            result.figures, result.tables = candidate_figures(
                 folder / corners_out / "spec" / "values.csv",
                 folder / mismatch_out / "spec" / "values.csv",
                 self.limits, self.corners, MISMATCH_SAMPLES)
@@ -527,29 +574,76 @@ def cell_text(figure):
     return f"{figure.value:.4g} ({figure.margin:+.3g})"
 
 
-def write_document(path, results, chosen, limits, info):
-    names = {
-        "phase_margin_light": "PM light",
-        "phase_margin_heavy": "PM heavy",
-        "load_step_undershoot": "Undershoot",
-        "psrr_10k": "PSRR 10 kHz",
-        "systematic_error_light": "Error light",
-        "systematic_error_heavy": "Error heavy",
-        "mismatch_error": "Mismatch 3σ",
-    }
+NAMES = {
+    "phase_margin_light": "PM light",
+    "phase_margin_heavy": "PM heavy",
+    "load_step_undershoot": "Undershoot",
+    "psrr_10k": "PSRR 10 kHz",
+    "line_step": "Line step",
+    "systematic_error_light": "Error light",
+    "systematic_error_heavy": "Error heavy",
+    "mismatch_error": "Mismatch 3σ",
+}
+
+
+def status_text(result, chosen, limits):
+    if result.failure:
+        return f"failed: {result.failure}"
+    if result is chosen:
+        return "**picked**"
+    missed = [NAMES[name] for name, figure in result.figures.items()
+              if not meets_target(name, figure, limits[name])]
+    return f"misses {', '.join(missed)}" if missed else "meets every target"
+
+
+def corner_section(results, limits, corners):
+    """One table for each row judged at the corners: a candidate a line, a corner a column."""
+    lines = [
+        "",
+        "Figures at every corner",
+        "-----------------------",
+        "",
+        "Each table gives one row's figure at every corner for every candidate. Where a corner "
+        "runs several supplies and temperatures (the DC rows), its worst value is given.",
+    ]
+    for name in FIGURES:
+        if name == MISMATCH_ROW:
+            continue
+        lines += [
+            "",
+            f"{NAMES[name]} (``{name}``, {limits[name].unit}, limit {limits[name].text()}, "
+            f"target {target_text(name, limits[name])}):",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Candidate",
+        ]
+        lines += [f"     - {corner}" for corner in corners]
+        for result in results:
+            lines.append(f"   * - ``{result.candidate.name}``")
+            table = result.tables.get(name, {})
+            lines += [f"     - {table[corner]:.4g}" if corner in table else "     -"
+                      for corner in corners]
+    return lines
+
+
+def write_document(path, results, chosen, limits, corners, info):
     lines = [
         ".. Generated by nepreg/size.py (make size). Do not edit: run the sweep again.",
         "",
         "Error amplifier sizing sweep",
         "============================",
         "",
-        "The error amplifier is sized with its estimated wires in the loop. Every candidate sets "
-        "the unit length and width of the input pair (``MA1`` to ``MA4``, ``MB1`` to ``MB4`` in "
-        "``nepreg_ea``, at equal area and nf = 2), the length of the Miller capacitor ``CC`` "
-        "(W = 30 um) and the side of the fast-path capacitor ``CF`` of ``nepreg_comp``. The "
-        "sizes are written into a fresh copy of the tracked files for each candidate, the wired "
-        "netlists are regenerated from the floorplans, and the benches are run at every corner "
-        "with a further mismatch run at typical. You rerun the sweep with ``make size``.",
+        "The error amplifier and its compensation are sized with their estimated wires in the "
+        "loop. Every candidate sets the unit length and width of the input pair (``MA1`` to "
+        "``MA4``, ``MB1`` to ``MB4`` in ``nepreg_ea``, at equal area and nf = 2), and in "
+        "``nepreg_comp`` the length of the Miller capacitor ``CC`` (W = 30 um), the side of the "
+        "fast-path capacitor ``CF`` and the length of the supply feed-forward capacitor ``CFF`` "
+        "(W = 30 um). The sizes are written into a fresh copy of the tracked files for each "
+        "candidate, the wired netlists are regenerated from the floorplans, and the benches are "
+        "run at every corner with a further mismatch run at typical. You rerun the sweep with "
+        "``make size``.",
         "",
         "Run",
         "---",
@@ -568,8 +662,9 @@ def write_document(path, results, chosen, limits, info):
         "Limits and targets",
         "------------------",
         "",
-        "The limits are read from ``signoff/nepreg.limits.toml``. The targets are the project's "
-        "own and leave room for the drawn layout. A figure without a target aims at its limit.",
+        "The limits are read from the ``[[spec]]`` rows of ``signoff/nepreg.limits.toml`` and "
+        "``signoff/nepreg.toml``. The targets are the project's own and leave room for the drawn "
+        "layout. A figure without a target aims at its limit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -582,13 +677,8 @@ def write_document(path, results, chosen, limits, info):
     ]
     for name in FIGURES:
         limit = limits[name]
-        target = TARGETS.get(name)
-        if target is None:
-            target_text = "the limit"
-        else:
-            target_text = f"at least {target}" if limit.low is not None else f"at most {target}"
-        lines += [f"   * - {names[name]}", f"     - ``{name}``", f"     - {limit.text()}",
-                  f"     - {target_text}", f"     - {limit.unit}"]
+        lines += [f"   * - {NAMES[name]}", f"     - ``{name}``", f"     - {limit.text()}",
+                  f"     - {target_text(name, limit)}", f"     - {limit.unit}"]
 
     lines += [
         "",
@@ -606,8 +696,9 @@ def write_document(path, results, chosen, limits, info):
         "     - Pair L/W (um)",
         "     - CC L (um, four units)",
         "     - CF side (um, as one square, two units)",
+        "     - CFF L (um, four units)",
     ]
-    lines += [f"     - {names[name]}" for name in FIGURES]
+    lines += [f"     - {NAMES[name]}" for name in FIGURES]
     lines += ["     - Least margin", "     - Status"]
     for result in results:
         candidate = result.candidate
@@ -616,21 +707,14 @@ def write_document(path, results, chosen, limits, info):
             f"     - {number_text(candidate.pair_length)} / {number_text(candidate.pair_width)}",
             f"     - {number_text(candidate.cc_length)}",
             f"     - {number_text(candidate.cf_side)}",
+            f"     - {number_text(candidate.cff_length)}",
         ]
         if result.failure:
-            lines += ["     -"] * len(FIGURES)
-            lines += ["     -", f"     - failed: {result.failure}"]
-            continue
-        lines += [f"     - {cell_text(result.figures[name])}" for name in FIGURES]
-        missed = [names[name] for name, figure in result.figures.items()
-                  if not meets_target(name, figure, limits[name])]
-        if result is chosen:
-            status = "**picked**"
-        elif missed:
-            status = f"misses {', '.join(missed)}"
+            lines += ["     -"] * (len(FIGURES) + 1)
         else:
-            status = "meets every target"
-        lines += [f"     - {smallest_share(result):.1%}", f"     - {status}"]
+            lines += [f"     - {cell_text(result.figures[name])}" for name in FIGURES]
+            lines.append(f"     - {smallest_share(result):.1%}")
+        lines.append(f"     - {status_text(result, chosen, limits)}")
 
     lines.append("")
     rule = ("The script picks, among the candidates that meet every target, the one whose "
@@ -644,6 +728,7 @@ def write_document(path, results, chosen, limits, info):
     if failed:
         lines += ["", f"{failed} of {len(results)} candidates failed to run and are listed with "
                   "the reason."]
+    lines += corner_section(results, limits, corners)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -652,18 +737,16 @@ def write_document(path, results, chosen, limits, info):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nepreg.size",
                                      description="Sweep the error amplifier sizes.")
-    parser.add_argument("--parallel", type=int, default=MOST_PARALLEL,
-                        help=f"candidates run at once (at most {MOST_PARALLEL})")
+    parser.add_argument("--parallel", type=int, default=MOST_RUNS,
+                        help="candidates run at once")
     parser.add_argument("--cores", type=int, default=1,
-                        help=f"cores of each signoff run (at most {MOST_CORES})")
+                        help="cores of each signoff run")
     parser.add_argument("--only", nargs="+", metavar="NAME", help="these candidates alone")
     parser.add_argument("--out", default="build/size")
     parser.add_argument("--doc", default="doc/sizing.rst")
     args = parser.parse_args(argv)
-    if not 1 <= args.parallel <= MOST_PARALLEL:
-        parser.error(f"--parallel must be from 1 to {MOST_PARALLEL}")
-    if not 1 <= args.cores <= MOST_CORES:
-        parser.error(f"--cores must be from 1 to {MOST_CORES}")
+    if args.parallel < 1 or args.cores < 1 or args.parallel * args.cores > MOST_RUNS:
+        parser.error(f"--parallel times --cores must be from 1 to {MOST_RUNS} ngspice runs")
 
     try:
         chosen = candidates()
@@ -674,7 +757,7 @@ def main(argv=None):
             chosen = [candidate for candidate in chosen if candidate.name in args.only]
         root = PROJECT_ROOT
         corners = config_corners(root / CONFIG)
-        limits = read_limits(root / LIMITS, FIGURES)
+        limits = read_limits(config_files(root / CONFIG), FIGURES)
         sweep = Sweep(root, root / args.out, corners, limits, args.parallel, args.cores)
         tree = tree_state(root)
     except (SizeError, OSError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
@@ -701,7 +784,7 @@ def main(argv=None):
         ("Benches", f"{' '.join(BENCHES)} at every corner, dc with {MISMATCH_SAMPLES} mismatch "
                     f"samples at {MISMATCH_CORNER}, signoff's default seed"),
     ]
-    write_document(PROJECT_ROOT / args.doc, results, best, limits, info)
+    write_document(PROJECT_ROOT / args.doc, results, best, limits, corners, info)
     failed = [result for result in results if result.failure]
     print(f"size: {len(results) - len(failed)} of {len(results)} candidates ran, "
           f"picked {best.candidate.name if best else 'none'}, {minutes:.1f} min, "

@@ -69,8 +69,9 @@ def test_candidates_cover_the_grid():
     names = {candidate.name for candidate in found}
     areas = {length * width for length, width in size.PAIR_UNITS}
     print(f"{len(found)} candidates, pair areas {areas}")
-    expected = len(size.PAIR_UNITS) * len(size.CC_LENGTHS) * len(size.CF_SIDES)
-    assert len(found) == len(names) == expected
+    expected = (len(size.PAIR_UNITS) * len(size.CC_LENGTHS) * len(size.CF_SIDES)
+                * len(size.CFF_LENGTHS))
+    assert len(found) == len(names) == expected <= size.MOST_CANDIDATES
     assert len(areas) == 1
     edits = found[0].edits()
     assert sorted(edits["nepreg_ea"]) == sorted(f"M{s}{u}" for s in "AB" for u in "1234")
@@ -82,6 +83,30 @@ def test_candidates_cover_the_grid():
     cc = edits["nepreg_comp"]["CC"]
     assert cc["MF"] == size.CC_UNITS
     assert cc["L"] * cc["MF"] == pytest.approx(found[0].cc_length)
+
+    # so is the feed-forward capacitor's
+    cff = found[-1].edits()["nepreg_comp"]["CFF"]
+    assert cff["MF"] == size.CFF_UNITS
+    assert cff["L"] * cff["MF"] == pytest.approx(found[-1].cff_length)
+    assert found[-1].name.endswith(f"_cff{size.name_part(found[-1].cff_length)}")
+
+
+def test_candidates_bounded(monkeypatch):
+    monkeypatch.setattr(size, "CFF_LENGTHS", list(range(60, 200, 10)))
+    with pytest.raises(SizeError, match=f"at most {size.MOST_CANDIDATES} are allowed"):
+        size.candidates()
+    print(f"grid of {14 * len(size.CC_LENGTHS) * len(size.CF_SIDES)} candidates refused")
+
+
+@pytest.mark.parametrize("options", [["--parallel", "3"], ["--parallel", "2", "--cores", "2"],
+                                     ["--cores", "0"]])
+def test_runs_bounded(options, capsys):
+    with pytest.raises(SystemExit) as caught:
+        size.main(options)
+    message = capsys.readouterr().err.strip().splitlines()[-1]
+    print(f"{' '.join(options)}: {message}")
+    assert caught.value.code == 2
+    assert f"from 1 to {size.MOST_RUNS} ngspice runs" in message
 
 
 # worst and margin
@@ -119,6 +144,18 @@ def test_read_corner_values():
     assert found.value == -0.25 and found.where.startswith("slow ")
     found = size.corner_figure(rows, "phase_margin_light", Limit(low=45), CORNERS, "case")
     assert (found.value, found.where) == (53.3, "fast")
+
+
+def test_corner_table_keeps_each_corners_worst():
+    rows = size.read_values(CASES / "size_corners.csv")
+    table = size.corner_table(rows, "systematic_error_light", Limit(-20, 20), CORNERS, "case")
+    print(f"light error by corner: {table}")
+    assert list(table) == CORNERS
+    assert table == {"tt": 0.111872, "slow": -0.25, "fast": 0.185351}
+    table = size.corner_table(rows, "line_step", Limit(-90, 90), CORNERS, "case")
+    assert table == {"tt": -57.7, "slow": 74.4, "fast": -49.1}
+    found = size.corner_figure(rows, "line_step", Limit(-90, 90), CORNERS, "case")
+    assert (found.value, found.where) == (74.4, "slow")
 
 
 def test_missing_corner_fails():
@@ -160,16 +197,16 @@ def result(**shares):
         share = shares.get(figure, 0.5)
         bound = limit.low if limit.low is not None else limit.high
         value = bound * (1 + share) if limit.low is not None else bound * (1 - share)
-        if figure.startswith("systematic"):
+        if limit.low is not None and limit.high is not None:
             value = limit.high * (1 - share)
         figures[figure] = Worst(value, "tt", abs(bound) * share, share)
-    return Result(size.Candidate(1, 40, 110, 30), figures)
+    return Result(size.Candidate(1, 40, 110, 30, 80), figures)
 
 
 LIMITS = {
     "phase_margin_light": Limit(low=45), "phase_margin_heavy": Limit(low=45),
     "load_step_undershoot": Limit(high=150), "psrr_10k": Limit(low=35),
-    "systematic_error_light": Limit(-20, 20), "systematic_error_heavy": Limit(-20, 20),
+    "line_step": Limit(-90, 90), "systematic_error_light": Limit(-20, 20), "systematic_error_heavy": Limit(-20, 20),
     "mismatch_error": Limit(high=18),
 }
 
@@ -192,21 +229,60 @@ def test_pick_needs_every_target(order):
     assert found is met
 
 
+@pytest.mark.parametrize("value, met", [(55.0, True), (-55.0, True), (65.0, False),
+                                        (-65.0, False)])
+def test_window_target_is_a_magnitude(value, met):
+    figure = size.worst([("tt", value)], LIMITS["line_step"])
+    print(f"line step {value:+g} mV against a 60 mV target: {'met' if met else 'missed'}")
+    assert size.meets_target("line_step", figure, LIMITS["line_step"]) is met
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pick_needs_the_line_step_target(order):
+    # a 70 mV line step meets its 90 mV limit but not its 60 mV target
+    missed = result(line_step=20 / 90)
+    met = result(line_step=0.4, psrr_10k=0.1)
+    assert size.smallest_share(missed) > size.smallest_share(met)
+    found = size.pick([missed, met] if order == 0 else [met, missed], LIMITS)
+    assert found is met
+
+
 def test_pick_skips_failed_and_may_find_none():
-    failed = Result(size.Candidate(1, 40, 110, 30), failure="make wired exited with status 2")
+    failed = Result(size.Candidate(1, 40, 110, 30, 80), failure="make wired exited with status 2")
     missed = result(phase_margin_light=3 / 45)
     assert size.pick([failed, missed], LIMITS) is None
 
 
 def test_targets_follow_the_limits():
-    limits = size.read_limits(ROOT / size.LIMITS, size.FIGURES)
+    limits = size.read_limits(size.config_files(ROOT / size.CONFIG), size.FIGURES)
     print({name: limit.text() for name, limit in limits.items()})
     assert limits["phase_margin_light"].low == 45
     assert limits["load_step_undershoot"].high == 150
     assert (limits["systematic_error_heavy"].low, limits["systematic_error_heavy"].high) == (-20, 20)
     assert limits["mismatch_error"].high == 18
+    assert (limits["line_step"].low, limits["line_step"].high) == (-90, 90)
     for name, target in size.TARGETS.items():
         limit = limits[name]
-        assert target > limit.low if limit.low is not None else target < limit.high
+        if limit.low is not None and limit.high is not None:
+            assert 0 < target < limit.high
+        else:
+            assert target > limit.low if limit.low is not None else target < limit.high
+
+
+def test_limits_need_every_row(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "psrr_10k"\nfigure = "psrr.psrr_10k_db"\nmin = 35\n')
+    with pytest.raises(SizeError, match="no row phase_margin_light"):
+        size.read_limits([own], size.FIGURES)
+    with pytest.raises(SizeError, match="configuration file not found"):
+        size.read_limits([tmp_path / "none.toml"], size.FIGURES)
+
+
+def test_window_target_needs_a_centred_window(tmp_path):
+    rows = "".join(f'[[spec]]\nname = "{name}"\nmin = 0\nmax = 200\n' for name in size.FIGURES)
+    own = tmp_path / "own.toml"
+    own.write_text(rows)
+    with pytest.raises(SizeError, match="window about zero"):
+        size.read_limits([own], size.FIGURES)
 
 
