@@ -26,15 +26,15 @@ CC_LENGTHS = [70, 80, 90]                    # Miller capacitor length in um, W 
 CC_UNITS = 4                                 # the length is shared by four parallel units
 CF_SIDES = [30, 35]                          # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
-CFF_LENGTHS = [60, 70, 80, 90]               # supply feed-forward capacitor length in um, W 30
+CFF_LENGTHS = [50, 60, 70, 80]               # supply feed-forward capacitor length in um, W 30
 CFF_UNITS = 4                                # the length is shared by four parallel units
-MOST_CANDIDATES = 36
+MOST_CANDIDATES = 24
 
 PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
 # Figures and the project's own targets, tighter than the locked limits
-FIGURES = ["phase_margin_light", "phase_margin_heavy", "load_step_undershoot", "psrr_10k",
-           "line_step", "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
+FIGURES = ["phase_margin_light", "phase_margin_heavy", "phase_margin_cload",
+           "load_step_undershoot", "psrr_10k", "line_step", "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
 TARGETS = {
     "phase_margin_light": 50,
     "phase_margin_heavy": 50,
@@ -577,6 +577,7 @@ def cell_text(figure):
 NAMES = {
     "phase_margin_light": "PM light",
     "phase_margin_heavy": "PM heavy",
+    "phase_margin_cload": "PM 20 pF",
     "load_step_undershoot": "Undershoot",
     "psrr_10k": "PSRR 10 kHz",
     "line_step": "Line step",

@@ -205,7 +205,8 @@ def result(**shares):
 
 LIMITS = {
     "phase_margin_light": Limit(low=45), "phase_margin_heavy": Limit(low=45),
-    "load_step_undershoot": Limit(high=150), "psrr_10k": Limit(low=35),
+    "phase_margin_cload": Limit(low=45), "load_step_undershoot": Limit(high=150),
+    "psrr_10k": Limit(low=35),
     "line_step": Limit(-90, 90), "systematic_error_light": Limit(-20, 20), "systematic_error_heavy": Limit(-20, 20),
     "mismatch_error": Limit(high=18),
 }
