@@ -1,9 +1,10 @@
 * Nepreg undervoltage lockout on a slow supply ramp
 .include $ROOT/benches/fixture.inc
 
-* The supply falls from the corner's value to 1.8 V at 2 mV/us, rests 20 us and rises back at
-* the same rate, so the divider's and the comparator's delays move a trip by about 1 mV.
-.param rate=2e3
+* The supply falls from the corner's value to 1.8 V at 0.1 mV/us, rests 20 us and rises back at
+* the same rate. Near its trip the comparator has little overdrive and is slow: at 2 mV/us it
+* read the hysteresis 12 mV wide, and halving 0.1 mV/us moves each trip by under 0.5 mV.
+.param rate=100
 .param fall_start=20u
 .param fall_end={fall_start + (vdd - 1.8)/rate}
 .param rise_start={fall_end + 20u}
@@ -13,7 +14,7 @@ Vsupply supply 0 pwl(0 {vdd} {fall_start} {vdd} {fall_end} 1.8 {rise_start} 1.8 
 
 Bload out 0 I=50u*min(max(v(out), 0)/0.2, 1)
 
-.tran 0.2u {stop}
+.tran 1u {stop}
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@ group rs      1 2 RS
 group startup 1 3 MSU MSN MSM
 group sinks   1 4 MN5 MN6 MN7
 group floor   1 5 MNF
-group lockout 1 6 MUV MUH MUE
+group lockout 1 6 MUV MUIN MULN MUH MUE
 group lockdiv 1 7 RU1 RU2 RU3 RU4 RU5 RU6 RU7 RU8 RU9 RU10 RU11 RU12 RU13 RU14 RU15 RU16 RU17 RU18 RU19 RU20 RU21 RU22 RU23 RD1 RD2 RD3 RD4
 
 # PMOS row
@@ -16,7 +16,7 @@ group mirror  2 1 MP3 MP4 MP5 MP6 MP7
 group weak    2 2 MSP1 MSP2 MSP3
 group pullup  2 3 MSD MSE MIN MPU
 group delay   2 4 CEN
-group lockload 2 5 MUP
+group lockload 2 5 MUP MUIP MULP
 
 # core loop
 route nb     metal1 0.5 core mirror startup
@@ -38,6 +38,8 @@ route out    metal2 1.0 floor
 # lockout
 route sense  metal1 0.5 lockdiv lockout
 route hyst   metal1 0.5 lockdiv lockout
+route trip   metal1 0.5 lockload lockout
+route uvlob  metal1 0.5 lockload lockout
 route uvlo   metal1 0.5 lockload lockout
 route degeneration metal1 0.5 lockout lockdiv
 

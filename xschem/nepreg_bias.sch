@@ -65,29 +65,36 @@ at vin until en rises} 1580 610 0 0 0.2 0.2 {}
 T {Undervoltage lockout} 20 1090 0 0 0.4 0.4 {}
 T {uvlo is high below the falling trip and empties en beside MIN,
 so the pull-up holds the gate and the release waits as at power-up} 20 1125 0 0 0.2 0.2 {}
-T {RU1 to RU23, RD1 to RD4: equal
-units of 0.35 x 100 um (110 kOhm),
-so the ratios hold over resistor
-corners; 100 um keeps them within
-the height of RS; 1.3 uA at 3.3 V} 620 1230 0 0 0.2 0.2 {}
+T {trip swings only down to the IR drop of RD1 to RD4,
+near the switches' threshold at 125 C, so two inverters
+drive MUH and MUE from rail to rail} 1200 1060 0 0 0.2 0.2 {}
+T {RU1 to RU23, RD1 to RD4:
+equal 0.35 x 100 um units
+of about 100 kOhm, so the
+ratios hold over resistor
+corners, 1.4 uA at 3.3 V} 620 1230 0 0 0.2 0.2 {}
 T {sense at 12/23 of vin:
 falling trip near 2.40 V} 620 1400 0 0 0.2 0.2 {}
 T {RU23 shorted by MUH:
 sense at 11/22 of vin,
 rising trip near 2.50 V} 620 1480 0 0 0.2 0.2 {}
-T {a quarter of the core
-current, 0.5 uA} 1040 1290 0 0 0.2 0.2 {}
-T {W 4 / L 5 at 0.5 uA over RD1
-to RD4: the IR drop rises with
-temperature and falls with R as
-Vgs falls, so the trip level at
-sense (1.25 V) holds within 1%
-over corners} 1140 1520 0 0 0.2 0.2 {}
+T {a quarter of
+the core current} 860 1200 0 1 0.2 0.2 {}
+T {W 4 / L 5 over RD1 to RD4.
+The IR drop rises with
+temperature as Vgs falls,
+so the trip level at sense
+holds near 1.26 V over
+corners} 1060 1560 0 0 0.2 0.2 {}
 T {shorts RU23 while
-uvlo is high, for
-the hysteresis} 1440 1470 0 0 0.2 0.2 {}
+uvlo is high, W 10
+keeps it near 2% of
+a unit} 1440 1470 0 0 0.2 0.2 {}
 T {empties en while
 uvlo is high} 1680 1470 0 0 0.2 0.2 {}
+T {long inverter, leaks
+a few nA with trip at
+its low level} 1240 1470 0 0 0.2 0.2 {}
 N 0 -340 820 -340 {lab=vin}
 N 0 300 1620 300 {lab=vss}
 N 0 480 1680 480 {lab=vin}
@@ -232,7 +239,7 @@ N 500 1690 500 1710 {lab=hyst}
 N 500 1770 500 1900 {lab=vss}
 N 480 1260 480 1900 {lab=vss}
 N 1020 1260 1020 1180 {lab=vin}
-N 1020 1290 1020 1410 {lab=uvlo}
+N 1020 1290 1020 1410 {lab=trip}
 N 1020 1440 1110 1440 {lab=vss}
 N 1020 1470 1020 1500 {lab=degeneration}
 N 1020 1560 1020 1580 {lab=#net22}
@@ -240,7 +247,17 @@ N 1020 1640 1020 1660 {lab=#net23}
 N 1020 1720 1020 1740 {lab=#net24}
 N 1020 1800 1020 1900 {lab=vss}
 N 1000 1530 1000 1900 {lab=vss}
-N 1020 1340 1620 1340 {lab=uvlo}
+N 1020 1340 1180 1340 {lab=trip}
+N 1180 1290 1180 1390 {lab=trip}
+N 1220 1180 1220 1290 {lab=vin}
+N 1220 1320 1220 1360 {lab=uvlob}
+N 1220 1390 1220 1900 {lab=vss}
+N 1220 1340 1300 1340 {lab=uvlob}
+N 1300 1290 1300 1390 {lab=uvlob}
+N 1340 1180 1340 1290 {lab=vin}
+N 1340 1320 1340 1360 {lab=uvlo}
+N 1340 1390 1340 1900 {lab=vss}
+N 1340 1340 1620 1340 {lab=uvlo}
 N 1380 1340 1380 1440 {lab=uvlo}
 N 1420 1410 1420 1380 {lab=hyst}
 N 1420 1380 1440 1380 {lab=hyst}
@@ -328,8 +345,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1530 0 0 {name=RD1 L=100 mult=1 model
 C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1610 0 0 {name=RD2 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1690 0 0 {name=RD3 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1770 0 0 {name=RD4 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1440 0 0 {name=MUH W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1440 0 0 {name=MUH W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1440 0 0 {name=MUE W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1290 0 0 {name=MUIP W=1 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1390 0 0 {name=MUIN W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 1290 0 0 {name=MULP W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1390 0 0 {name=MULN W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1180 0 0 {name=l17 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 0 1900 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -337,7 +358,9 @@ C {devices/lab_wire.sym} 300 1620 0 1 {name=l20 sig_type=std_logic lab=sense}
 C {devices/lab_wire.sym} 500 1700 0 1 {name=l21 sig_type=std_logic lab=hyst}
 C {devices/lab_pin.sym} 980 1260 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 980 1440 0 0 {name=l23 sig_type=std_logic lab=sense}
-C {devices/lab_wire.sym} 1120 1340 0 0 {name=l24 sig_type=std_logic lab=uvlo}
+C {devices/lab_wire.sym} 1120 1340 0 0 {name=l24 sig_type=std_logic lab=trip}
+C {devices/lab_wire.sym} 1260 1340 0 0 {name=l29 sig_type=std_logic lab=uvlob}
+C {devices/lab_wire.sym} 1500 1340 0 0 {name=l30 sig_type=std_logic lab=uvlo}
 C {devices/lab_pin.sym} 1440 1380 0 1 {name=l25 sig_type=std_logic lab=hyst}
 C {devices/lab_pin.sym} 1680 1380 0 1 {name=l26 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1110 1440 0 1 {name=l27 sig_type=std_logic lab=vss}
