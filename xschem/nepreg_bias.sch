@@ -79,13 +79,13 @@ T {RU23 shorted by MUH:
 sense at 11/22 of vin,
 rising trip near 2.50 V} 620 1480 0 0 0.2 0.2 {}
 T {a quarter of
-the core current} 860 1200 0 1 0.2 0.2 {}
+the core current} 880 1195 0 0 0.2 0.2 {}
 T {W 4 / L 5 over RD1 to RD4.
 The IR drop rises with
 temperature as Vgs falls,
 so the trip level at sense
 holds near 1.26 V over
-corners} 1060 1560 0 0 0.2 0.2 {}
+corners} 820 1560 0 0 0.2 0.2 {}
 T {shorts RU23 while
 uvlo is high, W 10
 keeps it near 2% of
