@@ -2,8 +2,8 @@
 .include $ROOT/benches/fixture.inc
 
 * The supply falls from the corner's value to 1.8 V at 0.1 mV/us, rests 20 us and rises back at
-* the same rate. Near its trip the comparator has little overdrive and is slow: at 2 mV/us it
-* read the hysteresis 12 mV wide, and halving 0.1 mV/us moves each trip by under 0.5 mV.
+* the same rate. Near its trip the comparator has little overdrive and is slow, so at 2 mV/us
+* the hysteresis read 15 mV too wide, while halving 0.1 mV/us moves each trip by 0.5 mV at most.
 .param rate=100
 .param fall_start=20u
 .param fall_end={fall_start + (vdd - 1.8)/rate}
