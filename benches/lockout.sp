@@ -19,7 +19,7 @@ Bload out 0 I=50u*min(max(v(out), 0)/0.2, 1)
 .control
 set wr_singlescale
 set wr_vecnames
-* the comparator's output uvlo is high while the lockout holds the pass gate at vin
+* uvlo drives the lockout's switches and is high while it holds the pass gate at vin
 save v(vin) v(out) v(xdut.xbias.uvlo)
 run
 wrdata lockout.dat v(vin) v(xdut.xbias.uvlo) v(out)
