@@ -22,11 +22,11 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
 PAIR_UNITS = [(2, 20)]                       # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [70, 80, 90]                    # Miller capacitor length in um, W stays 30
+CC_LENGTHS = [55, 60, 65]                    # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
-CF_SIDES = [30, 35]                          # fast-path capacitor side in um, as one square
+CF_SIDES = [35, 40]                          # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
-CFF_LENGTHS = [50, 60, 70, 80]               # supply feed-forward capacitor length in um, W 30
+CFF_LENGTHS = [60, 70, 80, 90]               # supply feed-forward capacitor length in um, W 30
 CFF_UNITS = 4                                # the length is shared by four parallel units
 MOST_CANDIDATES = 24
 
@@ -34,12 +34,17 @@ PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
 # Figures and the project's own targets, tighter than the locked limits
 FIGURES = ["phase_margin_light", "phase_margin_heavy", "phase_margin_cload",
-           "load_step_undershoot", "psrr_10k", "line_step", "systematic_error_light", "systematic_error_heavy", "mismatch_error"]
+           "load_step_undershoot", "psrr_10k", "line_step", "systematic_error_light",
+           "systematic_error_heavy", "mismatch_error"]
 TARGETS = {
     "phase_margin_light": 50,
     "phase_margin_heavy": 50,
     "load_step_undershoot": 130,
     "psrr_10k": 37,
+}
+
+# Aims rank the candidates that meet every target but rule none out
+AIMS = {
     "line_step": 60,
 }
 MISMATCH_ROW = "mismatch_error"
@@ -277,7 +282,7 @@ def read_limits(paths, names):
         limits[name] = Limit(row.get("min"), row.get("max"), row.get("unit", ""))
 
     # a target is a single bound, or a magnitude within a window centred on zero
-    for name, target in TARGETS.items():
+    for name in [*TARGETS, *AIMS]:
         limit = limits[name]
         if is_window(limit) and limit.low != -limit.high:
             raise SizeError(f"{where}: row {name} needs a single bound or a window about zero "
@@ -398,8 +403,8 @@ def candidate_figures(corner_values, mismatch_values, limits, corners, samples):
 
 # Choice
 
-def meets_target(name, figure, limit):
-    target = TARGETS.get(name)
+def meets_target(name, figure, limit, goals=TARGETS):
+    target = goals.get(name)
     if target is None:
         return figure.margin >= 0
     if is_window(limit):
@@ -409,13 +414,18 @@ def meets_target(name, figure, limit):
     return figure.value <= target
 
 
+def meets_aims(result, limits):
+    return all(meets_target(name, result.figures[name], limits[name], AIMS) for name in AIMS)
+
+
 def target_text(name, limit):
-    target = TARGETS.get(name)
+    target = TARGETS.get(name, AIMS.get(name))
     if target is None:
         return "the limit"
+    word = "aim " if name in AIMS else ""
     if is_window(limit):
-        return f"±{number_text(target)}"
-    return f"at least {target}" if limit.low is not None else f"at most {target}"
+        return f"{word}±{number_text(target)}"
+    return f"{word}at least {target}" if limit.low is not None else f"{word}at most {target}"
 
 
 def smallest_share(result):
@@ -423,7 +433,8 @@ def smallest_share(result):
 
 
 def pick(results, limits):
-    """Among the candidates that meet every target, the one of largest smallest margin."""
+    """Among the candidates that meet every target, those that meet the aims first, the one of
+    largest smallest margin."""
     chosen = None
     for result in results:
         if result.failure or not result.figures:
@@ -431,7 +442,8 @@ def pick(results, limits):
         if not all(meets_target(name, figure, limits[name])
                    for name, figure in result.figures.items()):
             continue
-        if chosen is None or smallest_share(result) > smallest_share(chosen):
+        rank = (meets_aims(result, limits), smallest_share(result))
+        if chosen is None or rank > (meets_aims(chosen, limits), smallest_share(chosen)):
             chosen = result
     return chosen
 
@@ -594,7 +606,11 @@ def status_text(result, chosen, limits):
         return "**picked**"
     missed = [NAMES[name] for name, figure in result.figures.items()
               if not meets_target(name, figure, limits[name])]
-    return f"misses {', '.join(missed)}" if missed else "meets every target"
+    if missed:
+        return f"misses {', '.join(missed)}"
+    short = [NAMES[name] for name in AIMS
+             if not meets_target(name, result.figures[name], limits[name], AIMS)]
+    return f"meets every target, not the {', '.join(short)} aim" if short else "meets every target"
 
 
 def corner_section(results, limits, corners):
@@ -665,7 +681,8 @@ def write_document(path, results, chosen, limits, corners, info):
         "",
         "The limits are read from the ``[[spec]]`` rows of ``signoff/nepreg.limits.toml`` and "
         "``signoff/nepreg.toml``. The targets are the project's own and leave room for the drawn "
-        "layout. A figure without a target aims at its limit.",
+        "layout. A figure without a target aims at its limit. An aim ranks the candidates that "
+        "meet every target and rules none out.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -719,7 +736,8 @@ def write_document(path, results, chosen, limits, corners, info):
 
     lines.append("")
     rule = ("The script picks, among the candidates that meet every target, the one whose "
-            "smallest margin as a share of its limit is the largest.")
+            "smallest margin as a share of its limit is the largest, taking those that also meet "
+            "every aim first.")
     if chosen is None:
         lines.append(f"{rule} No candidate meets every target, so none is picked.")
     else:

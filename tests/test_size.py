@@ -232,20 +232,30 @@ def test_pick_needs_every_target(order):
 
 @pytest.mark.parametrize("value, met", [(55.0, True), (-55.0, True), (65.0, False),
                                         (-65.0, False)])
-def test_window_target_is_a_magnitude(value, met):
+def test_window_aim_is_a_magnitude(value, met):
     figure = size.worst([("tt", value)], LIMITS["line_step"])
-    print(f"line step {value:+g} mV against a 60 mV target: {'met' if met else 'missed'}")
-    assert size.meets_target("line_step", figure, LIMITS["line_step"]) is met
+    print(f"line step {value:+g} mV against a 60 mV aim: {'met' if met else 'missed'}")
+    assert size.meets_target("line_step", figure, LIMITS["line_step"], size.AIMS) is met
+    assert size.meets_target("line_step", figure, LIMITS["line_step"])
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_pick_needs_the_line_step_target(order):
-    # a 70 mV line step meets its 90 mV limit but not its 60 mV target
+def test_pick_prefers_the_line_step_aim(order):
+    # a 70 mV line step meets its 90 mV limit but not its 60 mV aim
     missed = result(line_step=20 / 90)
     met = result(line_step=0.4, psrr_10k=0.1)
     assert size.smallest_share(missed) > size.smallest_share(met)
     found = size.pick([missed, met] if order == 0 else [met, missed], LIMITS)
     assert found is met
+    print(f"line step aim met by {found.figures['line_step'].value:.0f} mV: picked first")
+
+
+def test_pick_without_the_aim_takes_the_widest_margin():
+    narrow = result(line_step=10 / 90, psrr_10k=0.1)
+    wide = result(line_step=20 / 90)
+    assert size.pick([narrow, wide], LIMITS) is wide
+    assert "not the Line step aim" in size.status_text(narrow, wide, LIMITS)
+    print("no candidate meets the line step aim: the widest margin is picked")
 
 
 def test_pick_skips_failed_and_may_find_none():
@@ -262,7 +272,7 @@ def test_targets_follow_the_limits():
     assert (limits["systematic_error_heavy"].low, limits["systematic_error_heavy"].high) == (-20, 20)
     assert limits["mismatch_error"].high == 18
     assert (limits["line_step"].low, limits["line_step"].high) == (-90, 90)
-    for name, target in size.TARGETS.items():
+    for name, target in [*size.TARGETS.items(), *size.AIMS.items()]:
         limit = limits[name]
         if limit.low is not None and limit.high is not None:
             assert 0 < target < limit.high
