@@ -68,16 +68,20 @@ so the pull-up holds the gate and the release waits as at power-up} 20 1125 0 0 
 T {trip swings only down to the IR drop of RD1 to RD4,
 near the switches' threshold at 125 C, so two inverters
 drive MUH and MUE from rail to rail} 1200 1060 0 0 0.2 0.2 {}
-T {RU1 to RU23, RD1 to RD4:
+T {RU1 to RU22, RD1 to RD4:
 equal 0.35 x 100 um units
 of about 100 kOhm, so the
 ratios hold over resistor
 corners, 1.4 uA at 3.3 V} 620 1230 0 0 0.2 0.2 {}
-T {sense at 12/23 of vin:
-falling trip near 2.40 V} 620 1400 0 0 0.2 0.2 {}
-T {RU23 shorted by MUH:
-sense at 11/22 of vin,
-rising trip near 2.50 V} 620 1480 0 0 0.2 0.2 {}
+T {sense at 0.515 of vin:
+falling trip near 2.43 V} 620 1400 0 0 0.2 0.2 {}
+T {RU23 is 70 um long and
+shorted by MUH: sense at
+11/22 of vin, rising trip
+near 2.51 V. The 80 mV of
+hysteresis leaves room for
+3 sigma of mismatch (about
+110 mV) inside 2.3 to 2.65 V} 620 1480 0 0 0.2 0.2 {}
 T {a quarter of
 the core current} 880 1195 0 0 0.2 0.2 {}
 T {W 4 / L 5 over RD1 to RD4.
@@ -338,7 +342,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 500 1420 0 0 {name=RU19 L=100 mult=1 model
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1500 0 0 {name=RU20 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1580 0 0 {name=RU21 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1660 0 0 {name=RU22 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1740 0 0 {name=RU23 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1740 0 0 {name=RU23 L=70 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1260 0 0 {name=MUP W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1440 0 0 {name=MUV W=4 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1530 0 0 {name=RD1 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
