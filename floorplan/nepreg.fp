@@ -18,7 +18,7 @@ route fb    metal1 0.5 divider ea
 route fa    metal2 0.5 comp ea
 
 # bias lines
-route pbias metal2 0.5 bias ea
+route pbias metal2 0.5 bias ea pass
 route pcasc metal2 0.5 bias ea
 route nbias metal2 0.5 bias ea
 route ncasc metal2 0.5 bias ea
@@ -32,7 +32,7 @@ ports gate gate__ea gate__comp gate__pass gate__bias
 ports out out__pass out__comp out__divider out__bias out__cout
 ports fb fb__divider fb__ea
 ports fa fa__comp fa__ea
-ports pbias pbias__bias pbias__ea
+ports pbias pbias__bias pbias__ea pbias__pass
 ports pcasc pcasc__bias pcasc__ea
 ports nbias nbias__bias nbias__ea
 ports ncasc ncasc__bias ncasc__ea

@@ -6,7 +6,7 @@
 Xbias vin_bias vss out_bias gate_bias pbias_bias pcasc_bias nbias_bias ncasc_bias nepreg_bias
 Xea vin_ea vss ref fb_ea gate_ea fa_ea pbias_ea pcasc_ea nbias_ea ncasc_ea nepreg_ea
 Xcomp out_comp gate_comp fa_comp vss nepreg_comp
-Xpass vin_pass gate_pass out_pass nepreg_pass
+Xpass vin_pass gate_pass out_pass pbias_pass vss nepreg_pass
 Xdivider out_divider fb_divider vss nepreg_divider
 Xcout out_cout vss nepreg_cout
 
@@ -16,7 +16,7 @@ Xwires vss
 + out out_pass out_comp out_divider out_bias out_cout
 + fb fb_divider fb_div
 + fa fa_comp fa_ea
-+ pbias pbias_bias pbias_ea
++ pbias pbias_bias pbias_ea pbias_pass
 + pcasc pcasc_bias pcasc_ea
 + nbias nbias_bias nbias_ea
 + ncasc ncasc_bias ncasc_ea

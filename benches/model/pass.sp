@@ -6,7 +6,9 @@ Vsupply vin 0 dc 3.3
 Vgate gate 0 dc 2.3
 Vout out 0 dc 1.8
 
-Xpass vin gate out nepreg_pass
+* pbias at vss sets the current limit's threshold far above the sweep, so the limit stays off
+* as it does in regulation
+Xpass vin gate out 0 0 nepreg_pass
 
 .control
 set wr_singlescale
