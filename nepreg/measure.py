@@ -18,6 +18,7 @@ VOUT_TOLERANCE = 0.02
 POWER_UP_TAIL = 5e-6
 SHOW_ROWS = ("vds", "vdsat", "vgs", "id")
 DUMMY_LIMIT = 1e-3
+SHORT_BAND = 0.05
 
 
 class MeasureError(Exception):
@@ -376,6 +377,45 @@ def power_up_peak(time, v_out):
     return float(v_out.max())
 
 
+# output short
+
+def short_response(time, current, start, band=SHORT_BAND):
+    """Settled current, peak, settling time and undershoot after a short applied at start.
+
+    The settling time runs from start to the last crossing of the edges of a band of
+    +-band around the settled current. The undershoot is how far the current falls
+    below its settled value after its peak, as a share of the settled value; a current
+    that rings after the short's first surge shows it, a damped one does not.
+    """
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"short start {start:g} s is outside the record "
+                           f"({time[0]:g} s to {time[-1]:g} s)")
+    settled = settled_tail(time, current)
+    if settled <= 0:
+        raise MeasureError(f"settled current {settled:g} A is not positive")
+    tail_start = time[-1] - SETTLE_TAIL * (time[-1] - time[0])
+    if tail_start <= start:
+        raise MeasureError(f"the settling tail from {tail_start:g} s begins before the short")
+
+    after = time >= start
+    peak_index = int(np.argmax(np.where(after, current, -np.inf)))
+    peak = float(current[peak_index])
+    undershoot = (settled - float(current[peak_index:].min())) / settled
+
+    if abs(current[-1] - settled) > band * settled:
+        raise MeasureError(f"current ends at {current[-1]:g} A, outside {band * 100:g}% "
+                           f"of its settled {settled:g} A")
+    edges = []
+    for level in ((1 - band) * settled, (1 + band) * settled):
+        edges += [linear_point(time, k, x) for k, x in crossings(current, level)]
+    edges = [edge for edge in edges if edge >= start]
+    settle = max(edges) - start if edges else 0.0
+    if start + settle > tail_start:
+        raise MeasureError(f"current leaves {band * 100:g}% of its settled {settled:g} A at "
+                           f"{start + settle:g} s, within the settling tail")
+    return settled, peak, settle, undershoot
+
+
 # saturation headroom
 
 def device_key(name):
@@ -677,6 +717,40 @@ def run_power_up(args, report):
     report.figures(["power_up_peak_v"], lambda: peaks[worst])
 
 
+def run_limit(args, report):
+    worst = {"short_peak_ma": [], "pass_peak_ma": [], "short_settle_us": [],
+             "short_undershoot_pct": []}
+    for load in LOADS:
+        where = f" ({load})"
+        names = ["short_current_ma", "short_peak_ma", "pass_peak_ma", "short_settle_us",
+                 "short_undershoot_pct"]
+        try:
+            table = load_table(report, args.dir, f"limit_{load}.dat", "time")
+            i_short = table.vector("ishort", False)
+            i_pass = table.vector("ipass", False)
+        except MeasureError as error:
+            report.fail([name + where for name in names], error)
+            continue
+
+        def figures():
+            settled, peak, settle, undershoot = short_response(table.scale, i_short,
+                                                               args.short_start)
+            pass_peak = window_max(table.scale, i_pass, args.short_start, table.scale[-1])
+            return 1e3 * settled, 1e3 * peak, 1e3 * pass_peak, 1e6 * settle, 100 * undershoot
+
+        found = report.figures(names, figures, where)
+        if found:
+            for name, value in zip(names[1:], found[1:]):
+                worst[name].append(value)
+
+    # the worst of both loads stands only when both were measured
+    for name, values in worst.items():
+        if len(values) < len(LOADS):
+            report.fail([name], "a load has no figure")
+        else:
+            report.figures([name], lambda: max(values))
+
+
 def run_headroom(args, report):
     exclude = [key.lower() for key in args.exclude]
     found = {}
@@ -731,6 +805,9 @@ def parse_args(argv):
     power_up.add_argument("--ramps", nargs="+", required=True, metavar="RAMP",
                           help="ramp names of the case files, power_up_RAMP_LOAD.dat")
 
+    limit = kinds.add_parser("limit", help="output current after a short is applied")
+    limit.add_argument("--short-start", type=float, required=True, metavar="SECONDS")
+
     headroom = kinds.add_parser("headroom", help="smallest |vds| - vdsat at both loads")
     headroom.add_argument("--exclude", nargs="+", default=[], metavar="BLOCK.DEVICE",
                           help="switches and start-up devices left out, such as xbias.msu")
@@ -755,7 +832,7 @@ def main(argv=None):
     report = Report(args.kind)
     runners = {"loop": run_loop, "psrr": run_psrr, "step": run_step,
                "startup": run_startup, "iq": run_iq, "power_up": run_power_up,
-               "headroom": run_headroom}
+               "headroom": run_headroom, "limit": run_limit}
     runners[args.kind](args, report)
     if report.failures:
         report.note(f"{report.failures} item(s) failed")

@@ -616,6 +616,105 @@ def test_power_up_settled(tmp_path, tail, passes):
         assert "case 1m_light" in stderr and "not within 2% of 1.8 V" in stderr
 
 
+# output short
+
+SHORT_START = 10e-6
+SHORT = ["--short-start", "1e-05"]
+
+
+def short_waveform(settled=15e-3, surge=85e-3, tau=50e-9, dip=0.02, ring_hz=None):
+    """Short current that jumps to settled + surge at the start and decays with tau.
+
+    Without ring_hz a smooth dip of dip * settled, 1 us wide, follows 0.5 us after the
+    start, inside the settling band. With ring_hz the surge rings as a damped cosine.
+    """
+    time = np.arange(0, 30e-6 + 1e-12, 2e-9)
+    after = time >= SHORT_START
+    t = np.where(after, time - SHORT_START, 0.0)
+    if ring_hz is None:
+        u = (t - 0.5e-6) / 1e-6
+        bump = np.where((u > 0) & (u < 1), np.sin(np.pi * u) ** 2, 0.0)
+        current = settled + surge * np.exp(-t / tau) - dip * settled * bump
+    else:
+        current = settled + surge * np.exp(-t / tau) * np.cos(2 * np.pi * ring_hz * t)
+    return time, np.where(after, current, 0.0)
+
+
+def limit_files(directory, light=None, heavy=None):
+    for load, (time, current) in (("light", light or short_waveform()),
+                                  ("heavy", heavy or short_waveform())):
+        write_wrdata(directory / f"limit_{load}.dat", "time", time,
+                     [("ishort", current), ("ipass", 1.05 * current + 5e-3)])
+
+
+def test_limit_known_response(tmp_path):
+    limit_files(tmp_path, heavy=short_waveform(settled=14e-3, surge=96e-3))
+    code, figures, stderr = run_cli("limit", tmp_path, *SHORT)
+    assert code == 0, stderr
+    light = dict(figures[:5])
+    worst = dict(figures[10:])
+    settle = 50e-3 * math.log(85 / (0.05 * 15))
+    print(f"short from 15 mA settled with an 85 mA surge, tau 50 ns, 2% dip: settled "
+          f"{light['short_current_ma']} mA, peak {light['short_peak_ma']} mA (100), pass peak "
+          f"{light['pass_peak_ma']} mA (110), settling {light['short_settle_us']} us "
+          f"({settle:.4f}), dip {light['short_undershoot_pct']}% (2); worst peak "
+          f"{worst['short_peak_ma']} mA (110)")
+    assert abs(light["short_current_ma"] - 15.0) < 1e-3
+    assert abs(light["short_peak_ma"] - 100.0) < 1e-6
+    assert abs(light["pass_peak_ma"] - 110.0) < 1e-6
+    assert abs(light["short_settle_us"] - settle) < 2e-3
+    assert abs(light["short_undershoot_pct"] - 2.0) < 1e-3
+    assert abs(worst["short_peak_ma"] - 110.0) < 1e-6
+    assert abs(worst["pass_peak_ma"] - 120.5) < 1e-6
+
+
+def test_limit_ringing(tmp_path):
+    ring_hz, tau, surge, settled = 2e6, 1e-6, 85e-3, 15e-3
+    omega = 2 * math.pi * ring_hz
+    first_min = (math.pi - math.atan(1 / (omega * tau))) / omega
+    expected = -100 * surge * math.exp(-first_min / tau) * math.cos(omega * first_min) / settled
+    limit_files(tmp_path, light=short_waveform(settled, surge, tau, ring_hz=ring_hz))
+    code, figures, stderr = run_cli("limit", tmp_path, *SHORT)
+    values = dict(figures[10:])
+    print(f"short ringing at 2 MHz with tau 1 us: dip {values['short_undershoot_pct']}% "
+          f"(expected {expected:.2f}, the row allows 10)")
+    assert code == 0, stderr
+    assert abs(values["short_undershoot_pct"] - expected) < 0.05
+    assert values["short_undershoot_pct"] > 10
+
+
+@pytest.mark.parametrize("shape, reason", [
+    # rising by half over the last 5 us, so it ends outside the band
+    ("drift", "ends at"),
+    # a 10% step 1 us before the end, inside the band at the end but within the tail
+    ("late_step", "within the settling tail"),
+])
+def test_limit_not_settled(tmp_path, shape, reason):
+    time, current = short_waveform()
+    if shape == "drift":
+        current = current * (1 + 0.5 * np.clip((time - 25e-6) / 5e-6, 0, 1))
+    else:
+        current = current * np.where(time >= 29e-6, 1.1, 1.0)
+    limit_files(tmp_path, heavy=(time, current))
+    code, figures, stderr = run_cli("limit", tmp_path, *SHORT)
+    names = [name for name, _ in figures]
+    print(f"short current not settled ({shape}): exit {code}, {len(names)} figures, "
+          f"{stderr.splitlines()[2]}")
+    assert code != 0
+    assert names == ["short_current_ma", "short_peak_ma", "pass_peak_ma", "short_settle_us",
+                     "short_undershoot_pct"]
+    assert reason in stderr
+
+
+@pytest.mark.parametrize("start", [0.0, 29e-6])
+def test_limit_start_outside(tmp_path, start):
+    limit_files(tmp_path)
+    code, figures, stderr = run_cli("limit", tmp_path, "--short-start", repr(start))
+    print(f"short start at {start * 1e6:g} us: exit {code}, {len(figures)} figures")
+    assert code != 0
+    assert not figures
+
+
 # saturation headroom
 
 SHOW_WIDTH = 21
@@ -851,6 +950,9 @@ def write_valid(kind, directory):
         return RAMP
     if kind == "power_up":
         return power_up_cases(directory, {})
+    if kind == "limit":
+        limit_files(directory)
+        return SHORT
     time = np.linspace(0, 100e-6, 101)
     write_wrdata(directory / "iq.dat", "time", time,
                  [("isupply", np.full_like(time, 1.03e-3)), ("iload", np.full_like(time, 1e-3))])
@@ -872,7 +974,7 @@ def garble(path, mode):
     path.write_text("\n".join(lines) + "\n")
 
 
-KINDS = ["loop", "psrr", "step", "startup", "iq", "power_up"]
+KINDS = ["loop", "psrr", "step", "startup", "iq", "power_up", "limit"]
 
 
 @pytest.mark.parametrize("kind", KINDS)

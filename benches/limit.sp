@@ -1,0 +1,57 @@
+* Nepreg current limit with the output shorted to vss through 1 Ohm
+.include $ROOT/benches/fixture.inc
+
+Vsupply supply 0 dc {vdd}
+
+* load current set by v(load), fading out below 0.2 V so it never pulls out below ground
+Vload load 0 dc 5m
+Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
+
+* conductance of the short in S, stepped from 0 to 1 over 100 ns at 10 us in the transient
+Vshort short 0 dc 0 pwl(0 0 10u 0 10.1u 1)
+Bshort out 0 I=v(out)*v(short)
+
+.control
+* clamp at full load, where it must stay off
+op
+let clamp_heavy = @m.xdut.xpass.xmcl.msky130_fd_pr__pfet_g5v0d10v5[id]
+let clamp_current_na = 1e9*clamp_heavy
+let gate_heavy = v(xdut.gate)
+echo "clamp_current_na = $&clamp_current_na"
+echo "gate_heavy_v = $&gate_heavy"
+
+* find the load at which the output has fallen by 2%
+dc vload 5m 40m 0.05m
+meas dc onset when v(out)=1.764 fall=1
+let onset_ma = 1000*onset
+echo "onset_ma = $&onset_ma"
+
+* short without the load: all of the output current flows through the 1 Ohm
+alter vload dc=0
+alter vshort dc=1
+op
+let current_limit = 1000*v(out)
+let gate_short = v(xdut.gate)
+echo "current_limit_ma = $&current_limit"
+let clamp_distance = 1000*(op1.gate_heavy - gate_short)
+echo "gate_short_v = $&gate_short"
+echo "clamp_distance_mv = $&clamp_distance"
+
+* apply the short at 10 us, once from each load
+set wr_singlescale
+set wr_vecnames
+save v(out) v(short) @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+alter vshort dc=0
+alter vload dc=50u
+tran 2n 30u
+let ishort = v(out)*v(short)
+let ipass = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata limit_light.dat ishort ipass
+
+alter vload dc=5m
+tran 2n 30u
+let ishort = v(out)*v(short)
+let ipass = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata limit_heavy.dat ishort ipass
+.endc
+.end
