@@ -7,9 +7,16 @@ Vsupply supply 0 dc {vdd}
 Vload load 0 dc 5m
 Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
 
-* conductance of the short in S, stepped from 0 to 1 over 100 ns at 10 us in the transient
+* conductance of the short in S, stepped from 0 to 1 over 100 ns at 10 us in the transient,
+* and switched off by v(shorton) for the load ramp
 Vshort short 0 dc 0 pwl(0 0 10u 0 10.1u 1)
-Bshort out 0 I=v(out)*v(short)
+Vshorton shorton 0 dc 1
+Bshort out 0 I=v(out)*v(short)*v(shorton)
+
+* load ramp from 5 to 40 mA over 350 us, switched on by v(rampon) for its own transient
+Vramp ramp 0 dc 0 pwl(0 0 10u 0 360u 35m)
+Vrampon rampon 0 dc 0
+Bramp out 0 I=v(ramp)*v(rampon)*min(max(v(out), 0)/0.2, 1)
 
 .control
 * clamp at full load, where it must stay off
@@ -19,12 +26,6 @@ let clamp_current_na = 1e9*clamp_heavy
 let gate_heavy = v(xdut.gate)
 echo "clamp_current_na = $&clamp_current_na"
 echo "gate_heavy_v = $&gate_heavy"
-
-* find the load at which the output has fallen by 2%
-dc vload 5m 40m 0.05m
-meas dc onset when v(out)=1.764 fall=1
-let onset_ma = 1000*onset
-echo "onset_ma = $&onset_ma"
 
 * short without the load: all of the output current flows through the 1 Ohm
 alter vload dc=0
@@ -53,5 +54,16 @@ tran 2n 30u
 let ishort = v(out)*v(short)
 let ipass = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata limit_heavy.dat ishort ipass
+
+* ramp the load from 5 mA until the output has fallen by 2%; a sweep of the DC load needs gmin
+* stepping at every point once the limit binds, so a slow ramp finds the onset instead
+alter vshorton dc=0
+alter vrampon dc=1
+save v(out) v(ramp)
+tran 50n 360u
+meas tran onset_time when v(out)=1.764 fall=1
+meas tran onset_ramp find v(ramp) at=onset_time
+let onset_ma = 1000*(5m + onset_ramp)
+echo "onset_ma = $&onset_ma"
 .endc
 .end
