@@ -13,8 +13,8 @@ Vshort short 0 dc 0 pwl(0 0 10u 0 10.1u 1)
 Vshorton shorton 0 dc 1
 Bshort out 0 I=v(out)*v(short)*v(shorton)
 
-* load ramp from 5 to 40 mA over 350 us, switched on by v(rampon) for its own transient
-Vramp ramp 0 dc 0 pwl(0 0 10u 0 360u 35m)
+* load ramp from 5 to 205 mA over 400 us, switched on by v(rampon) for its own transient
+Vramp ramp 0 dc 0 pwl(0 0 10u 0 410u 200m)
 Vrampon rampon 0 dc 0
 Bramp out 0 I=v(ramp)*v(rampon)*min(max(v(out), 0)/0.2, 1)
 
@@ -60,7 +60,7 @@ wrdata limit_heavy.dat ishort ipass
 alter vshorton dc=0
 alter vrampon dc=1
 save v(out) v(ramp)
-tran 50n 360u
+tran 50n 410u
 meas tran onset_time when v(out)=1.764 fall=1
 meas tran onset_ramp find v(ramp) at=onset_time
 let onset_ma = 1000*(5m + onset_ramp)
