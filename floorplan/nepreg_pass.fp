@@ -4,7 +4,7 @@
 ground vin
 
 group pass  1 1 MP
-group sense 2 1 MS MSC MZD MCL MPR
+group sense 2 1 MS MSC MZD MCL MPR MBZ
 group sinks 2 2 MNS MXD MX MNR
 
 route gate  metal1 1.0 pass sense

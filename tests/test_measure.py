@@ -809,7 +809,7 @@ def test_headroom_known_tables(tmp_path):
     assert abs(values["headroom_mv"] - 154.671) < 1e-6
     assert "light: worst device xea.mla" in stderr
     assert "heavy: worst device xea.mlb" in stderr
-    assert stderr.count("51 devices, 13 excluded, 0 shorted dummies skipped") == 2
+    assert stderr.count("52 devices, 15 excluded, 0 shorted dummies skipped") == 2
 
     # without exclusions the start-up branch sets the figure
     code, figures, stderr = run_cli("headroom", tmp_path)

@@ -20,7 +20,7 @@ sense reads low while out
 regulates} 615 -230 0 0 0.2 0.2 {}
 T {six copies of MNR,
 a 4 uA threshold,
-14 mA at tt} 540 520 0 0 0.2 0.2 {}
+16.8 mA at tt} 540 520 0 0 0.2 0.2 {}
 T {diode, takes the
 sense current above
 the threshold} 840 520 0 0 0.2 0.2 {}
@@ -30,7 +30,11 @@ pull-up mirror} 1075 -230 0 0 0.2 0.2 {}
 T {ten copies of MZD,
 so the clamp beats the
 amplifier's 10 uA pull
-with 1 uA of excess} 1225 -340 0 0 0.2 0.2 {}
+with 1 uA in MZD} 1225 -340 0 0 0.2 0.2 {}
+T {copy of MPR on z: MZD and MCL
+stay off until the excess passes
+0.6 uA, so the clamp adds no gain
+to the loop in regulation} 1420 -60 0 0 0.2 0.2 {}
 T {a quarter of a core
 unit, near 0.6 uA} 1585 -340 0 0 0.2 0.2 {}
 T {diode, the unit
@@ -71,6 +75,12 @@ N 1560 -270 1560 470 {lab=nr}
 N 1560 500 1560 600 {lab=vss}
 N 1600 500 1600 440 {lab=nr}
 N 1600 440 1560 440 {lab=nr}
+N 1400 -130 1400 -400 {lab=vin}
+N 1400 -100 1440 -100 {lab=vin}
+N 1440 -100 1440 -150 {lab=vin}
+N 1440 -150 1400 -150 {lab=vin}
+N 1360 -100 1320 -100 {lab=pbias}
+N 1400 -70 1400 -20 {lab=z}
 C {devices/iopin.sym} 0 -400 0 1 {name=p1 lab=vin sim_pinnumber=1}
 C {devices/iopin.sym} 0 0 0 1 {name=p2 lab=gate sim_pinnumber=2}
 C {devices/iopin.sym} 420 120 0 0 {name=p3 lab=out sim_pinnumber=3}
@@ -94,3 +104,6 @@ C {devices/lab_pin.sym} 440 500 0 0 {name=l5 sig_type=std_logic lab=nr}
 C {devices/lab_wire.sym} 1020 200 0 1 {name=l6 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1260 -180 0 1 {name=l7 sig_type=std_logic lab=gate}
 C {devices/lab_wire.sym} 1560 200 0 1 {name=l8 sig_type=std_logic lab=nr}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 -100 0 0 {name=MBZ W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l9 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1400 -20 0 1 {name=l10 sig_type=std_logic lab=z}
