@@ -30,13 +30,14 @@ pull-up mirror} 1075 -230 0 0 0.2 0.2 {}
 T {ten copies of MZD,
 so the clamp beats the
 amplifier's 10 uA pull
-with 1 uA in MZD} 1225 -340 0 0 0.2 0.2 {}
-T {copy of MPR on z: MZD and MCL
-stay off until the excess passes
-0.6 uA, so the clamp adds no gain
-to the loop in regulation} 1420 -60 0 0 0.2 0.2 {}
+with 1 uA in MZD} 1230 -265 0 0 0.2 0.2 {}
+T {copy of MPR on z: MZD
+and MCL stay off until
+the excess passes 0.6 uA,
+so the clamp adds no gain
+to the loop in regulation} 1240 -60 0 0 0.2 0.2 {}
 T {a quarter of a core
-unit, near 0.6 uA} 1585 -340 0 0 0.2 0.2 {}
+unit, near 0.6 uA} 1585 -265 0 0 0.2 0.2 {}
 T {diode, the unit
 of MNS} 1620 520 0 0 0.2 0.2 {}
 N 0 -400 1700 -400 {lab=vin}
