@@ -24,16 +24,18 @@ C {devices/iopin.sym} 600 70 0 0 {name=p1 lab=out sim_pinnumber=2}
 C {devices/iopin.sym} -200 -90 0 1 {name=p2 lab=gate sim_pinnumber=3}
 C {devices/iopin.sym} -200 -200 0 1 {name=p3 lab=fa sim_pinnumber=4}
 C {devices/iopin.sym} -200 140 0 1 {name=p4 lab=vss sim_pinnumber=5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -60 0 0 {name=CC W=30 L=17.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -60 0 0 {name=CC W=30 L=13.75 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 40 0 0 {name=RZ L=2 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -60 0 0 {name=CF W=24.75 L=24.75 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -60 0 0 {name=CFF W=30 L=22.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -60 0 0 {name=CFF W=30 L=17.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_wire.sym} 0 -10 0 0 {name=p5 sig_type=std_logic lab=mid}
-T {4.2 pF in four units, picked by make size
-for a crossover near 1 MHz} 150 -80 0 0 0.2 0.2 {}
+T {3.3 pF in four units, picked by make size: the
+smallest Cc that keeps 50 deg, because the line
+step shrinks with a faster crossover} 150 -80 0 0 0.2 0.2 {}
 T {716 Ohm, near 1/gm of the pass
 device at light load} 150 20 0 0 0.2 0.2 {}
 T {2.45 pF in two units, the fast path into
 the folding node, picked by make size} 460 -170 0 0 0.2 0.2 {}
-T {5.4 pF in four units from vin, the gate's charge
-on supply edges, picked by make size} 920 -170 0 0 0.2 0.2 {}
+T {4.2 pF in four units from vin, about Cc plus the
+pass device's Cgd, so the gate follows vin on supply
+edges; picked by make size for the smallest line step} 940 -180 0 0 0.2 0.2 {}
