@@ -14,6 +14,7 @@ group mirror  2 1 MP3 MP4 MP5 MP6 MP7
 group weak    2 2 MSP1 MSP2 MSP3
 group pullup  2 3 MSD MSE MIN MPU
 group delay   2 4 CEN
+group decouple 2 5 CNC
 
 # core loop
 route nb     metal1 0.5 core mirror startup
@@ -28,7 +29,7 @@ route gate   metal2 1.0 pullup
 
 # bias outputs
 route nbias  metal1 0.5 sinks floor
-route ncasc  metal1 0.5 mirror sinks
+route ncasc  metal1 0.5 mirror sinks decouple
 route pcasc  metal1 0.5 mirror sinks
 route out    metal2 1.0 floor
 

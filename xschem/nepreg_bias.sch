@@ -44,6 +44,9 @@ T {diode, leaves Vdsat
 plus 50 mV across
 the top mirror} 640 610 0 0 0.2 0.2 {}
 T {copy of MN5} 640 850 0 0 0.2 0.2 {}
+T {2 pF holds the NMOS cascode
+gate to vss on supply edges,
+so Cff's charge reaches the gate} -360 800 0 0 0.2 0.2 {}
 T {ten times MN5, 20 uA
 floor keeps the pass
 device near 80 uA} 860 850 0 0 0.2 0.2 {}
@@ -144,6 +147,10 @@ N 140 750 80 750 {lab=ncasc}
 N 80 750 80 820 {lab=ncasc}
 N 80 820 100 820 {lab=ncasc}
 N 140 710 200 710 {lab=ncasc}
+N 80 750 -60 750 {lab=ncasc}
+N -60 750 -60 790 {lab=ncasc}
+N -60 850 -60 980 {lab=vss}
+N -60 980 0 980 {lab=vss}
 N 400 610 400 790 {lab=nbias}
 N 400 750 480 750 {lab=nbias}
 N 480 750 480 820 {lab=nbias}
@@ -197,6 +204,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 820 0 0 {name=MSM W=20 L=1 nf=1 mult=1 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 580 0 1 {name=MSD W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 580 0 0 {name=MSE W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 820 0 0 {name=CEN W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 820 0 0 {name=CNC W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 820 0 0 {name=MIN W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 580 0 0 {name=MPU W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 580 0 0 {name=MP5 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
