@@ -7,7 +7,7 @@ box values 0 0 0 0
 # The fast-path capacitor sits at the bottom, the Miller array at the top, and the nulling
 # resistor lies across the gap between them, so the gate plate faces only the far edge.
 set gap 2.5
-set cf_side 24.75
+set cf_side 28.285
 set cf_pitch [expr {$cf_side + 1.6}]
 set cf_top [expr {$cf_pitch + $cf_side + 0.4}]
 set cc_l 13.75

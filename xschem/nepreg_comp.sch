@@ -26,7 +26,7 @@ C {devices/iopin.sym} -200 -200 0 1 {name=p3 lab=fa sim_pinnumber=4}
 C {devices/iopin.sym} -200 140 0 1 {name=p4 lab=vss sim_pinnumber=5}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -60 0 0 {name=CC W=30 L=13.75 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 40 0 0 {name=RZ L=2 mult=1 model=res_high_po_1p41 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -60 0 0 {name=CF W=24.75 L=24.75 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -60 0 0 {name=CF W=28.285 L=28.285 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -60 0 0 {name=CFF W=30 L=17.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_wire.sym} 0 -10 0 0 {name=p5 sig_type=std_logic lab=mid}
 T {3.3 pF in four units, picked by make size: the
