@@ -22,11 +22,11 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
 PAIR_UNITS = [(2, 20)]                       # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [55, 60, 65]                    # Miller capacitor length in um, W stays 30
+CC_LENGTHS = [50, 55, 60]                    # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
 CF_SIDES = [35, 40]                          # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
-CFF_LENGTHS = [60, 70, 80, 90]               # supply feed-forward capacitor length in um, W 30
+CFF_LENGTHS = [50, 60, 70, 80]               # supply feed-forward capacitor length in um, W 30
 CFF_UNITS = 4                                # the length is shared by four parallel units
 MOST_CANDIDATES = 24
 
