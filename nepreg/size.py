@@ -22,9 +22,9 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
 PAIR_UNITS = [(2, 20)]                       # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [50, 55, 60]                    # Miller capacitor length in um, W stays 30
+CC_LENGTHS = [45, 50, 55]                    # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
-CF_SIDES = [35, 40]                          # fast-path capacitor side in um, as one square
+CF_SIDES = [40]                              # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
 CFF_LENGTHS = [50, 60, 70, 80]               # supply feed-forward capacitor length in um, W 30
 CFF_UNITS = 4                                # the length is shared by four parallel units
@@ -34,7 +34,7 @@ PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
 # Figures and the project's own targets, tighter than the locked limits
 FIGURES = ["phase_margin_light", "phase_margin_heavy", "phase_margin_cload",
-           "load_step_undershoot", "psrr_10k", "line_step", "systematic_error_light",
+           "load_step_undershoot", "psrr_10k", "psrr_1m", "line_step", "systematic_error_light",
            "systematic_error_heavy", "mismatch_error"]
 TARGETS = {
     "phase_margin_light": 50,
@@ -46,7 +46,11 @@ TARGETS = {
 # Aims rank the candidates that meet every target but rule none out
 AIMS = {
     "line_step": 60,
+    "psrr_1m": 20,
 }
+
+# Stretch rows are judged against their aims alone
+STRETCH = {"psrr_1m"}
 MISMATCH_ROW = "mismatch_error"
 
 CONFIG = "signoff/nepreg.toml"
@@ -414,8 +418,22 @@ def meets_target(name, figure, limit, goals=TARGETS):
     return figure.value <= target
 
 
-def meets_aims(result, limits):
-    return all(meets_target(name, result.figures[name], limits[name], AIMS) for name in AIMS)
+def aim_shortfall(result, limits):
+    """Largest miss of an aim as a share of the aim, zero when every aim is met."""
+    misses = [0.0]
+    for name, aim in AIMS.items():
+        value, limit = result.figures[name].value, limits[name]
+        if is_window(limit):
+            misses.append((abs(value) - aim) / aim)
+        elif limit.low is not None:
+            misses.append((aim - value) / aim)
+        else:
+            misses.append((value - aim) / aim)
+    return max(misses)
+
+
+def judged(result):
+    return {name: figure for name, figure in result.figures.items() if name not in STRETCH}
 
 
 def target_text(name, limit):
@@ -429,21 +447,21 @@ def target_text(name, limit):
 
 
 def smallest_share(result):
-    return min(figure.share for figure in result.figures.values())
+    return min(figure.share for figure in judged(result).values())
 
 
 def pick(results, limits):
-    """Among the candidates that meet every target, those that meet the aims first, the one of
+    """Among the candidates that meet every target, the one nearest the aims, then the one of
     largest smallest margin."""
     chosen = None
     for result in results:
         if result.failure or not result.figures:
             continue
         if not all(meets_target(name, figure, limits[name])
-                   for name, figure in result.figures.items()):
+                   for name, figure in judged(result).items()):
             continue
-        rank = (meets_aims(result, limits), smallest_share(result))
-        if chosen is None or rank > (meets_aims(chosen, limits), smallest_share(chosen)):
+        rank = (-aim_shortfall(result, limits), smallest_share(result))
+        if chosen is None or rank > (-aim_shortfall(chosen, limits), smallest_share(chosen)):
             chosen = result
     return chosen
 
@@ -592,6 +610,7 @@ NAMES = {
     "phase_margin_cload": "PM 20 pF",
     "load_step_undershoot": "Undershoot",
     "psrr_10k": "PSRR 10 kHz",
+    "psrr_1m": "PSRR 1 MHz",
     "line_step": "Line step",
     "systematic_error_light": "Error light",
     "systematic_error_heavy": "Error heavy",
@@ -604,7 +623,7 @@ def status_text(result, chosen, limits):
         return f"failed: {result.failure}"
     if result is chosen:
         return "**picked**"
-    missed = [NAMES[name] for name, figure in result.figures.items()
+    missed = [NAMES[name] for name, figure in judged(result).items()
               if not meets_target(name, figure, limits[name])]
     if missed:
         return f"misses {', '.join(missed)}"
@@ -736,8 +755,8 @@ def write_document(path, results, chosen, limits, corners, info):
 
     lines.append("")
     rule = ("The script picks, among the candidates that meet every target, the one whose "
-            "smallest margin as a share of its limit is the largest, taking those that also meet "
-            "every aim first.")
+            "smallest margin as a share of its limit is the largest, among those nearest the "
+            "aims. The stretch row ``psrr_1m`` is judged against its aim alone.")
     if chosen is None:
         lines.append(f"{rule} No candidate meets every target, so none is picked.")
     else:

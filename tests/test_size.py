@@ -206,7 +206,7 @@ def result(**shares):
 LIMITS = {
     "phase_margin_light": Limit(low=45), "phase_margin_heavy": Limit(low=45),
     "phase_margin_cload": Limit(low=45), "load_step_undershoot": Limit(high=150),
-    "psrr_10k": Limit(low=35),
+    "psrr_10k": Limit(low=35), "psrr_1m": Limit(low=20),
     "line_step": Limit(-90, 90), "systematic_error_light": Limit(-20, 20), "systematic_error_heavy": Limit(-20, 20),
     "mismatch_error": Limit(high=18),
 }
@@ -250,12 +250,15 @@ def test_pick_prefers_the_line_step_aim(order):
     print(f"line step aim met by {found.figures['line_step'].value:.0f} mV: picked first")
 
 
-def test_pick_without_the_aim_takes_the_widest_margin():
-    narrow = result(line_step=10 / 90, psrr_10k=0.1)
-    wide = result(line_step=20 / 90)
-    assert size.pick([narrow, wide], LIMITS) is wide
-    assert "not the Line step aim" in size.status_text(narrow, wide, LIMITS)
-    print("no candidate meets the line step aim: the widest margin is picked")
+def test_pick_nearest_the_stretch_aim():
+    # neither reaches 20 dB at 1 MHz; the nearer is picked despite its narrower margin
+    near = result(psrr_1m=-0.2, psrr_10k=0.1)
+    far = result(psrr_1m=-0.5)
+    assert size.smallest_share(far) > size.smallest_share(near)
+    assert size.pick([far, near], LIMITS) is near
+    assert size.pick([near, far], LIMITS) is near
+    assert "not the PSRR 1 MHz aim" in size.status_text(far, near, LIMITS)
+    print("PSRR at 1 MHz short of its aim everywhere: the nearest is picked")
 
 
 def test_pick_skips_failed_and_may_find_none():
@@ -274,7 +277,9 @@ def test_targets_follow_the_limits():
     assert (limits["line_step"].low, limits["line_step"].high) == (-90, 90)
     for name, target in [*size.TARGETS.items(), *size.AIMS.items()]:
         limit = limits[name]
-        if limit.low is not None and limit.high is not None:
+        if name in size.STRETCH:
+            assert target == limit.low
+        elif limit.low is not None and limit.high is not None:
             assert 0 < target < limit.high
         else:
             assert target > limit.low if limit.low is not None else target < limit.high
