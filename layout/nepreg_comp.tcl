@@ -10,7 +10,7 @@ set gap 2.5
 set cf_side 28.285
 set cf_pitch [expr {$cf_side + 1.6}]
 set cf_top [expr {$cf_pitch + $cf_side + 0.4}]
-set cc_l 13.75
+set cc_l 11.25
 set cc_pitch [expr {$cc_l + 1.6}]
 set cc_bottom [expr {$cf_top + $gap}]
 set cc_top [expr {$cc_bottom + 4 * $cc_pitch - 1.2}]
@@ -19,7 +19,7 @@ set rz_y [expr {$cf_top + $gap / 2.0}]
 
 # The supply feed-forward capacitor stands left of the fast-path one, 2 um clear of its plates.
 set cff_w 30
-set cff_l 17.5
+set cff_l 12.5
 set cff_pitch [expr {$cff_l + 1.6}]
 set cff_x [expr {-($cff_w + 1.86 + 2.0)}]
 
