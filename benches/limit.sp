@@ -27,27 +27,26 @@ let gate_heavy = v(xdut.gate)
 echo "clamp_current_na = $&clamp_current_na"
 echo "gate_heavy_v = $&gate_heavy"
 
-* short without the load: all of the output current flows through the 1 Ohm
-alter vload dc=0
-alter vshort dc=1
-op
-let current_limit = 1000*v(out)
-let gate_short = v(xdut.gate)
-echo "current_limit_ma = $&current_limit"
-let clamp_distance = 1000*(op1.gate_heavy - gate_short)
-echo "gate_short_v = $&gate_short"
-echo "clamp_distance_mv = $&clamp_distance"
-
 * apply the short at 10 us, once from each load
 set wr_singlescale
 set wr_vecnames
-save v(out) v(short) @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
-alter vshort dc=0
+save v(out) v(short) v(xdut.gate) @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 alter vload dc=50u
 tran 2n 30u
 let ishort = v(out)*v(short)
 let ipass = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata limit_light.dat ishort ipass
+
+* take the limit from the light run's end, 20 us after the short, where the load has faded to
+* microamps; an operating point with the short in place fails to converge at some corners once
+* the lockout's hysteresis loop is in the bias, and ngspice then returns the unshorted state
+let last = length(ishort) - 1
+let current_limit = 1000*ishort[last]
+let gate_short = v(xdut.gate)[last]
+echo "current_limit_ma = $&current_limit"
+let clamp_distance = 1000*(op1.gate_heavy - gate_short)
+echo "gate_short_v = $&gate_short"
+echo "clamp_distance_mv = $&clamp_distance"
 
 alter vload dc=5m
 tran 2n 30u
