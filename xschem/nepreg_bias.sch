@@ -47,9 +47,11 @@ T {copy of MN5} 640 850 0 0 0.2 0.2 {}
 T {2 pF holds the NMOS cascode
 gate to vss on supply edges,
 so Cff's charge reaches the gate} -360 800 0 0 0.2 0.2 {}
-T {ten times MN5, 20 uA
+T {eight times MN5, 16 uA
 floor keeps the pass
-device near 80 uA} 860 850 0 0 0.2 0.2 {}
+device near 75 uA; 20 uA
+put Iq at fast_hot
+above 100 uA} 860 850 0 0 0.2 0.2 {}
 T {copy of MN1, senses
 the core current} 1120 850 0 0 0.2 0.2 {}
 T {diode, turns the
@@ -311,7 +313,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 580 0 0 {name=MP6 W=8 L=4 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 820 0 0 {name=MN6 W=1 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 820 0 0 {name=MN7 W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 580 0 0 {name=MP7 W=2.5 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 820 0 0 {name=MNF W=20 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 820 0 0 {name=MNF W=16 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 0 480 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 0 980 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 180 -195 0 1 {name=l3 sig_type=std_logic lab=sp2}
