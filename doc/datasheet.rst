@@ -11,25 +11,32 @@ A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A r
 divider of gain 2 feeds the output back to the amplifier. A Miller network (MIM capacitor in
 series with a poly nulling resistor) runs from the output to the pass gate, and a second MIM
 from the output into the amplifier's folding node gives the loop a fast path during a load step.
-A beta-multiplier bias with its own start-up branch feeds the amplifier, sinks a 20 uA floor
-from the output, and holds the pass gate at the supply until the bias has run for 2 to 3 us, so
-the output can't follow a fast supply ramp.
+A third MIM, from the supply into the same node, carries the charge that the gate needs to follow
+a supply edge, so a line step does not have to appear at the output first. A beta-multiplier
+bias with its own start-up branch feeds the amplifier, sinks a 16 uA floor from the output, and
+holds the pass gate at the supply until the bias has run for 2 to 3 us, so the output can't
+follow a fast supply ramp. An undervoltage lockout in the bias cell does the same while the
+supply is below its threshold, and a current limit beside the pass device bounds the current
+into a shorted output.
 
 ::
 
     vin ─┬────────────────┬─────────────────────┐
          │                │                     │
     nepreg_bias ─bias──▶ nepreg_ea ──gate──┬──▶ nepreg_pass ──┬──▶ out
-      │  │ gate pull-up   ▲ ref   ▲ fb  fa │                  │
+      │  │ gate pull-up   ▲ ref   ▲ fb  fa │  (current limit) │
+      │  │ and lockout    │       │     │  │                  │
       │  └────────────────┼───────┼─────┼──┤                  │
       │                   │       │     └──┴── nepreg_comp ───┤
+      │                   │       │         (Cff from vin)    │
       │                   │       └─────────── nepreg_divider ┤
       └── floor sink ─────┼───────────────────────────────────┤
                           │                    nepreg_cout ───┘
                     0.9 V through 10 kOhm
 
 The regulator needs no logic: it has no enable, no trim and no mode, so there is no digital
-block, flow or logic bench.
+block, flow or logic bench. The trimmed grade, with its code register, is not built yet
+(``signoff/pending``).
 
 Pins
 ----
@@ -52,7 +59,10 @@ Pins
      - 0.9 V reference. The pin is a MOS gate, so a 10 kOhm source impedance adds no error.
    * - ``out``
      - output
-     - 1.8 V, 0.05 to 5 mA. The 100 pF output capacitor is inside the IP; add no other.
+     - 1.8 V, 0.05 to 5 mA. The 100 pF output capacitor is inside the IP. The loop is
+       verified with up to 20 pF of external capacitance on ``out`` (row
+       ``phase_margin_cload``); keep the load's own capacitance and its wiring below that. The
+       current into a shorted output is bounded by ``current_limit``.
 
 You place the IP with the symbol ``xschem/nepreg.sym``, which netlists to
 ``x1 vin vss ref out nepreg``. The subcircuit is ``spice/nepreg.spice`` with the leaf netlists
@@ -70,13 +80,16 @@ Operating conditions
      - Note
    * - Supply ``vin``
      - 2.7 to 3.6 V
-     - A supply ramp of 1 us to 1 ms from 0 V is allowed.
+     - A supply ramp of 1 us to 1 ms from 0 V is allowed. Below the lockout's falling threshold
+       (at least 2.05 V) the output is off. Supply steps and dips are covered under "Supply
+       transients and short circuit".
    * - Junction temperature
      - -40 to 125 C
      -
    * - Load current
      - 0.05 to 5 mA
-     - Steps with 1 us edges.
+     - Steps with 1 us edges. The 0.05 mA minimum is part of the loop's stability; the margins
+       with no load at all are given below as figures, outside the specified range.
    * - Reference
      - 0.9 V
      - Through 10 kOhm. Its noise and error are not part of this datasheet.
@@ -93,22 +106,60 @@ low R and C). The DC rows also run at 2.7, 3.3 and 3.6 V and at -40 and 125 C at
 Sources of the figures
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each figure carries a source tag:
+Each figure carries a source tag, read from the netlists that its own run simulated (the
+``cells.spice`` that sign-off writes into the run's folder), not from the figure's name:
 
 - **extracted core**: the whole regulator as transistors in ngspice, with ``nepreg_ea``,
   ``nepreg_comp`` and ``nepreg_divider`` extracted from their drawn layouts (capacitance only)
   and ``nepreg_bias``, ``nepreg_pass``, ``nepreg_cout`` and the level above as schematics with
   estimated wires.
-- **schematic**: the same with every leaf a schematic with estimated wires. The records of
-  ``make compare`` (``doc/phase_margins.rst``) are of this kind.
-- **model**: the error model of ``nepreg/model.py``, described below, whose parameters come
-  from block runs at the same corner.
+- **schematic, estimated wires**: the same with every leaf a schematic with estimated wires.
+  The records of ``make compare`` (``doc/phase_margins.rst``) are of this kind.
+- **model, blocks as** followed by one of the above: the error model of ``nepreg/model.py``,
+  described below, whose parameters come from block runs at the same corner on those netlists.
 
-Mismatch figures are untrimmed, because the regulator has no trim. The figure of
-``mismatch_error`` is the upper end of the band, the mean plus 3 sigma over 50 samples, and the
-error budget gives the 3 sigma about the mean.
+Mismatch figures are untrimmed, because the regulator has no trim. The locked row
+``mismatch_error`` bounds both ends of the band, the mean less and plus 3 sigma over 50 samples,
+within -18 to 18 mV. Its figure below is the end of larger magnitude, and the error budget gives
+the 3 sigma about the mean.
+
+A row that the specification judges at one corner only (``function_typical``,
+``mismatch_error``, ``regulation_low_supply``, ``quiescent_current``) says so in place of a
+worst case. The supply current at every corner is given in its own table.
 
 .. include:: datasheet_tables.rst
+
+Supply transients and short circuit
+-----------------------------------
+
+A supply edge moves the pass gate through Cff, so the output holds within the row
+``line_step`` (90 mV) for a step of 2.7 to 3.6 V and back with 1 us edges, at both loads. The
+tables give the figures of each edge. Edges faster than 1 us are not covered by a row, and
+the loop can't follow them: in scratch copies of the ``line_step`` runs of the README's
+sign-off run with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V (0.05 mA)
+and 2.38 V (5 mA) at tt, and up to 2.46 V at slow_cold. Keep the supply's edges at 1 us or
+slower.
+
+Below the lockout's falling threshold the pass gate is held at ``vin`` and the output is off.
+The lockout is released at its rising threshold, and the pull-up lets go of the gate about 2 to
+3 us later, as at a power-up. Both thresholds are well below the specified 2.7 V and well above the 1.9 V at
+which the output leaves regulation at 5 mA, so every dip into dropout switches the output off
+and back on rather than carrying it with the returning supply. The row ``brownout_peak``
+bounds the output over dips to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us and returning in 0.1 and
+1 us. Once the lockout trips, the load and the floor sink take the output down: in runs of
+the ``lockout`` bench at 0.05 mA on the design before the last sizing, it fell below 0.18 V
+2.2 to 3.7 us after the trip, and stayed there until the release.
+
+A short on ``out`` is held by the current limit, a sense copy of the pass device compared with a
+threshold current from the bias. The row ``current_limit`` gives the current into a 1 Ohm short,
+and the tables give its range over the corners, the peak as the short is applied and its
+settling. The ``limit`` bench also ramps the load at 0.5 mA/us and prints the load at which the
+output falls below 1.764 V (``onset_ma``): 13.7 to 23.9 mA at the corners of 3.3 and 3.6 V,
+above which the output folds back to the limit, and 60 to 86 mA at the corners of 2.7 V, where
+dropout sets it. At 2.7 V the limit does not act while the output regulates, because the sense
+copy's Vds is the pass device's less the cascode's Vsg and puts it in triode, so an overload is
+ended by dropout, and the limit takes over once the output has fallen. The limit is off at 5 mA,
+in DC and over the load step (rows ``clamp_off_dc`` and ``clamp_off``).
 
 Error model
 -----------
@@ -268,7 +319,7 @@ not drawn yet, and their area above is the floorplan's estimate.
 
 .. figure:: layout_nepreg_comp.png
 
-   ``nepreg_comp``: Cc in four units, Cf in two, Rz along the gap.
+   ``nepreg_comp``: Cc in four units, Cf in two, Cff in four from ``vin``, Rz along the gap.
 
 .. figure:: layout_nepreg_divider.png
 
@@ -277,7 +328,11 @@ not drawn yet, and their area above is the floorplan's estimate.
 Limitations
 -----------
 
-PSRR at 1 MHz, a stretch row, is unmet: it is about 20 log(fc / 1 MHz) + 3 dB with the
-crossover fc near 1 MHz, and no design attempt was made. Mismatch is untrimmed. The lower end
-of the mismatch spread (mean less 3 sigma) is not judged by the locked row, which bounds only
-the upper end; ``signoff/pending`` lists both.
+PSRR at 1 MHz, a stretch row, is unmet at five of the seven corners (16.5 dB at worst,
+slow_hot_low_supply, and 19.8 dB at tt). Three design attempts were made, and Cff with a held
+cascode gate raised it from 3.2 dB. The rest would need more current in the folding branches or
+a faster cascode. Supply edges faster than 1 us carry the output well above 1.8 V (see
+"Supply transients and short circuit"). At 2.7 V the current limit does not act on an
+overload while the output still regulates. The loop is verified down to 0.05 mA of load and with up to 20 pF of
+external capacitance, and mismatch is untrimmed, because the trimmed grade is not built yet.
+``signoff/pending`` lists what is open.

@@ -27,7 +27,8 @@ Findings on the plan
        80 uA at light load and its gm follows 1/R like the pair's. Crossover near 1 MHz at tt.
        With a 30 uA floor, ``signoff sim`` of ``loop`` and ``step`` gave 3 deg more margin at
        fast_hot and 7 mV less undershoot at slow_hot_low_supply, and ``iq`` gave 11 uA more at
-       tt. That change was not taken, and the floor stays as planned.
+       tt. That change was not taken. The floor was later lowered to 16 uA to keep Iq within
+       100 uA at fast_hot (row 26), at a cost of 1.4 deg there.
      - ``loop`` at every corner, both loads, printing ``fc_*_hz`` and ``pole_*_hz``. The corner
        fast_hot_low_supply (ff, 2.7 V, 125 C) is a corner of the configuration.
    * - 2
@@ -90,15 +91,17 @@ Findings on the plan
    * - 9
      - PSRR at 1 MHz follows finding 2 and comes to about 3 dB.
      - minor (stretch row)
-     - Printed as unmet, no design attempts.
-     - psrr_1m, printed.
+     - Three design attempts with Cff (row 21): Cff's value alone, a longer pass device, and
+       2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of the README it gives 16.5 dB at worst (slow_hot_low_supply) and 19.8 dB at tt, against 3.2 dB before, and it stays unmet: at 1 MHz ``fa`` still moves about a quarter of ``vin``, because the cascode's source conductance is only a few times Cff's admittance, and the loop gain is near 1.
+     - psrr_1m, printed, and on ``signoff/pending`` while unmet.
    * - 10
      - Halving Rz moves the phase margin by about 1 deg, and Cc on the folding node raises it,
        so those planted faults would escape.
      - minor
      - Circuit fault: Cc at a tenth of its size. Layout fault: one divider unit at half length.
-     - Planted fault ``cc_tenth`` must fail phase_margin_light. The layout fault waits for the
-       drawn divider.
+     - Planted fault ``cc_tenth`` must fail phase_margin_light. In the sign-off run of the README it gives 37.2 deg at fast_hot, outside the limit at two corners. Planted fault
+       ``divider_half_unit``, drawn into the divider's layout script, must fail
+       systematic_error_light on the extracted divider.
    * - 11
      - About 150 ngspice runs at 12 s of library load each would take 45 CPU-minutes.
      - minor
@@ -208,3 +211,108 @@ simulated on the wired netlists. The rows below keep those cases in the order of
      - Before the writer was removed, xschem's netlist of each of the six leaves was compared
        with the writer's: no difference outside the first comment line, and netgen reported
        the circuits matching uniquely. LVS of the drawn core in each analog configuration.
+
+Review of the drawn core
+------------------------
+
+The drawn core was then run through supply steps and dips, no load and added capacitance on
+``out``, and its documents were read against the runs. Rows 24, 25 and 28 of that review wait
+for the error budget by device group and the trimmed divider, and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - At tt a supply at 3.3 V that dips to 1.5 V and returns in 1 us carried the output to
+       2.20 V at 0.05 mA (2.31 V at ff 125 C, 3.09 V for a 100 ns return). The beta
+       multiplier keeps running at 1.5 V, so the dead-bias sense never empties ``en``, and the
+       gate sits low from dropout as ``vin`` comes back.
+     - the 1.8 V domain's devices see it
+     - An undervoltage lockout in ``nepreg_bias`` (row 30).
+     - Project row ``brownout_peak`` (at most 1.98 V) at every corner, over dips from the
+       corner's supply to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us, with 0.1 and 1 us edges, at
+       both loads (``benches/power_up.sp``). In the sign-off run of the README the worst peak is 1.832 V (fast_hot_low_supply). A scratch run at fast_hot, on the design before the last sizing, with the lockout's switch on ``en`` held off, took the 2.3 V dip's 100 ns return to 2.535 V.
+   * - 21
+     - At ss -40 C and 5 mA a supply step from 2.7 to 3.6 V and back in 1 us moved the output
+       +122 / -178 mV, and a 100 ns edge took it to 2.56 V. The gate's charge for Cc and the
+       pass device's Cgd could only come from an error at ``fb``.
+     - loses margin
+     - Cff, 3.0 pF of MIM from ``vin`` into ``fa`` in ``nepreg_comp``, drawn with its top plate
+       on ``fa`` and sized with Cc (now 2.7 pF) and Cf (3.2 pF) by ``make size``. Cff reaches
+       the gate only once the NMOS cascode's gate is held, so ``ncasc`` carries 2 pF to
+       ``vss``. The PSRR at 1 MHz had its three attempts here.
+     - Project row ``line_step`` (within 90 mV, aim 60 mV) at every corner, 1 us edges, both
+       loads (``benches/line_step.sp``). In the sign-off run of the README the worst excursion is 33.0 mV (fast_hot_rc_high), and 24.5 mV at tt. Edges of 100 ns stay uncovered: scratch copies of those runs with 100 ns edges reached 2.32 to 2.46 V, and the datasheet asks for edges of 1 us or slower. ``psrr_1m`` stays on
+       ``signoff/pending`` with its attempts.
+   * - 22
+     - At ff 125 C, 3.6 V and no external load the pass device carried only the floor and the
+       divider, and the phase margin was 40.3 deg.
+     - outside the specified load range
+     - The datasheet states 0.05 mA as the minimum load and gives the margins with no load.
+     - ``loop`` prints ``pm_none_deg`` and ``gm_none_db`` at every corner, and the datasheet
+       lists their worst. In the sign-off run of the README the no-load margin is 35.2 deg at worst (fast_hot, gain margin 8.7 dB), and 41.6 deg at tt. The 16 uA floor of row 26 took about 3 deg of it.
+   * - 23
+     - At ff 125 C low RC and 0.05 mA the margin fell from 55.3 deg to 51.9 with 20 pF more on
+       ``out`` and to 42.0 with 100 pF, while the datasheet said "add no other".
+     - loses margin at integration
+     - The datasheet states 20 pF as the largest external capacitance verified.
+     - Project row ``phase_margin_cload`` (at least 45 deg, both loads, 20 pF added) at every
+       corner. In the sign-off run of the README the worst is 49.1 deg (fast_hot, 0.05 mA).
+   * - 26
+     - ``iq`` ran at tt only, and the datasheet gave 67.0 uA there as the worst, while a run
+       at fast_hot gave 92.3 uA. Rows judged at one corner appeared with a worst figure.
+     - misleads the integrator
+     - A stretch project row, ``quiescent_current_corners``, holds Iq at every corner within
+       the specification's 100 uA, so ``iq`` runs everywhere. The datasheet prints Iq at each
+       corner and marks the highest, and a row judged at one corner says so. With the
+       lockout, the current limit and the six-unit folding sinks, Iq at fast_hot reached
+       102.1 uA, and the floor sink went from 20 to 16 uA.
+     - ``quiescent_current_corners``, and the datasheet's tables from the sign-off run.
+       In the sign-off run of the README Iq is 69.8 uA at tt and 95.9 uA at fast_hot, the highest.
+   * - 27
+     - ``mismatch_error`` bounded only the mean plus 3 sigma, so the README gave 9.2 mV while
+       the band ran from -10.2 mV.
+     - misleads the integrator
+     - The locked row bounds both ends at -18 and 18 mV, and the documents give the end of
+       larger magnitude.
+     - ``mismatch_error``. In the sign-off run of the README the band runs from -10.6 to 12.4 mV, so the documents give 12.4 mV.
+
+Review of the plan for supply transients
+----------------------------------------
+
+The plan for the supply transients and the trimmed grade was reviewed in the same way. Rows 29
+and 31 to 33 concern the trimmed grade and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - At ss -40 C and 0.05 mA the output holds 1.8 V down to 2.02 V of ``vin``. A supply-level
+       trip anywhere between 1.5 and 2.5 V failed one dip or another: a dip to 1.6 V that did
+       not trip returned with the output near 2.3 V, and a trip at 2.3 V collapsed an output
+       that was regulating. An ideal Vsg clamp at 15 mA kept the 2.31 V peak at 2.25 V,
+       because the 100 pF needs only about 0.2 mA to follow the supply.
+     - blocks brownout_peak
+     - A lockout whose falling trip lies above the supply at which the output leaves
+       regulation at 5 mA and whose rising trip lies below 2.7 V, so every dip into dropout
+       trips it: a ladder of res_high_po units from ``vin``, a degenerated NMOS comparator
+       biased from ``pbias``, and hysteresis by shorting one unit, its switches driven rail to
+       rail by two inverters. The short-circuit limit is a sense loop in ``nepreg_pass``, not
+       the plan's replica clamp, which loaded the gate (``doc/failures.rst``).
+     - Project rows ``uvlo_falling`` (at least 2.05 V), ``uvlo_rising`` (at most 2.65 V) and
+       ``uvlo_hysteresis`` (at least 50 mV) at every corner (``benches/lockout.sp``), and
+       ``current_limit`` (8 to 30 mA), ``clamp_off``, ``clamp_off_dc`` and ``short_ringing``
+       (``benches/limit.sp``, ``benches/step.sp``). In the sign-off run of the README the falling trip is 2.421 to 2.442 V, the rising trip 2.501 to 2.523 V, the hysteresis 79.4 to 80.4 mV, and the current into the short 14.3 to 23.4 mA over the corners.

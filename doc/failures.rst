@@ -3,8 +3,9 @@ Design failures
 
 Each failure met while the design was built, with its cause and the fix that was taken. The
 runs were scratch ngspice runs of the transistor netlist with estimated wires at the corner
-named, unless a sign-off bench is named. The first table holds the first cut, the second the
-work for margin, power-up and the drawn core.
+named, unless a sign-off bench is named. The tables follow the order of the work: the first
+cut, the work for margin, power-up and the drawn core, the error model, and the supply
+transients with the current limit.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +192,88 @@ Error model and schematics
      - It counted a MOS device's own entry only at one level of hierarchy, so the extracted
        cells' devices were left out.
      - A MOS device's entry is any ``onoise.m.`` name that ends in no generator suffix.
+
+Supply transients and the current limit
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first sweep of Cff (3.0 to 4.8 pF) with Cc of 70 to 90 um left the worst line step
+       at 66 to 109 mV (fast_hot_rc_high and slow_hot_low_supply), and a smaller Cc reached
+       only 58.9 mV. More Cff shrank the excursion at the start of the supply ramp and grew the
+       one at its end.
+     - At a supply edge the NMOS cascode's gate ``ncasc`` followed ``fa`` (0.47 of ``vin`` at
+       1 MHz), so the cascode passed little of Cff's charge on to the gate.
+     - 2 pF (``CNC``) from ``ncasc`` to ``vss`` in the bias cell. The line step fell to 33 mV.
+   * - With ``ncasc`` decoupled and Cf of 35 um, the light-load margin at fast_hot was 49.6 deg,
+       below the 50 deg target.
+     - The decoupling took the margin. The runs did not separate how, beyond showing that a
+       wider fast path gave it back.
+     - Cf of 40 um (3.2 pF), and a new sweep of Cc and Cff at that Cf.
+   * - A plain diode-connected replica of the pass device (W 0.42 / L 0.5 um) on the gate, the
+       Vsg clamp of the plan, gave ``systematic_error_heavy`` of -56.2 mV at tt (-74.7 mV at
+       -40 C and 2.7 V), ``function_typical`` of 1.744 V and a 35.4 mA short. A W 1 replica,
+       for a 16.2 mA limit, gave -111 mV (-154 mV worst). Scratch copy at tt.
+     - The diode carries 2.5 uA (4.8 uA for W 1) at 5 mA, and its low resistance loads the
+       high-impedance gate, so the DC loop gain at 5 mA fell from 113.4 dB to 40.7 dB.
+     - A sense loop: a W 0.42 sense copy of the pass device with a cascode on ``out`` is held
+       against a threshold current mirrored from ``pbias``, and only the excess pulls the gate
+       up, through a PMOS mirror.
+   * - With the sense loop as first drawn, the ``loop`` bench found no phase margin at 5 mA at
+       fast_hot_rc_high, slow_hot_low_supply and fast_hot_low_supply: the loop gain's phase
+       read -175 to -180 deg from 0.1 Hz down.
+     - The clamp ran at nanoamps in weak inversion, and the path from ``out`` through the sense
+       cascode's gate to the clamp closed a positive local loop around the pass device.
+     - ``MBZ``, a copy of ``MPR`` of about 0.6 uA on the pull-up mirror's diode, so the clamp
+       is fully off until the excess passes it. The limit rose by about 2 mA.
+   * - A sense cascode driven from a level shift of ``out``, so that the sense copy sees the
+       pass device's Vds, let the limit act at 7.0 mA at slow_cold and 8.9 mA at tt, too near
+       the 5 mA full load. Not kept.
+     - In a short the pass device's larger Vds raises its current about 1.7 times over its
+       current at the same gate drive in regulation.
+     - The cascode's gate stays on ``out``. The limit then acts on a short, and an overload at
+       2.7 V is ended by dropout (see the datasheet's limitations).
+   * - A DC sweep of the load in the ``limit`` bench had not finished after 2.5 CPU-minutes at
+       tt.
+     - Once the limit binds, ngspice needs gmin stepping at every point.
+     - The onset is read from a slow transient ramp of the load, and the limit from an
+       operating point with the short in place.
+   * - The lockout's first cut gave 61 mV of hysteresis at fast_hot against 88 mV at
+       slow_cold, and widening the hysteresis switch to W 10 gave 48 mV and raised the falling
+       trip by 30 mV.
+     - The hysteresis and ``en`` switches were driven from the comparator's output, whose low
+       level (the 0.28 to 0.37 V drop across its degeneration) sits near the NMOS threshold at
+       125 C, so the switch was only half on at the rising trip.
+     - Two inverters drive both switches from rail to rail.
+   * - The ``lockout`` bench read the hysteresis 15 mV too wide.
+     - At a ramp of 2 mV/us the comparator's delay moved each trip.
+     - The bench ramps at 0.1 mV/us, where halving the rate moves a trip by at most 0.5 mV.
+   * - With 110 mV of hysteresis, 24 fixed-seed samples at tt gave a falling trip of sigma
+       37 mV, and one sample tripped at 2.295 V, below the 2.3 V dip of ``power_up``. Larger
+       comparator devices brought sigma only to 34 mV.
+     - The trip follows the bias core's current, whose own mismatch is 4.9% (sigma), with a
+       correlation of 0.90.
+     - A 70 um hysteresis unit raises the falling trip by 30 mV and leaves the rising one,
+       so the hysteresis is 80 mV and the falling trip sits near 2.43 V.
+   * - The headroom tests failed once the bench's exclusions named the lockout's devices.
+     - The tests' recorded tables lacked those devices.
+     - The tables were written again from a tt run.
+   * - Once the lockout, the current limit and the six-unit folding sinks were in, ``iq`` gave
+       102.1 uA at fast_hot against the project row's 100 uA at every corner. Halving the
+       lockout's current saved only about 1 uA and moved the falling trip to 2.62 V at tt.
+     - Every bias current grows at fast_hot (low R, 125 C): there the floor sink carried
+       31 uA for its 20 uA at tt, and the amplifier 38 uA.
+     - A floor of 16 uA (``MNF`` of W 16 um): 95.9 uA at fast_hot and 69.8 uA at tt, with the
+       light-load margin at fast_hot down by 1.4 deg to 53.0 deg.
+   * - After the lockout was merged, the ``limit`` bench's operating point with the short in
+       place read 1800 mA at tt and fast_hot_low_supply, and ``current_limit`` failed.
+     - ngspice's gmin and source stepping both failed on the shorted circuit, and the operating
+       point it returned was the unshorted one (1.8 V on the 1 Ohm).
+     - The limit is read from the end of the transient that applies the short at 0.05 mA,
+       20 us after the short, where the load has faded to microamps. It agrees with the earlier
+       operating point within 0.03% at the corners where that one converged.

@@ -10,17 +10,22 @@ A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A r
 divider of gain 2 feeds the output back. A Miller network (MIM capacitor and res_high_po
 nulling resistor) runs from the output to the pass gate, and a second MIM from the output into
 the amplifier's output-side folding node (`fa`) gives the loop a fast path that pulls the gate
-down as the output dips. A weak-inversion beta multiplier with its own start-up branch biases
-the amplifier, sinks a 20 uA floor from the output, and holds the pass gate at `vin` until the
-bias has run for 2 to 3 us.
+down as the output dips. A third MIM, Cff, from `vin` into `fa` carries the gate's charge on a
+supply edge, so a line step needs no error at `fb`. A weak-inversion beta multiplier with its
+own start-up branch biases the amplifier, sinks a 16 uA floor from the output, and holds the
+pass gate at `vin` until the bias has run for 2 to 3 us. An undervoltage lockout in the bias
+cell holds the gate the same way while `vin` is below about 2.43 V, and a sense loop beside the
+pass device limits the current into a shorted output to 14 to 22 mA.
 
 ```
  vin ─┬────────────────┬─────────────────────┐
       │                │                     │
  nepreg_bias ─bias──▶ nepreg_ea ──gate──┬──▶ nepreg_pass ──┬──▶ out
-   │  │ gate pull-up   ▲ ref   ▲ fb  fa │                  │
+   │  │ gate pull-up   ▲ ref   ▲ fb  fa │  (current limit) │
+   │  │ and lockout    │       │     │  │                  │
    │  └────────────────┼───────┼─────┼──┤                  │
    │                   │       │     └──┴── nepreg_comp ───┤
+   │                   │       │         (Cff from vin)    │
    │                   │       └─────────── nepreg_divider ┤
    └── floor sink ─────┼───────────────────────────────────┤
                        │                    nepreg_cout ───┘
@@ -29,10 +34,10 @@ bias has run for 2 to 3 us.
 
 | Cell | Ports | Contents | View signed off |
 |---|---|---|---|
-| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias, 20 uA floor sink, pass-gate pull-up released by a 2 pF delay charged from the core current | schematic with estimated wires |
-| `nepreg_ea` | vin vss ref fb gate fa pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (W 20, L 2 um), common-centroid and drawn | extracted layout |
-| `nepreg_comp` | out gate fa vss | Cc 4.2 pF (four cap_mim_m3_1 units) in series with Rz 716 Ohm (res_high_po), Cf 2.45 pF (two units) from `out` to `fa`, drawn | extracted layout |
-| `nepreg_pass` | vin gate out | pfet_g5v0d10v5, 1500 um / 0.5 um | schematic with estimated wires |
+| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias with 2 pF on the NMOS cascode gate, 16 uA floor sink, pass-gate pull-up released by a 2 pF delay charged from the core current, undervoltage lockout (res_high_po ladder from `vin`, degenerated comparator, 80 mV of hysteresis) | schematic with estimated wires |
+| `nepreg_ea` | vin vss ref fb gate fa pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (W 20, L 2 um), common-centroid, folding sinks of six bias units a side, drawn | extracted layout |
+| `nepreg_comp` | vin out gate fa vss | Cc 2.7 pF (four cap_mim_m3_1 units) in series with Rz 716 Ohm (res_high_po), Cf 3.2 pF (two units) from `out` to `fa`, Cff 3.0 pF (four units) from `vin` to `fa`, drawn | extracted layout |
+| `nepreg_pass` | vin gate out pbias vss | pfet_g5v0d10v5, 1500 um / 0.5 um, and the current limit: a W 0.42 um sense copy with a cascode on `out`, a threshold current from `pbias`, and a PMOS mirror that pulls the gate up with the excess | schematic with estimated wires |
 | `nepreg_divider` | out fb vss | twelve res_high_po units of 1.41 um by 65 um in a common-centroid row with a dummy at each end, drawn | extracted layout |
 | `nepreg_cout` | out vss | cap_mim_m3_1, 50 units of 2 pF | schematic with estimated wires |
 | `nepreg` | vin vss ref out | level above the leaves, with the estimated top-level wires | hand-written SPICE |
@@ -40,17 +45,24 @@ bias has run for 2 to 3 us.
 ## Design choices
 
 The amplifier was sized by its estimated wires against every corner (`make size`,
-`doc/sizing.rst`). The sweep ran 36 candidates, three input-pair unit shapes of equal area,
-four Miller capacitors and three fast-path capacitors, and picked `l2_cc70_cf35`: pair units of
-W 20 and L 2 um, Cc of 4.2 pF and Cf of 2.45 pF. Among the candidates that meet every target
-(phase margin 50 deg, undershoot 130 mV, PSRR at 10 kHz 37 dB), it has the largest smallest
-margin as a share of its limit, which is set by the PSRR at slow_cold. The Cf candidates stop
-at 2.45 pF, because a fast path as large as Cc would turn the loop into a cascode-compensated
-one in which the Miller network no longer sets the crossover.
+`doc/sizing.rst`). The last sweep ran 12 candidates of Cc and Cff at a 40 um Cf, after two
+sweeps of 24 that had also varied Cf, and picked `l2_cc45_cf40_cff50`: Cc of 2.7 pF, Cf of
+3.2 pF and Cff of 3.0 pF, with pair units of W 20 and L 2 um. Every candidate must meet the
+targets (phase margin 50 deg at both loads, undershoot 130 mV, PSRR at 10 kHz 37 dB), the line
+step's 60 mV and PSRR at 1 MHz's 20 dB are aims that rank them, and the largest smallest margin
+decides among the nearest. Cff reaches the gate only if the NMOS cascode's gate stays put on a
+supply edge, so `ncasc` carries 2 pF to `vss`. Without it the worst line step of the first
+sweep was 59 to 109 mV whatever Cff's value.
 
 The pull-up of the pass gate lets go only 2 to 3 us after the bias current runs, so the loop
-never has to follow a supply ramp of up to about 5 us. `doc/failures.rst` keeps the two earlier
-attempts at the power-up peak and every other failure met.
+never has to follow a supply ramp of up to about 5 us. The undervoltage lockout re-arms the same
+release whenever `vin` falls below about 2.43 V and lets go above about 2.51 V, so a supply that
+dips into dropout and returns switches the output off and on instead of carrying it up with the
+supply. The lockout's trips follow a fraction of `vin` against the bias current, and the
+window between 2.05 and 2.65 V leaves room for their spread. The current limit compares a
+sense copy of the pass device with a threshold current and pulls the gate up with the excess.
+A diode-connected replica on the gate, the plainer clamp, loaded the gate so much that the
+error at 5 mA grew to -56 mV. `doc/failures.rst` keeps these and every other failure met.
 
 Every drawn cell is a Magic Tcl script under `layout/` that places the kit's devices with
 Magic's generators and draws its own wires. The amplifier's input pair is a two-dimensional
@@ -68,8 +80,9 @@ their extracted layouts (capacitance only), and the other leaves and the level a
 schematics with estimated wires ("extracted core"). The worst case is over seven corners: the
 specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V and 125 C with high
 R and C, ss at 2.7 V and -40 C with low R and C, ss and ff at 2.7 V and 125 C). The margin is
-the worst figure's distance to the nearest limit. The figure of `mismatch_error` is the upper
-end of the band, the mean plus 3 sigma over 50 samples.
+the worst figure's distance to the nearest limit. The figure of `mismatch_error` is the end of
+the band of larger magnitude, the mean plus or minus 3 sigma over 50 samples. A row that the
+specification judges at one corner says so in place of a worst case.
 
 <!-- results: written by nepreg/datasheet.py from the last sign-off run -->
 | Row | Limit | At tt | Worst | Where | Margin | Source |
@@ -112,10 +125,11 @@ simulate the extracted core. The model's own 300 samples of the amplifier and of
 10.67 mV, 0.968 times the transistors' 11.02 mV.
 
 The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI
-prints, still holds the unmet stretch row `psrr_1m` (3.2 dB against 20 dB, no design attempt)
-and three notes on files that only the lock's owner can change: the tool notes' claim about
-short resistors and LVS, the unbounded lower end of `mismatch_error`, and what the tool notes
-miss about xschem.
+prints, holds the unmet stretch row `psrr_1m` (16.5 dB at worst against 20 dB, after three
+recorded design attempts) and every part of the trimmed grade that is not built yet: the trim
+cells and their code register, the trimmed divider, their benches and rows, the planted logic
+fault, the error budget by device group with its sensitivity row, and the design-review
+findings that wait for them.
 
 ## Building and testing
 
@@ -144,7 +158,7 @@ These targets stay outside CI and record their results under `doc/`:
 
 | Target | Run | Writes |
 |---|---|---|
-| `make size` | the sizing sweep, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (10.6 min on 8 cores in its last run) | `doc/sizing.rst` |
+| `make size` | the sizing sweep, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (11.8 min for 12 candidates, two at once on one core each, in its last run) | `doc/sizing.rst` |
 | `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (1.9 min) | `doc/mismatch300.rst` |
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
