@@ -804,6 +804,16 @@ def run_iq(args, report):
         table.scale, i_supply, i_load, getattr(args, "from"), args.to))
 
 
+def print_highest_peak(report, name, peaks, cases, kind):
+    """The highest of the cases' peaks; it stands only when every case was measured."""
+    if len(peaks) < len(cases):
+        report.fail([name], f"{len(cases) - len(peaks)} of {len(cases)} {kind}cases have no peak")
+        return
+    worst = max(peaks, key=peaks.get)
+    report.note(f"highest {kind}peak in case {worst}")
+    report.figures([name], lambda: peaks[worst])
+
+
 def run_power_up(args, report):
     if args.dips:
         run_brownout(args, report)
@@ -823,14 +833,7 @@ def run_power_up(args, report):
         if found:
             peaks[case] = found[0]
 
-    # the worst peak stands only when every case was measured
-    if len(peaks) < len(cases):
-        report.fail(["power_up_peak_v"], f"{len(cases) - len(peaks)} of {len(cases)} cases "
-                    "have no peak")
-        return
-    worst = max(peaks, key=peaks.get)
-    report.note(f"highest peak in case {worst}")
-    report.figures(["power_up_peak_v"], lambda: peaks[worst])
+    print_highest_peak(report, "power_up_peak_v", peaks, cases, "")
 
 
 def run_brownout(args, report):
@@ -851,14 +854,7 @@ def run_brownout(args, report):
         report.figures([name], lambda: peak)
         peaks[case] = peak
 
-    # the worst peak stands only when every case was measured
-    if len(peaks) < len(cases):
-        report.fail(["brownout_peak_v"], f"{len(cases) - len(peaks)} of {len(cases)} dip cases "
-                    "have no peak")
-        return
-    worst = max(peaks, key=peaks.get)
-    report.note(f"highest dip peak in case {worst}")
-    report.figures(["brownout_peak_v"], lambda: peaks[worst])
+    print_highest_peak(report, "brownout_peak_v", peaks, cases, "dip ")
 
 
 def run_lockout(args, report):

@@ -529,22 +529,16 @@ def test_line_step_supply_that_does_not_step(tmp_path):
     assert "supply moves 0.450 V" in stderr
 
 
-def test_line_step_record_too_short(tmp_path):
+@pytest.mark.parametrize("edges, message", [
+    ({"fall-start": 99.5e-6, "fall-end": 100e-6}, "before the fall end"),
+    ({"rise-end": 19e-6}, "must be ordered"),
+])
+def test_line_step_bad_edges(tmp_path, edges, message):
     write_line_step(tmp_path, {"light": (0.05, -0.05), "heavy": (0.05, -0.05)})
-    code, figures, stderr = run_cli("line_step", tmp_path,
-                                    *line_options(**{"fall-start": 99.5e-6, "fall-end": 100e-6}))
-    print(f"falling edge at the end of the record: exit {code}, printed {figures}")
+    code, figures, stderr = run_cli("line_step", tmp_path, *line_options(**edges))
+    print(f"edges {edges}: exit {code}, printed {figures}")
     assert code != 0 and not figures
-    assert "before the fall end" in stderr
-
-
-def test_line_step_edges_out_of_order(tmp_path):
-    write_line_step(tmp_path, {"light": (0.05, -0.05), "heavy": (0.05, -0.05)})
-    code, figures, stderr = run_cli("line_step", tmp_path,
-                                    *line_options(**{"rise-end": 19e-6}))
-    print(f"rise end before the rise start: exit {code}")
-    assert code != 0 and not figures
-    assert "must be ordered" in stderr
+    assert message in stderr
 
 
 # start-up
