@@ -225,8 +225,8 @@ fixed-seed runs of the amplifier alone (its input offset) and of the divider alo
 
 and a goal holds its ratio to the transistors' ``mismatch_error`` between 0.75 and 1.33.
 ``make model-mismatch300`` repeats the comparison with 300 samples of each
-(``doc/model_mismatch300.rst``): in its run of 2026-12-25 the model gives 10.67 mV at 3 sigma
-against 11.02 mV from 300 samples of the whole regulator.
+(``doc/model_mismatch300.rst``): in its run of 2026-12-25 the model gives 11.54 mV at 3 sigma
+against 11.59 mV from 300 samples of the whole regulator.
 
 The output noise density is the amplifier's input-referred noise (bias included) and the
 divider's noise at its tap, over :math:`\beta`, which holds below the loop's 1 MHz crossover.
@@ -238,11 +238,11 @@ at its tap with the thermal noise of its two halves in parallel, so a poly resis
 no noise in ``.noise`` fails it. The model also reads each device's noise share at 1 kHz from
 the whole regulator and fails its run when a share is not a number or the shares do not add up
 to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise would show.
-One such device exists, ``MSN`` of the bias, which holds ``su`` low once the bias runs. Its
-drain reaches only the weak pull-up and the gates of ``MSU`` and ``MIN``, which are off, and its
-share of the output noise at 1 kHz is at most 3.2e-15 V/sqrt(Hz) (fast_hot) against a total near
-2e-7 V/sqrt(Hz), read from ``signoff sim signoff/nepreg.toml model`` at all seven corners on
-2026-12-25.
+Such devices are ``MSN`` of the bias, which holds ``su`` low once the bias runs, and the
+conducting NMOS of the lockout's two inverters. Their drains reach only gates that draw no
+current. In the model bench of the README's sign-off run no share was negative at any of the
+seven corners, and the share of ``MSN`` at 1 kHz was at most 2.1e-14 V/sqrt(Hz)
+(fast_hot_rc_high) against a total near 2e-7 V/sqrt(Hz).
 
 Curves
 ------

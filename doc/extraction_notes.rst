@@ -15,7 +15,7 @@ it (``doc/floorplan.rst``):
 
 - The MIM model holds only its area capacitance, while Magic adds the top plate's overlap and
   edge over the bottom plate and the bottom plate's area and fringe to the substrate. With
-  these terms every net of ``nepreg_comp`` is within 12% of the extraction.
+  these terms every net of ``nepreg_comp`` is within 18% of the extraction.
 - A group was a bare box, so the metal1 columns on every diffusion stripe, the straps that join
   them and the gate heads were missing. Each MOS device now carries them.
 - Dummy fingers are in no netlist. The floorplan's ``dummy`` statement places them and loads
@@ -42,7 +42,7 @@ What is left
      - The same couplings seen from the drains (9.3 fF to ``tail``, 6.9 fF to the inputs), and
        the drawn metal3 trunks, which run the height of the pair array.
    * - ``nepreg_ea``: ``gate``
-     - 1.59
+     - 1.54
      - The floorplan places the two cascode groups in separate rows joined by a branch, while
        the drawn cell puts ``MCA`` directly below ``MQA`` on a short strap, so the estimate is
        high (the safe side for the loop).
@@ -51,7 +51,7 @@ What is left
      - The mirror is drawn as one ten-finger row whose gate strap ``md`` runs over the ``vin``
        source stripes (31 fF between them), a coupling the estimator leaves out.
    * - ``nepreg_ea``: ``pbias``, ``pcasc``, ``nbias``, ``ncasc``
-     - 0.16 to 0.57
+     - 0.16 to 0.68
      - The drawn bias lines run on metal2 from their devices to ports at the cell's left edge,
        longer than the floorplan's branches. These are bias nodes with no signal on them.
    * - ``nepreg_ea``: ``tail``, ``vin``
@@ -74,4 +74,4 @@ Effect on the loop
 ``doc/phase_margins.rst`` runs the loop bench on both netlists at every corner. The estimated
 and extracted phase margins differ by at most 0.6 deg at both loads, and the crossover by less
 than 1%, because the nets the estimate misses most are supplies, biases and the input pair's
-common source, while ``gate`` and the compensation are estimated within 12% or on the high side.
+common source, while ``gate`` and the compensation are estimated within 18% or on the high side.

@@ -118,11 +118,11 @@ The estimated and the extracted netlists are compared in `doc/phase_margins.rst`
 margins differ by at most 0.6 deg at every corner and load) and `doc/extraction.rst`, with the
 reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 300 fixed-seed
 samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for the error at
-0.05 mA a sigma of 3.67 mV, a 3 sigma of 11.0 mV about the mean and a range of -10.2 to
-12.1 mV, against a 3 sigma of 9.7 mV from the 50 samples of the sign-off row. Both runs
-simulate the extracted core. The model's own 300 samples of the amplifier and of the divider
-(`make model-mismatch300`, `doc/model_mismatch300.rst`, 2026-12-25) give a 3 sigma of
-10.67 mV, 0.968 times the transistors' 11.02 mV.
+0.05 mA a sigma of 3.86 mV, a 3 sigma of 11.6 mV about the mean and a range of -8.8 to
+13.0 mV, against a band of -10.6 to 12.4 mV (a 3 sigma of 11.5 mV) from the 50 samples of the
+sign-off row. Both runs simulate the extracted core. The model's own 300 samples of the
+amplifier and of the divider (`make model-mismatch300`, `doc/model_mismatch300.rst`,
+2026-12-25) give a 3 sigma of 11.54 mV, 0.996 times the transistors' 11.59 mV.
 
 The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI
 prints, holds the unmet stretch row `psrr_1m` (16.5 dB at worst against 20 dB, after three
@@ -159,7 +159,7 @@ These targets stay outside CI and record their results under `doc/`:
 | Target | Run | Writes |
 |---|---|---|
 | `make size` | the sizing sweep, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (11.8 min for 12 candidates, two at once on one core each, in its last run) | `doc/sizing.rst` |
-| `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (1.9 min) | `doc/mismatch300.rst` |
+| `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (5.0 min, two runs at once) | `doc/mismatch300.rst` |
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
 | `make schematic-pictures` | a picture of each leaf schematic, exported by xschem as SVG and converted by ImageMagick | `doc/schematic_*.png` |
