@@ -267,6 +267,17 @@ which the script checks against the bench's own.
 
    Start-up with a 10 us supply ramp from 0 V, both loads (bench ``startup``).
 
+.. figure:: plot_line_step.png
+
+   Output during a supply step from 2.7 to 3.6 V and back, 1 us edges, both loads (bench
+   ``line_step``).
+
+.. figure:: plot_dips.png
+
+   Output during supply dips to 0, 1.5, 1.6, 1.9 and 2.3 V, each held 20 us, with 100 ns and
+   1 us edges, both loads (bench ``power_up``). Every dip passes below the lockout's falling
+   threshold, so the output is switched off and comes back as at a power-up.
+
 .. figure:: plot_noise.png
 
    Output noise density from the model, with each block's share and the whole regulator's

@@ -28,7 +28,7 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG = "signoff/nepreg.toml"
 CORNER = "tt"
-BENCHES = ["loop", "psrr", "step", "startup"]
+BENCHES = ["loop", "psrr", "step", "startup", "line_step", "power_up"]
 RUNS = "build/plots"
 MISMATCH_RUN = "build/mismatch300"
 MISMATCH_BENCH = "dc"
@@ -405,6 +405,124 @@ def draw_startup(data, path, title, span=20e-6):
     save(figure, path)
 
 
+# Line step
+
+@dataclass
+class LineStepData:
+    curves: dict
+    excursions: dict
+    rise_start: float
+    fall_start: float
+
+
+def read_line_step(folder, args):
+    curves, excursions = {}, {}
+    for load in LOADS:
+        table = measure.read_wrdata(Path(folder) / f"line_step_{load}.dat", "time")
+        v_out = table.vector("v(out)", False)
+        v_vin = table.vector("v(vin)", False)
+        curves[load] = (table.scale, v_out, v_vin)
+        excursions[load] = measure.line_step_excursions(
+            table.scale, v_out, v_vin, args.rise_start, args.rise_end, args.fall_start,
+            args.fall_end, args.supply_step, args.settle_window)
+    return LineStepData(curves, excursions, args.rise_start, args.fall_start)
+
+
+def line_step_figures(data, found, source):
+    figures = []
+    for load in LOADS:
+        for edge, (label, value) in zip(("rise", "fall"),
+                                        (("Supply step up", data.excursions[load][0]),
+                                         ("Supply step down", data.excursions[load][1]))):
+            name = f"{edge}_{load}_mv"
+            printed = printed_values(found, source, name, 1)[0]
+            check_agreement(name, 1e3 * value, printed)
+            figures.append(Figure(f"{label}, {LOAD_NAMES[load]}", f"{1e3 * value:+.1f} mV",
+                                  f"{name} = {printed:.7g}"))
+    return figures
+
+
+def draw_line_step(data, path, title, before=2e-6, after=12e-6):
+    figure, axes = plt.subplots(2, 2, sharex="col", sharey="row", figsize=STACKED,
+                                gridspec_kw={"height_ratios": [2, 1]})
+
+    # Draw each edge in its own column, as the output moves only for a few microseconds
+    for column, (edge, label) in enumerate(((data.rise_start, "step up"),
+                                            (data.fall_start, "step down"))):
+        voltage_axes, supply_axes = axes[0, column], axes[1, column]
+        for load in LOADS:
+            time, v_out, v_vin = data.curves[load]
+            excursion = data.excursions[load][column]
+            voltage_axes.plot(1e6 * time, v_out, color=LOAD_COLOURS[load],
+                              zorder=LOAD_LAYERS[load],
+                              label=f"{LOAD_NAMES[load]}, {1e3 * excursion:+.1f} mV")
+            if load == LOADS[0]:
+                supply_axes.plot(1e6 * time, v_vin, color="black", label="vin")
+        supply_axes.set_xlim(1e6 * (edge - before), 1e6 * (edge + after))
+        supply_axes.set_xlabel(f"Time (us), {label}")
+        voltage_axes.tick_params(labelbottom=False)
+        voltage_axes.legend(loc="upper right")
+    axes[0, 0].set_ylabel("Output (V)")
+    axes[1, 0].set_ylabel("Supply (V)")
+    figure.suptitle(title, fontsize=8)
+    save(figure, path)
+
+
+# Supply dips
+
+@dataclass
+class DipData:
+    curves: dict
+    peaks: dict
+
+
+def read_dips(folder, args):
+    curves, peaks = {}, {}
+    for edge in args.dips:
+        for load in LOADS:
+            case = f"{edge}_{load}"
+            table = measure.read_wrdata(Path(folder) / f"power_up_dips_{case}.dat", "time")
+            v_out = table.vector("v(out)", False)
+            v_vin = table.vector("v(vin)", False)
+            curves[case] = (table.scale, v_out, v_vin)
+            peaks[case] = measure.brownout_peak(table.scale, v_out)
+    return DipData(curves, peaks)
+
+
+def dip_figures(data, found, source):
+    figures = []
+    for case, (peak, _) in data.peaks.items():
+        name = f"brownout_{case}_v"
+        printed = printed_values(found, source, name, 1)[0]
+        check_agreement(name, peak, printed)
+        edge, load = case.rsplit("_", 1)
+        figures.append(Figure(f"Highest output, {edge}s edges, {LOAD_NAMES[load]}",
+                              f"{peak:.3f} V", f"{name} = {printed:.7g}"))
+    return figures
+
+
+def draw_dips(data, path, title):
+    edges = sorted({case.rsplit("_", 1)[0] for case in data.curves})
+    figure, axes = plt.subplots(len(edges), 1, sharex=True, figsize=STACKED)
+    axes = np.atleast_1d(axes)
+    for row, edge in zip(axes, edges):
+        for load in LOADS:
+            case = f"{edge}_{load}"
+            time, v_out, v_vin = data.curves[case]
+            peak, when = data.peaks[case]
+            if load == LOADS[0]:
+                row.plot(1e6 * time, v_vin, color="black", linewidth=0.8, label="vin")
+            row.plot(1e6 * time, v_out, color=LOAD_COLOURS[load], zorder=LOAD_LAYERS[load],
+                     label=f"out, {LOAD_NAMES[load]}, highest {peak:.3f} V")
+            row.plot(1e6 * when, peak, "^", color=LOAD_COLOURS[load], markersize=4)
+        row.set_ylabel(f"Voltage (V), {edge}s edges")
+        row.set_ylim(0, 4.2)
+        row.legend(loc="upper right", ncols=3)
+    axes[-1].set_xlabel("Time (us)")
+    figure.suptitle(title, fontsize=8)
+    save(figure, path)
+
+
 # Output noise
 
 @dataclass
@@ -682,6 +800,12 @@ def make_plots(doc, runs, mismatch_run, noise):
         bench_plan("plot_startup.png", "startup", runs,
                    lambda folder: read_startup(folder, post_arguments("startup", folder)),
                    startup_figures, draw_startup),
+        bench_plan("plot_line_step.png", "line_step", runs,
+                   lambda folder: read_line_step(folder, post_arguments("line_step", folder)),
+                   line_step_figures, draw_line_step),
+        bench_plan("plot_dips.png", "power_up", runs,
+                   lambda folder: read_dips(folder, post_arguments("power_up", folder)),
+                   dip_figures, draw_dips),
     ]
 
     # Read the model's noise file

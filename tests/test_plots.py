@@ -105,6 +105,92 @@ def test_step_agrees_with_bench(tmp_path, printed, agrees):
     print(f"bench printed {printed} mV: {caught.value}")
 
 
+# line step and supply dips, with the benches' own options from the configuration
+
+def ramp_points(time, points):
+    return np.interp(time, [when for when, _ in points], [value for _, value in points])
+
+
+def write_line_step(folder, excursions):
+    """Supply 2.7 to 3.6 V and back, and an output bump of the given size after each edge."""
+    time = np.linspace(0, 100e-6, 4001)
+    v_vin = ramp_points(time, [(0, 2.7), (20e-6, 2.7), (21e-6, 3.6), (60e-6, 3.6),
+                               (61e-6, 2.7), (100e-6, 2.7)])
+    for load, (rise, fall) in excursions.items():
+        v_out = ramp_points(time, [(0, 1.8), (21e-6, 1.8), (22e-6, 1.8 + rise), (25e-6, 1.8),
+                                   (61e-6, 1.8), (62e-6, 1.8 + fall), (65e-6, 1.8),
+                                   (100e-6, 1.8)])
+        write_wrdata(folder / f"line_step_{load}.dat", "time", time,
+                     [("v(out)", v_out), ("v(vin)", v_vin)])
+
+
+@pytest.mark.parametrize("light, heavy", [((0.030, -0.020), (0.020, -0.030)),
+                                          ((-0.020, 0.030), (0.030, 0.020))])
+def test_line_step_known_answer(tmp_path, light, heavy):
+    write_line_step(tmp_path, {"light": light, "heavy": heavy})
+    data = plots.read_line_step(tmp_path, plots.post_arguments("line_step", tmp_path))
+    print(f"line step excursions {data.excursions}")
+    assert data.excursions["light"] == pytest.approx(light)
+    assert data.excursions["heavy"] == pytest.approx(heavy)
+    plots.style()
+    plots.draw_line_step(data, tmp_path / "line_step.png", "test")
+    assert png_size(tmp_path / "line_step.png")[0] > 100
+
+
+@pytest.mark.parametrize("printed, agrees", [(30.0, True), (-30.0, False), (60.0, False)])
+def test_line_step_agrees_with_bench(tmp_path, printed, agrees):
+    write_line_step(tmp_path, {"light": (0.030, -0.020), "heavy": (0.020, -0.030)})
+    (tmp_path / "post.log").write_text(
+        f"rise_light_mv = {printed}\nfall_light_mv = -20\nrise_heavy_mv = 20\n"
+        "fall_heavy_mv = -30\n")
+    data = plots.read_line_step(tmp_path, plots.post_arguments("line_step", tmp_path))
+    found = plots.printed_figures(tmp_path / "post.log")
+    if agrees:
+        figures = plots.line_step_figures(data, found, "post.log")
+        assert [figure.plotted for figure in figures] == ["+30.0 mV", "-20.0 mV", "+20.0 mV",
+                                                           "-30.0 mV"]
+        return
+    with pytest.raises(PlotError, match="read off the curve") as caught:
+        plots.line_step_figures(data, found, "post.log")
+    print(f"bench printed {printed} mV: {caught.value}")
+
+
+def write_dips(folder, peaks):
+    """One record a case: the output settles, then peaks once at 50 us."""
+    time = np.linspace(0, 100e-6, 4001)
+    v_vin = ramp_points(time, [(0, 3.3), (20e-6, 3.3), (21e-6, 1.5), (41e-6, 1.5),
+                               (42e-6, 3.3), (100e-6, 3.3)])
+    for case, peak in peaks.items():
+        v_out = ramp_points(time, [(0, 0.0), (5e-6, 1.8), (49e-6, 1.8), (50e-6, peak),
+                                   (52e-6, 1.8), (100e-6, 1.8)])
+        write_wrdata(folder / f"power_up_dips_{case}.dat", "time", time,
+                     [("v(out)", v_out), ("v(vin)", v_vin)])
+
+
+def test_dips_known_answer(tmp_path):
+    peaks = {"100n_light": 1.93, "100n_heavy": 1.86, "1u_light": 1.90, "1u_heavy": 1.84}
+    write_dips(tmp_path, peaks)
+    data = plots.read_dips(tmp_path, plots.post_arguments("power_up", tmp_path))
+    print(f"dip peaks {data.peaks}")
+    for case, peak in peaks.items():
+        assert data.peaks[case] == (pytest.approx(peak), pytest.approx(50e-6))
+    (tmp_path / "post.log").write_text("".join(
+        f"brownout_{case}_v = {peak}\n" for case, peak in peaks.items()))
+    found = plots.printed_figures(tmp_path / "post.log")
+    figures = plots.dip_figures(data, found, "post.log")
+    assert figures[0].plotted == "1.930 V"
+    plots.style()
+    plots.draw_dips(data, tmp_path / "dips.png", "test")
+    assert png_size(tmp_path / "dips.png")[0] > 100
+
+
+def test_dips_case_missing(tmp_path):
+    write_dips(tmp_path, {"100n_light": 1.93, "100n_heavy": 1.86, "1u_light": 1.90})
+    with pytest.raises(MeasureError) as caught:
+        plots.read_dips(tmp_path, plots.post_arguments("power_up", tmp_path))
+    print(f"1u_heavy missing: {caught.value}")
+
+
 def test_printed_figures_refused(tmp_path):
     with pytest.raises(PlotError, match="log not found"):
         plots.printed_figures(tmp_path / "post.log")

@@ -164,7 +164,7 @@ These targets stay outside CI and record their results under `doc/`:
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
 | `make schematic-pictures` | a picture of each leaf schematic, exported by xschem as SVG and converted by ImageMagick | `doc/schematic_*.png` |
 | `make model-mismatch300` | `make mismatch300`, then the model bench at tt with 300 samples of the amplifier and of the divider | `doc/model_mismatch300.rst` |
-| `make plots` | the `loop`, `psrr`, `step`, `startup` and `model` benches at tt under `build/plots/`, and the datasheet's curves from them and from the run of `make mismatch300` | `doc/plot_*.png`, `doc/plots.rst` |
+| `make plots` | the `loop`, `psrr`, `step`, `startup`, `line_step`, `power_up` and `model` benches at tt under `build/plots/`, and the datasheet's curves from them and from the run of `make mismatch300` | `doc/plot_*.png`, `doc/plots.rst` |
 
 ## Tools
 
