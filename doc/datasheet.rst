@@ -11,7 +11,8 @@ A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A r
 divider of gain 2 feeds the output back to the amplifier. A Miller network (MIM capacitor in
 series with a poly nulling resistor) runs from the output to the pass gate, and a second MIM
 from the output into the amplifier's folding node gives the loop a fast path during a load step.
-A third MIM, from the supply into the same node, carries the charge that the gate needs to follow
+A third MIM, from the supply into the same node, carries the charge that the gate needs to
+follow
 a supply edge, so a line step does not have to appear at the output first. A beta-multiplier
 bias with its own start-up branch feeds the amplifier, sinks a 16 uA floor from the output, and
 holds the pass gate at the supply until the bias has run for 2 to 3 us, so the output can't
@@ -135,14 +136,16 @@ Supply transients and short circuit
 A supply edge moves the pass gate through Cff, so the output holds within the row
 ``line_step`` (90 mV) for a step of 2.7 to 3.6 V and back with 1 us edges, at both loads. The
 tables give the figures of each edge. Edges faster than 1 us are not covered by a row, and
-the loop can't follow them: in scratch copies of the ``line_step`` runs of the README's
-sign-off run with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V (0.05 mA)
+the loop can't follow them: in scratch copies of the ``line_step`` runs of the sign-off run of
+commit de6fcb5
+with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V (0.05 mA)
 and 2.38 V (5 mA) at tt, and up to 2.46 V at slow_cold. Keep the supply's edges at 1 us or
 slower.
 
 Below the lockout's falling threshold the pass gate is held at ``vin`` and the output is off.
 The lockout is released at its rising threshold, and the pull-up lets go of the gate about 2 to
-3 us later, as at a power-up. Both thresholds are well below the specified 2.7 V and well above the 1.9 V at
+3 us later, as at a power-up. Both thresholds are well below the specified 2.7 V and well above
+the 1.9 V at
 which the output leaves regulation at 5 mA, so every dip into dropout switches the output off
 and back on rather than carrying it with the returning supply. The row ``brownout_peak``
 bounds the output over dips to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us and returning in 0.1 and
@@ -215,7 +218,9 @@ systematic error is a fraction of a millivolt at every corner, so that row alone
 good model from one that returns twice the reference. Two more rows give the model teeth:
 ``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
 fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
-layout alike) moves it to 1.543 V in the sign-off run of commit 51cff98. ``model_mismatch_3sigma`` gives the output's 3 sigma from 50
+layout alike) moves it to 1.543 V in the sign-off run of commit de6fcb5.
+``model_mismatch_3sigma`` gives
+the output's 3 sigma from 50
 fixed-seed runs of the amplifier alone (its input offset) and of the divider alone (its ratio),
 
 .. math::
@@ -240,7 +245,8 @@ the whole regulator and fails its run when a share is not a number or the shares
 to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise would show.
 Such devices are ``MSN`` of the bias, which holds ``su`` low once the bias runs, and the
 conducting NMOS of the lockout's two inverters. Their drains reach only gates that draw no
-current. In the model bench of the README's sign-off run no share was negative at any of the
+current. In the model bench of the sign-off run of commit de6fcb5 no share was negative at any
+of the
 seven corners, and the share of ``MSN`` at 1 kHz was at most 2.1e-14 V/sqrt(Hz)
 (fast_hot_rc_high) against a total near 2e-7 V/sqrt(Hz).
 
@@ -344,6 +350,7 @@ slow_hot_low_supply, and 19.8 dB at tt). Three design attempts were made, and Cf
 cascode gate raised it from 3.2 dB. The rest would need more current in the folding branches or
 a faster cascode. Supply edges faster than 1 us carry the output well above 1.8 V (see
 "Supply transients and short circuit"). At 2.7 V the current limit does not act on an
-overload while the output still regulates. The loop is verified down to 0.05 mA of load and with up to 20 pF of
+overload while the output still regulates. The loop is verified down to 0.05 mA of load and with
+up to 20 pF of
 external capacitance, and mismatch is untrimmed, because the trimmed grade is not built yet.
 ``signoff/pending`` lists what is open.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work, and the tables below keep each finding with the fix
 that was taken and the test or run that covers it. Rows are numbered as in the plan's review.
-Row A, found in a later reading of the plan and the specification, is the project's own. A run named in the last column is a row of
-``signoff/nepreg.toml`` unless it says otherwise, and a finding whose part is not built yet is
-listed in ``signoff/pending``.
+Row A, found in a later reading of the plan and the specification, is the project's own. A run
+named in the last column is a row of ``signoff/nepreg.toml`` unless it says otherwise, and a
+finding whose part is not built yet is listed in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -37,10 +37,13 @@ Findings on the plan
      - blocks psrr_10k
      - Crossover window of 0.7 to 1.1 MHz at tt, with Cc of 8 pF and a pair gm near 115 uS.
      - ``psrr`` at every corner. In the first cut's run, slow_cold gave 38.05 dB against
-       20 log(fc / 10 kHz) = 38.03 dB from ``loop`` at 5 mA (fc 0.797 MHz). In the run of the
-       README, on the extracted core with the fast path ``CF``, slow_cold gives 40.54 dB against
-       37.0 dB from fc of 0.709 MHz, so the fast path adds about 3.5 dB to the crossover's
-       share. That comparison is read from the runs and is not automated.
+       20 log(fc / 10 kHz) = 38.03 dB from ``loop`` at 5 mA (fc 0.797 MHz). In the sign-off
+       run of commit 51cff98, on the extracted core with the fast path ``CF``, slow_cold gave
+       40.54 dB against 37.0 dB from fc of 0.709 MHz. In the sign-off run of commit de6fcb5,
+       with Cff and the
+       held cascode gate of row 21, slow_cold gives 64.1 dB against 38.1 dB from fc of
+       0.805 MHz, because Cff moves the gate with the supply. These comparisons are read from
+       the runs and are not automated.
    * - 3
      - At fast_hot the 0.05 to 5 mA step undershoots while the pass device is still in weak
        inversion, 112 to 145 mV, and 132 to 167 mV at ss, 2.7 V, 125 C.
@@ -78,8 +81,8 @@ Findings on the plan
      - Cascoded folded-cascode output, so the amplifier's gain stays far above 64 dB with its
        output at the pass gate's voltage.
      - systematic_error_light at every corner, 2.7 to 3.6 V and -40 to 125 C. The model bench
-       prints the amplifier's gain at the pass gate's voltage (``amplifier_gain_db``, 77.2 dB
-       at least, fast_hot, in the sign-off run of commit 51cff98) and its balance point
+       prints the amplifier's gain at the pass gate's voltage (``amplifier_gain_db``, 72.2 dB
+       at least, fast_hot, in the sign-off run of commit de6fcb5) and its balance point
        (``balance_gate_v``).
    * - 8
      - Each divider unit's poly heads add mismatch that length does not shrink, 19.3 mV at
@@ -92,14 +95,19 @@ Findings on the plan
      - PSRR at 1 MHz follows finding 2 and comes to about 3 dB.
      - minor (stretch row)
      - Three design attempts with Cff (row 21): Cff's value alone, a longer pass device, and
-       2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of the README it gives 16.5 dB at worst (slow_hot_low_supply) and 19.8 dB at tt, against 3.2 dB before, and it stays unmet: at 1 MHz ``fa`` still moves about a quarter of ``vin``, because the cascode's source conductance is only a few times Cff's admittance, and the loop gain is near 1.
+       2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of commit de6fcb5 it
+       gives 16.5 dB at worst (slow_hot_low_supply) and 19.8 dB at tt, against 3.2 dB before,
+       and it stays unmet: at 1 MHz ``fa`` still moves about a quarter of ``vin``, because the
+       cascode's source conductance is only a few times Cff's admittance, and the loop gain is
+       near 1.
      - psrr_1m, printed, and on ``signoff/pending`` while unmet.
    * - 10
      - Halving Rz moves the phase margin by about 1 deg, and Cc on the folding node raises it,
        so those planted faults would escape.
      - minor
      - Circuit fault: Cc at a tenth of its size. Layout fault: one divider unit at half length.
-     - Planted fault ``cc_tenth`` must fail phase_margin_light. In the sign-off run of the README it gives 37.2 deg at fast_hot, outside the limit at two corners. Planted fault
+     - Planted fault ``cc_tenth`` must fail phase_margin_light. In the sign-off run of commit
+       de6fcb5 it gives 37.2 deg at fast_hot, outside the limit at two corners. Planted fault
        ``divider_half_unit``, drawn into the divider's layout script, must fail
        systematic_error_light on the extracted divider.
    * - 11
@@ -128,8 +136,9 @@ Cases from the second reading
      - could hide a miss of load_step_undershoot
      - Two crossings are corners of the configuration, fast_hot_rc_high (ff, 3.6 V, 125 C, high
        R and C) and slow_cold_rc_low (ss, 2.7 V, -40 C, low R and C), so every row runs there.
-     - Every row at both crossings. In the run of the README, on the extracted core, the
-       undershoot is 110.0 mV at fast_hot_rc_high and 62.8 mV at slow_cold_rc_low, and every
+     - Every row at both crossings. In the sign-off run of commit de6fcb5, on the extracted
+       core, the
+       undershoot is 107.1 mV at fast_hot_rc_high and 58.7 mV at slow_cold_rc_low, and every
        row is met at both (141.0 and 78.4 mV in the first cut's run).
 
 Review of the first cut
@@ -201,7 +210,7 @@ simulated on the wired netlists. The rows below keep those cases in the order of
        a row on the model's predicted output.
      - ``model_mismatch_3sigma`` at tt with a goal on its ratio to ``mismatch_error`` (0.75
        to 1.33), ``model_vout`` at every corner, and the fault ``divider_off_centre_model``,
-       which moves the model's output to 1.543 V in the sign-off run of commit 51cff98.
+       which moves the model's output to 1.543 V in the sign-off run of commit de6fcb5.
    * - 19
      - The leaf schematics are typed out by a writer from Python descriptions, so they show no
        topology.
@@ -238,7 +247,10 @@ for the error budget by device group and the trimmed divider, and are listed in
      - An undervoltage lockout in ``nepreg_bias`` (row 30).
      - Project row ``brownout_peak`` (at most 1.98 V) at every corner, over dips from the
        corner's supply to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us, with 0.1 and 1 us edges, at
-       both loads (``benches/power_up.sp``). In the sign-off run of the README the worst peak is 1.832 V (fast_hot_low_supply). A scratch run at fast_hot, on the design before the last sizing, with the lockout's switch on ``en`` held off, took the 2.3 V dip's 100 ns return to 2.535 V.
+       both loads (``benches/power_up.sp``). In the sign-off run of commit de6fcb5 the worst
+       peak is 1.832 V (fast_hot_low_supply). A scratch run at fast_hot, on the design before
+       the last sizing, with the lockout's switch on ``en`` held off, took the 2.3 V dip's 100
+       ns return to 2.535 V.
    * - 21
      - At ss -40 C and 5 mA a supply step from 2.7 to 3.6 V and back in 1 us moved the output
        +122 / -178 mV, and a 100 ns edge took it to 2.56 V. The gate's charge for Cc and the
@@ -249,7 +261,10 @@ for the error budget by device group and the trimmed divider, and are listed in
        the gate only once the NMOS cascode's gate is held, so ``ncasc`` carries 2 pF to
        ``vss``. The PSRR at 1 MHz had its three attempts here.
      - Project row ``line_step`` (within 90 mV, aim 60 mV) at every corner, 1 us edges, both
-       loads (``benches/line_step.sp``). In the sign-off run of the README the worst excursion is 33.0 mV (fast_hot_rc_high), and 24.5 mV at tt. Edges of 100 ns stay uncovered: scratch copies of those runs with 100 ns edges reached 2.32 to 2.46 V, and the datasheet asks for edges of 1 us or slower. ``psrr_1m`` stays on
+       loads (``benches/line_step.sp``). In the sign-off run of commit de6fcb5 the worst
+       excursion is 33.0 mV (fast_hot_rc_high), and 24.5 mV at tt. Edges of 100 ns stay
+       uncovered: scratch copies of those runs with 100 ns edges reached 2.23 to 2.46 V, and the
+       datasheet asks for edges of 1 us or slower. ``psrr_1m`` stays on
        ``signoff/pending`` with its attempts.
    * - 22
      - At ff 125 C, 3.6 V and no external load the pass device carried only the floor and the
@@ -257,14 +272,16 @@ for the error budget by device group and the trimmed divider, and are listed in
      - outside the specified load range
      - The datasheet states 0.05 mA as the minimum load and gives the margins with no load.
      - ``loop`` prints ``pm_none_deg`` and ``gm_none_db`` at every corner, and the datasheet
-       lists their worst. In the sign-off run of the README the no-load margin is 35.2 deg at worst (fast_hot, gain margin 8.7 dB), and 41.6 deg at tt. The 16 uA floor of row 26 took about 3 deg of it.
+       lists their worst. In the sign-off run of commit de6fcb5 the no-load margin is 35.2 deg
+       at worst (fast_hot, gain margin 8.7 dB), and 41.6 deg at tt. The 16 uA floor of row 26
+       took about 3 deg of it.
    * - 23
      - At ff 125 C low RC and 0.05 mA the margin fell from 55.3 deg to 51.9 with 20 pF more on
        ``out`` and to 42.0 with 100 pF, while the datasheet said "add no other".
      - loses margin at integration
      - The datasheet states 20 pF as the largest external capacitance verified.
      - Project row ``phase_margin_cload`` (at least 45 deg, both loads, 20 pF added) at every
-       corner. In the sign-off run of the README the worst is 49.1 deg (fast_hot, 0.05 mA).
+       corner. In the sign-off run of commit de6fcb5 the worst is 49.1 deg (fast_hot, 0.05 mA).
    * - 26
      - ``iq`` ran at tt only, and the datasheet gave 67.0 uA there as the worst, while a run
        at fast_hot gave 92.3 uA. Rows judged at one corner appeared with a worst figure.
@@ -275,14 +292,16 @@ for the error budget by device group and the trimmed divider, and are listed in
        lockout, the current limit and the six-unit folding sinks, Iq at fast_hot reached
        102.1 uA, and the floor sink went from 20 to 16 uA.
      - ``quiescent_current_corners``, and the datasheet's tables from the sign-off run.
-       In the sign-off run of the README Iq is 69.8 uA at tt and 95.9 uA at fast_hot, the highest.
+       In the sign-off run of commit de6fcb5 Iq is 69.8 uA at tt and 95.9 uA at fast_hot, the
+       highest.
    * - 27
      - ``mismatch_error`` bounded only the mean plus 3 sigma, so the README gave 9.2 mV while
        the band ran from -10.2 mV.
      - misleads the integrator
      - The locked row bounds both ends at -18 and 18 mV, and the documents give the end of
        larger magnitude.
-     - ``mismatch_error``. In the sign-off run of the README the band runs from -10.6 to 12.4 mV, so the documents give 12.4 mV.
+     - ``mismatch_error``. In the sign-off run of commit de6fcb5 the band runs from -10.6 to
+       12.4 mV, so the documents give 12.4 mV.
 
 Review of the plan for supply transients
 ----------------------------------------
@@ -315,4 +334,6 @@ and 31 to 33 concern the trimmed grade and are listed in ``signoff/pending``.
      - Project rows ``uvlo_falling`` (at least 2.05 V), ``uvlo_rising`` (at most 2.65 V) and
        ``uvlo_hysteresis`` (at least 50 mV) at every corner (``benches/lockout.sp``), and
        ``current_limit`` (8 to 30 mA), ``clamp_off``, ``clamp_off_dc`` and ``short_ringing``
-       (``benches/limit.sp``, ``benches/step.sp``). In the sign-off run of the README the falling trip is 2.421 to 2.442 V, the rising trip 2.501 to 2.523 V, the hysteresis 79.4 to 80.4 mV, and the current into the short 14.3 to 23.4 mA over the corners.
+       (``benches/limit.sp``, ``benches/step.sp``). In the sign-off run of commit de6fcb5 the
+       falling trip is 2.421 to 2.442 V, the rising trip 2.501 to 2.523 V, the hysteresis 79.4
+       to 80.4 mV, and the current into the short 14.3 to 23.4 mA over the corners.

@@ -112,7 +112,8 @@ otherwise.
        Cen (vin - Vth) / Icore, 2 to 3 us after the bias runs, and for ramps up to about 5 us
        the loop starts only after the ramp ends.
      - ``power_up_peak`` at most 1.944 V on the wired netlists (fast_hot, 5 us ramp, 0.05 mA,
-       ``signoff sim``), 1.940 V on the extracted core in the run of the README; the start-up rows
+       ``signoff sim``), 1.940 V on the extracted core in the sign-off run of commit 51cff98;
+       the start-up rows
        still hold (t90 at most 10.0 us at slow_cold).
    * - The load-step undershoot was 142.6 mV at ss, 2.7 V, 125 C, and the dip bottomed 156 ns
        into the edge with the amplifier far from slewing (its output current had moved by

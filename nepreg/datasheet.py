@@ -239,9 +239,24 @@ def netlist_tag(folder, drawn=DRAWN):
     return "extracted " + ", ".join(sorted(extracted)) + "; other leaves schematic"
 
 
-def source_tag(spec, bench, corner):
+def run_folder(where):
+    """Run folder of a place in values.csv: 'fast_hot temp=125 vdd=3.6' runs in
+    fast_hot_temp_125_vdd_3.6, and 'tt, 3sigma of 50 samples' in tt."""
+    words = where.split(",")[0].split()
+    if not words:
+        raise DatasheetError(f"place {where!r} names no corner")
+    name = words[0]
+    for word in words[1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise DatasheetError(f"place {where!r}: {word!r} is not key=value")
+        name += f"_{key}_{value}"
+    return name
+
+
+def source_tag(spec, bench, where):
     """Tag of a figure from the run that printed it; the model's bench computes from blocks."""
-    tag = netlist_tag(Path(spec) / bench / corner)
+    tag = netlist_tag(Path(spec) / bench / run_folder(where))
     return f"model, blocks as {tag}" if bench == "model" else tag
 
 
@@ -258,7 +273,7 @@ def row_words(summary, spec):
         worst = f"{worst}, judged at {', '.join(row.corners)} only"
     worst_margin = (f"{number(summary.margin, 3)}{unit}" if summary.margin >= 0
                     else f"unmet by {number(-summary.margin, 3)}{unit}")
-    tag = source_tag(spec, row.figure.split(".")[0], corner_of(summary.worst_where))
+    tag = source_tag(spec, row.figure.split(".")[0], summary.worst_where)
     return [name, limit_text(row), typical, worst, summary.worst_where, worst_margin, tag]
 
 
@@ -313,7 +328,7 @@ def budget_rows(spec, values, run):
                   for where, value in values[name]]
     value, where = max(systematic, key=lambda pair: abs(pair[0]))
     rows.append(["systematic total, transistors", "worst case", share(value), where,
-                 source_tag(spec, "dc", corner_of(where))])
+                 source_tag(spec, "dc", where)])
     value, corner = worst_of("dc_delta_mv")
     rows.append(["model less transistors", "worst case", share(value), corner,
                  source_tag(spec, "model", corner)])

@@ -111,3 +111,21 @@ def test_quiescent_current_at_every_corner():
     assert [row[0] for row in rows] == ["tt", "fast_hot", "slow_cold"]
     assert rows[1][1] == "92.3 uA (highest)"
     assert rows[0][1] == "67.0 uA" and rows[0][2] == "extracted core"
+
+
+@pytest.mark.parametrize("where, folder", [
+    ("fast_hot", "fast_hot"),
+    ("fast_hot temp=125 vdd=3.6", "fast_hot_temp_125_vdd_3.6"),
+    ("tt, 3sigma of 50 samples", "tt"),
+    ("slow_cold temp=-40 vdd=2.7", "slow_cold_temp_-40_vdd_2.7"),
+])
+def test_run_folder_of_a_place(where, folder):
+    print(f"{where!r} runs in {datasheet.run_folder(where)}")
+    assert datasheet.run_folder(where) == folder
+
+
+@pytest.mark.parametrize("where", ["", "tt temp125", "tt temp="])
+def test_run_folder_of_a_garbled_place(where):
+    with pytest.raises(datasheet.DatasheetError) as caught:
+        datasheet.run_folder(where)
+    print(f"{where!r}: {caught.value}")

@@ -74,8 +74,8 @@ pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of commit 51cff98
-on 2026-12-25, with the whole circuit simulated as transistors in ngspice. The drawn cells run
+Every figure below comes from the sign-off run of `make signoff` on commit de6fcb5 on
+2026-12-25, with the whole circuit simulated as transistors in ngspice. The drawn cells run
 their extracted layouts (capacitance only), and the other leaves and the level above run their
 schematics with estimated wires ("extracted core"). The worst case is over seven corners: the
 specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V and 125 C with high
@@ -87,27 +87,38 @@ specification judges at one corner says so in place of a worst case.
 <!-- results: written by nepreg/datasheet.py from the last sign-off run -->
 | Row | Limit | At tt | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| function_typical | 1.764 to 1.836 V | 1.8000 V | 1.8000 V | tt | 0.0360 V | extracted core |
-| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot | 0.0359 V | extracted core |
-| systematic_error_light | ±20 mV | 0.074484 mV | 0.088780 mV | fast_hot temp=125 vdd=3.6 | 19.9 mV | extracted core |
-| systematic_error_heavy | ±20 mV | 0.031372 mV | 0.038995 mV | fast_hot temp=125 vdd=3.6 | 20.0 mV | extracted core |
-| mismatch_error | at most 18 mV | 9.2091 mV | 9.2091 mV | tt, 3sigma of 50 samples | 8.79 mV | extracted core |
-| regulation_low_supply | ±18 mV | not judged at tt | -0.0014912 mV | slow_cold | 18.0 mV | extracted core |
-| phase_margin_light | at least 45 deg | 62.533 deg | 55.304 deg | fast_hot | 10.3 deg | extracted core |
-| phase_margin_heavy | at least 45 deg | 80.389 deg | 78.304 deg | fast_hot | 33.3 deg | extracted core |
-| load_step_undershoot | at most 150 mV | 80.892 mV | 110.60 mV | slow_hot_low_supply | 39.4 mV | extracted core |
-| startup_time | at most 20 us | 7.8420 us | 10.667 us | slow_cold | 9.33 us | extracted core |
-| bias_startup_time | at most 20 us | 5.2929 us | 6.6622 us | slow_cold_rc_low | 13.3 us | extracted core |
-| psrr_10k | at least 35 dB | 43.109 dB | 40.540 dB | slow_cold | 5.54 dB | extracted core |
-| psrr_1m (stretch) | at least 20 dB | 4.6349 dB | 3.2076 dB | slow_hot_low_supply | unmet by 16.8 dB | extracted core |
-| quiescent_current | at most 100 uA | 66.966 uA | 66.966 uA | tt | 33.0 uA | extracted core |
-| model_dc_agreement | ±3 mV | -0.032948 mV | -0.039121 mV | fast_hot | 2.96 mV | model |
-| output_noise (stretch) | at most 60 uV rms | 29.214 uV rms | 34.807 uV rms | slow_hot_low_supply | 25.2 uV rms | model |
-| power_up_peak (project row) | at most 1.98 V | 1.9258 V | 1.9404 V | fast_hot | 0.0396 V | extracted core |
-| saturation_headroom (project row) | at least 50 mV | 157.83 mV | 75.230 mV | fast_hot | 25.2 mV | extracted core |
-| model_vout (project row) | 1.764 to 1.836 V | 1.8000 V | 1.8000 V | fast_hot | 0.0360 V | model |
-| model_mismatch_3sigma (project row) | at most 18 mV | 9.5222 mV | 9.5222 mV | tt | 8.48 mV | model |
-| poly_resistor_noise (project row) | 0.9 to 1.5 | 1.00000 | 1.00000 | tt | 0.1000 | model |
+| function_typical | 1.764 to 1.836 V | 1.8000 V | 1.8000 V, judged at tt only | tt | 0.0360 V | extracted core |
+| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot_low_supply | 0.0359 V | extracted core |
+| systematic_error_light | ±20 mV | 0.10685 mV | 0.16826 mV | fast_hot temp=125 vdd=2.7 | 19.8 mV | extracted core |
+| systematic_error_heavy | ±20 mV | 0.028552 mV | 0.099339 mV | slow_cold_rc_low temp=125 vdd=3.3 | 19.9 mV | extracted core |
+| mismatch_error | ±18 mV | 12.428 mV | 12.428 mV | tt, 3sigma of 50 samples | 5.57 mV | extracted core |
+| regulation_low_supply | ±18 mV | not judged at tt | -0.0010176 mV, judged at slow_cold only | slow_cold | 18.0 mV | extracted core |
+| phase_margin_light | at least 45 deg | 61.897 deg | 52.950 deg | fast_hot | 7.95 deg | extracted core |
+| phase_margin_heavy | at least 45 deg | 81.154 deg | 79.112 deg | fast_hot | 34.1 deg | extracted core |
+| load_step_undershoot | at most 150 mV | 77.325 mV | 107.51 mV | slow_hot_low_supply | 42.5 mV | extracted core |
+| startup_time | at most 20 us | 11.766 us | 14.877 us | slow_cold | 5.12 us | extracted core |
+| bias_startup_time | at most 20 us | 5.3298 us | 6.7015 us | slow_cold_rc_low | 13.3 us | extracted core |
+| psrr_10k | at least 35 dB | 66.288 dB | 61.202 dB | slow_hot_low_supply | 26.2 dB | extracted core |
+| psrr_1m (stretch) | at least 20 dB | 19.791 dB | 16.531 dB | slow_hot_low_supply | unmet by 3.47 dB | extracted core |
+| quiescent_current | at most 100 uA | 69.842 uA | 69.842 uA, judged at tt only | tt | 30.2 uA | extracted core |
+| model_dc_agreement | ±3 mV | -0.065525 mV | -0.082763 mV | slow_cold_rc_low | 2.92 mV | model, blocks as extracted core |
+| output_noise (stretch) | at most 60 uV rms | 30.772 uV rms | 36.551 uV rms | slow_hot_low_supply | 23.4 uV rms | model, blocks as extracted core |
+| power_up_peak (project row) | at most 1.98 V | 1.8049 V | 1.8361 V | fast_hot_low_supply | 0.144 V | extracted core |
+| brownout_peak (project row) | at most 1.98 V | 1.8118 V | 1.8315 V | fast_hot_low_supply | 0.148 V | extracted core |
+| uvlo_falling (project row) | at least 2.05 V | 2.4211 V | 2.4211 V | tt | 0.371 V | extracted core |
+| uvlo_rising (project row) | at most 2.65 V | 2.5006 V | 2.5226 V | slow_cold | 0.127 V | extracted core |
+| uvlo_hysteresis (project row) | at least 50 mV | 79.436 mV | 79.436 mV | tt | 29.4 mV | extracted core |
+| phase_margin_cload (project row) | at least 45 deg | 58.852 deg | 49.095 deg | fast_hot | 4.09 deg | extracted core |
+| quiescent_current_corners (stretch) (project row) | at most 100 uA | 69.842 uA | 95.860 uA | fast_hot | 4.14 uA | extracted core |
+| current_limit (project row) | 8 to 30 mA | 17.529 mA | 14.261 mA | slow_cold | 6.26 mA | extracted core |
+| clamp_off (project row) | at most 100 nA | 0.0000013343 nA | 0.010030 nA | fast_hot_low_supply | 100.0 nA | extracted core |
+| clamp_off_dc (project row) | at most 100 nA | 0.0000013343 nA | 0.010021 nA | fast_hot_low_supply | 100.0 nA | extracted core |
+| short_ringing (project row) | at most 10 % | 0.033495 % | 0.051346 % | slow_cold | 9.95 % | extracted core |
+| saturation_headroom (project row) | at least 50 mV | 121.78 mV | 71.174 mV | slow_cold | 21.2 mV | extracted core |
+| line_step (project row) | ±90 mV | 24.531 mV | 32.993 mV | fast_hot_rc_high | 57.0 mV | extracted core |
+| model_vout (project row) | 1.764 to 1.836 V | 1.8000 V | 1.8001 V | fast_hot | 0.0359 V | model, blocks as extracted core |
+| model_mismatch_3sigma (project row) | at most 18 mV | 10.471 mV | 10.471 mV, judged at tt only | tt | 7.53 mV | model, blocks as extracted core |
+| poly_resistor_noise (project row) | 0.9 to 1.5 | 1.00000 | 1.00000 | tt | 0.1000 | model, blocks as extracted core |
 <!-- end of results -->
 
 "Model" means the error model of `nepreg/model.py`, whose parameters come from block runs at the
