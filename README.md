@@ -154,9 +154,9 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
     make test
 
 `.ci/run` installs what the build needs, runs `make test` and prints `signoff/pending`. On a
-fresh clone on 8 cores, with an empty HOME, it took 310 s on 2026-12-25 (about 25 s of pytest,
-88 s of the regulator's rows, 175 s of its five planted faults, the rest the build and the drawn
-cells' runs), apt and pip included.
+fresh clone of commit 27bb5a1 on 8 cores, with an empty HOME, it took 388 s on 2026-12-25
+(about 31 s of pytest, 146 s of the regulator's rows, 186 s of its five planted faults, the
+rest the build and the drawn cells' runs), apt and pip included.
 
 After a sign-off run, `make datasheet RUN="words naming the run"` writes the datasheet's tables
 (`doc/datasheet_tables.rst`) and the results table above from `build/signoff`.
