@@ -788,23 +788,24 @@ def bench_plan(file, bench, runs, read, figures_of, draw):
     return record, draw, data, title_line(bench, CORNER, record.netlist)
 
 
+def with_options(read, bench):
+    """A reader of one folder that also takes the bench's own measurement options."""
+    return lambda folder: read(folder, post_arguments(bench, folder))
+
+
 def make_plots(doc, runs, mismatch_run, noise):
     """Read every run and check its figures, then draw, so a failure leaves doc/ as it was."""
     # Read the bench runs
     plans = [
         bench_plan("plot_loop.png", "loop", runs, read_loop, loop_figures, draw_loop),
         bench_plan("plot_psrr.png", "psrr", runs, read_psrr, psrr_figures, draw_psrr),
-        bench_plan("plot_load_step.png", "step", runs,
-                   lambda folder: read_step(folder, post_arguments("step", folder)),
+        bench_plan("plot_load_step.png", "step", runs, with_options(read_step, "step"),
                    step_figures, draw_step),
-        bench_plan("plot_startup.png", "startup", runs,
-                   lambda folder: read_startup(folder, post_arguments("startup", folder)),
+        bench_plan("plot_startup.png", "startup", runs, with_options(read_startup, "startup"),
                    startup_figures, draw_startup),
         bench_plan("plot_line_step.png", "line_step", runs,
-                   lambda folder: read_line_step(folder, post_arguments("line_step", folder)),
-                   line_step_figures, draw_line_step),
-        bench_plan("plot_dips.png", "power_up", runs,
-                   lambda folder: read_dips(folder, post_arguments("power_up", folder)),
+                   with_options(read_line_step, "line_step"), line_step_figures, draw_line_step),
+        bench_plan("plot_dips.png", "power_up", runs, with_options(read_dips, "power_up"),
                    dip_figures, draw_dips),
     ]
 
