@@ -699,6 +699,19 @@ def loop_data(report, directory, load):
     return freq, gain
 
 
+def print_worst(report, name, found, cases, pick, words):
+    """The worst of the cases' figures by pick (max or min); it stands only when every case
+    was measured."""
+    missing = [case for case in cases if case not in found]
+    if missing:
+        report.fail([name], f"{len(missing)} of {len(cases)} cases have no figure: "
+                    f"{', '.join(missing)}")
+        return
+    worst = pick(cases, key=found.get)
+    report.note(f"{words} in case {worst}")
+    report.figures([name], lambda: found[worst])
+
+
 def run_loop(args, report):
     margins = {}
     for load in LOOP_CASES:
@@ -726,14 +739,8 @@ def run_loop(args, report):
 
         report.figures([pole], lambda: output_pole(freq, gain))
 
-    # the worst margin with added capacitance stands only when both loads were measured
-    missing = [load for load in CLOAD_CASES if load not in margins]
-    if missing:
-        report.fail(["pm_cload_deg"], f"no phase margin for {', '.join(missing)}")
-        return
-    worst = min(CLOAD_CASES, key=margins.get)
-    report.note(f"smallest margin with added capacitance in case {worst}")
-    report.figures(["pm_cload_deg"], lambda: margins[worst])
+    print_worst(report, "pm_cload_deg", margins, CLOAD_CASES, min,
+                "smallest margin with added capacitance")
 
 
 def run_psrr(args, report):
@@ -804,16 +811,6 @@ def run_iq(args, report):
         table.scale, i_supply, i_load, getattr(args, "from"), args.to))
 
 
-def print_highest_peak(report, name, peaks, cases, kind):
-    """The highest of the cases' peaks; it stands only when every case was measured."""
-    if len(peaks) < len(cases):
-        report.fail([name], f"{len(cases) - len(peaks)} of {len(cases)} {kind}cases have no peak")
-        return
-    worst = max(peaks, key=peaks.get)
-    report.note(f"highest {kind}peak in case {worst}")
-    report.figures([name], lambda: peaks[worst])
-
-
 def run_power_up(args, report):
     if args.dips:
         run_brownout(args, report)
@@ -833,7 +830,7 @@ def run_power_up(args, report):
         if found:
             peaks[case] = found[0]
 
-    print_highest_peak(report, "power_up_peak_v", peaks, cases, "")
+    print_worst(report, "power_up_peak_v", peaks, cases, max, "highest peak")
 
 
 def run_brownout(args, report):
@@ -854,7 +851,7 @@ def run_brownout(args, report):
         report.figures([name], lambda: peak)
         peaks[case] = peak
 
-    print_highest_peak(report, "brownout_peak_v", peaks, cases, "dip ")
+    print_worst(report, "brownout_peak_v", peaks, cases, max, "highest dip peak")
 
 
 def run_lockout(args, report):
