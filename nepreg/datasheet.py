@@ -52,14 +52,17 @@ EXTRA = [
      "max"),
 ]
 
-# Output noise from 10 Hz to 100 kHz: (figure, words, source)
+# Output noise from 10 Hz to 100 kHz: (figure, words)
 NOISE = [
-    ("noise_uvrms", "model, total", "model"),
-    ("noise_amplifier_uvrms", "model, amplifier", "model"),
-    ("noise_divider_uvrms", "model, divider", "model"),
-    ("noise_bias_uvrms", "model, bias", "model"),
-    ("noise_transistors_uvrms", "whole regulator, .noise", "transistors"),
+    ("noise_uvrms", "model, total"),
+    ("noise_amplifier_uvrms", "model, amplifier"),
+    ("noise_divider_uvrms", "model, divider"),
+    ("noise_bias_uvrms", "model, bias"),
+    ("noise_transistors_uvrms", "whole regulator, .noise"),
 ]
+
+# Figures of the model bench that are the whole regulator's own run, not a prediction
+MODEL_BENCH_TRANSISTORS = {"noise_transistors_uvrms"}
 
 
 class DatasheetError(Exception):
@@ -254,10 +257,13 @@ def run_folder(where):
     return name
 
 
-def source_tag(spec, bench, where):
-    """Tag of a figure from the run that printed it; the model's bench computes from blocks."""
+def source_tag(spec, bench, where, figure=None):
+    """Tag of a figure from the run that printed it; the model's bench computes from blocks,
+    except for the whole regulator's own runs that it makes."""
     tag = netlist_tag(Path(spec) / bench / run_folder(where))
-    return f"model, blocks as {tag}" if bench == "model" else tag
+    if bench == "model" and figure not in MODEL_BENCH_TRANSISTORS:
+        return f"model, blocks as {tag}"
+    return tag
 
 
 def row_words(summary, spec):
@@ -356,14 +362,11 @@ def transistor_three_sigma(run, samples=50):
 
 def noise_rows(spec):
     rows = []
-    for figure, words, source in NOISE:
+    for figure, words in NOISE:
         found = printed(spec, "model", figure)
         value, corner = extreme(found, "max")
-        tag = source_tag(spec, "model", corner)
-        if source != "model":
-            tag = netlist_tag(Path(spec) / "model" / corner)
         rows.append([words, f"{found[TYPICAL][0]:.1f} uV rms" if TYPICAL in found else "",
-                     f"{value:.1f} uV rms", corner, tag])
+                     f"{value:.1f} uV rms", corner, source_tag(spec, "model", corner, figure)])
     return rows
 
 
@@ -398,16 +401,13 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
         if pick == "range":
             worst = f"{number(picked[0] * scale, 3)} to {number(picked[1] * scale, 3)} {unit}"
             where = "over the corners"
-            tags = {source_tag(spec, bench, corner) for corner in found}
+            tags = {source_tag(spec, bench, corner, figure) for corner in found}
             if len(tags) > 1:
                 raise DatasheetError(f"{bench}.{figure} ran on different netlists: {sorted(tags)}")
             source = tags.pop()
         else:
             worst, where = f"{number(picked[0] * scale, 4)} {unit}", picked[1]
-            source = source_tag(spec, bench, where)
-        if bench == "model" and figure.startswith("noise_transistors"):
-            # the whole regulator's own .noise, not a prediction
-            source = netlist_tag(Path(spec) / bench / (where if pick != "range" else TYPICAL))
+            source = source_tag(spec, bench, where, figure)
         extra_rows.append([words, f"{number(typical * scale, 4)} {unit}" if typical is not None
                            else "", worst, where, source])
 
