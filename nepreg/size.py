@@ -407,29 +407,26 @@ def candidate_figures(corner_values, mismatch_values, limits, corners, samples):
 
 # Choice
 
+def shortfall(value, target, limit):
+    """How far value falls short of target in the limit's direction; zero or less meets it."""
+    if is_window(limit):
+        return abs(value) - target
+    if limit.low is not None:
+        return target - value
+    return value - target
+
+
 def meets_target(name, figure, limit, goals=TARGETS):
     target = goals.get(name)
     if target is None:
         return figure.margin >= 0
-    if is_window(limit):
-        return abs(figure.value) <= target
-    if limit.low is not None:
-        return figure.value >= target
-    return figure.value <= target
+    return shortfall(figure.value, target, limit) <= 0
 
 
 def aim_shortfall(result, limits):
     """Largest miss of an aim as a share of the aim, zero when every aim is met."""
-    misses = [0.0]
-    for name, aim in AIMS.items():
-        value, limit = result.figures[name].value, limits[name]
-        if is_window(limit):
-            misses.append((abs(value) - aim) / aim)
-        elif limit.low is not None:
-            misses.append((aim - value) / aim)
-        else:
-            misses.append((value - aim) / aim)
-    return max(misses)
+    return max([0.0] + [shortfall(result.figures[name].value, aim, limits[name]) / aim
+                        for name, aim in AIMS.items()])
 
 
 def judged(result):
@@ -453,17 +450,12 @@ def smallest_share(result):
 def pick(results, limits):
     """Among the candidates that meet every target, the one nearest the aims, then the one of
     largest smallest margin."""
-    chosen = None
-    for result in results:
-        if result.failure or not result.figures:
-            continue
-        if not all(meets_target(name, figure, limits[name])
-                   for name, figure in judged(result).items()):
-            continue
-        rank = (-aim_shortfall(result, limits), smallest_share(result))
-        if chosen is None or rank > (-aim_shortfall(chosen, limits), smallest_share(chosen)):
-            chosen = result
-    return chosen
+    eligible = [result for result in results
+                if not result.failure and result.figures
+                and all(meets_target(name, figure, limits[name])
+                        for name, figure in judged(result).items())]
+    return max(eligible, key=lambda result: (-aim_shortfall(result, limits),
+                                             smallest_share(result)), default=None)
 
 
 # Runs
