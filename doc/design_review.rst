@@ -28,7 +28,7 @@ Findings on the plan
        With a 30 uA floor, ``signoff sim`` of ``loop`` and ``step`` gave 3 deg more margin at
        fast_hot and 7 mV less undershoot at slow_hot_low_supply, and ``iq`` gave 11 uA more at
        tt. That change was not taken. The floor was later lowered to 16 uA to keep Iq within
-       100 uA at fast_hot (row 26), at a cost of 1.4 deg there.
+       100 uA at fast_hot (row 26), at a cost of 1.4 deg there (scratch ``signoff sim`` runs of ``loop`` at fast_hot on the extracted core, floor of 20 against 16 uA, before the lockout and the limit were merged).
      - ``loop`` at every corner, both loads, printing ``fc_*_hz`` and ``pole_*_hz``. The corner
        fast_hot_low_supply (ff, 2.7 V, 125 C) is a corner of the configuration.
    * - 2
@@ -227,7 +227,8 @@ Review of the drawn core
 The drawn core was then run through supply steps and dips, no load and added capacitance on
 ``out``, and its documents were read against the runs. Rows 24, 25 and 28 of that review wait
 for the error budget by device group and the trimmed divider, and are listed in
-``signoff/pending``.
+``signoff/pending``. The figures in the last column of this table and the next come from
+``signoff sim`` or sign-off runs on the extracted core, as each names.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +275,7 @@ for the error budget by device group and the trimmed divider, and are listed in
      - ``loop`` prints ``pm_none_deg`` and ``gm_none_db`` at every corner, and the datasheet
        lists their worst. In the sign-off run of commit de6fcb5 the no-load margin is 35.2 deg
        at worst (fast_hot, gain margin 8.7 dB), and 41.6 deg at tt. The 16 uA floor of row 26
-       took about 3 deg of it.
+       took 3.1 deg of it (scratch ``signoff sim`` runs of ``loop`` at fast_hot on the extracted core, floor of 20 against 16 uA, before the lockout and the limit were merged).
    * - 23
      - At ff 125 C low RC and 0.05 mA the margin fell from 55.3 deg to 51.9 with 20 pF more on
        ``out`` and to 42.0 with 100 pF, while the datasheet said "add no other".
@@ -290,7 +291,8 @@ for the error budget by device group and the trimmed divider, and are listed in
        the specification's 100 uA, so ``iq`` runs everywhere. The datasheet prints Iq at each
        corner and marks the highest, and a row judged at one corner says so. With the
        lockout, the current limit and the six-unit folding sinks, Iq at fast_hot reached
-       102.1 uA, and the floor sink went from 20 to 16 uA.
+       102.1 uA (``signoff sim`` of ``iq`` on the extracted core), and the floor sink went
+       from 20 to 16 uA.
      - ``quiescent_current_corners``, and the datasheet's tables from the sign-off run.
        In the sign-off run of commit de6fcb5 Iq is 69.8 uA at tt and 95.9 uA at fast_hot, the
        highest.

@@ -197,6 +197,10 @@ Error model and schematics
 Supply transients and the current limit
 ---------------------------------------
 
+The runs in this table are ``signoff sim`` runs of the named bench, or scratch copies of their
+run folders, on the extracted core (at tt unless a corner is named). The sizing sweeps
+(``make size``) ran on estimated wires.
+
 .. list-table::
    :header-rows: 1
    :widths: 35 30 35
@@ -216,6 +220,14 @@ Supply transients and the current limit
      - The decoupling took the margin. The runs did not separate how, beyond showing that a
        wider fast path gave it back.
      - Cf of 40 um (3.2 pF), and a new sweep of Cc and Cff at that Cf.
+   * - PSRR at 1 MHz, 6.8 dB at slow_hot_low_supply with Cff of 4.2 pF, stayed at 5.9 to
+       6.9 dB for Cff of 3.6 to 5.4 pF, and at 6.5 dB with a pass device of L 1 um and twice the
+       width (5.4 dB at L 2 um). Scratch copies of ``psrr`` runs.
+     - At 1 MHz the NMOS cascode's gate followed ``fa`` at 0.47 of ``vin``, so little of Cff's
+       charge reached the gate, which stayed 6% off ``vin``. The pass device's gds was not the
+       limit.
+     - 2 pF on ``ncasc`` (the third attempt, kept): 16.5 dB at worst in the sign-off run of
+       commit de6fcb5. The row stays unmet, on ``signoff/pending``.
    * - A plain diode-connected replica of the pass device (W 0.42 / L 0.5 um) on the gate, the
        Vsg clamp of the plan, gave ``systematic_error_heavy`` of -56.2 mV at tt (-74.7 mV at
        -40 C and 2.7 V), ``function_typical`` of 1.744 V and a 35.4 mA short. A W 1 replica,
@@ -264,13 +276,15 @@ Supply transients and the current limit
    * - The headroom tests failed once the bench's exclusions named the lockout's devices.
      - The tests' recorded tables lacked those devices.
      - The tables were written again from a tt run.
-   * - Once the lockout, the current limit and the six-unit folding sinks were in, ``iq`` gave
-       102.1 uA at fast_hot against the project row's 100 uA at every corner. Halving the
+   * - Once the lockout, the current limit and the six-unit folding sinks were in, ``signoff
+       sim`` of ``iq`` gave 102.1 uA at fast_hot against the project row's 100 uA at every corner. Halving the
        lockout's current saved only about 1 uA and moved the falling trip to 2.62 V at tt.
-     - Every bias current grows at fast_hot (low R, 125 C): there the floor sink carried
-       31 uA for its 20 uA at tt, and the amplifier 38 uA.
-     - A floor of 16 uA (``MNF`` of W 16 um): 95.9 uA at fast_hot and 69.8 uA at tt, with the
-       light-load margin at fast_hot down by 1.4 deg to 53.0 deg.
+     - Every bias current grows at fast_hot (low R, 125 C): in an operating point made from
+       that run's deck, the floor sink carried 31 uA for its 20 uA at tt, and the amplifier
+       38 uA.
+     - A floor of 16 uA (``MNF`` of W 16 um): 95.9 uA at fast_hot and 69.8 uA at tt in
+       the sign-off run of commit de6fcb5, where the light-load margin at fast_hot is 53.0 deg. Scratch runs
+       of ``loop`` at fast_hot put the floor's cost at 1.4 deg.
    * - After the lockout was merged, the ``limit`` bench's operating point with the short in
        place read 1800 mA at tt and fast_hot_low_supply, and ``current_limit`` failed.
      - ngspice's gmin and source stepping both failed on the shorted circuit, and the operating

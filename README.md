@@ -7,15 +7,16 @@ capacitance. The output holds 1.8 V within 2% untrimmed from -40 to 125 C, so th
 amplifier's offset and the divider's matching set most of the sizing.
 
 A PMOS-input folded-cascode amplifier drives the gate of a PMOS pass device. A res_high_po
-divider of gain 2 feeds the output back. A Miller network (MIM capacitor and res_high_po
-nulling resistor) runs from the output to the pass gate, and a second MIM from the output into
-the amplifier's output-side folding node (`fa`) gives the loop a fast path that pulls the gate
-down as the output dips. A third MIM, Cff, from `vin` into `fa` carries the gate's charge on a
-supply edge, so a line step needs no error at `fb`. A weak-inversion beta multiplier with its
-own start-up branch biases the amplifier, sinks a 16 uA floor from the output, and holds the
-pass gate at `vin` until the bias has run for 2 to 3 us. An undervoltage lockout in the bias
-cell holds the gate the same way while `vin` is below about 2.43 V, and a sense loop beside the
-pass device limits the current into a shorted output to 14 to 22 mA.
+divider of gain 2 feeds the output back. A Miller network (MIM capacitor and res_high_po nulling
+resistor) runs from the output to the pass gate, and a second MIM from the output into the
+amplifier's output-side folding node (`fa`) gives the loop a fast path that pulls the gate down
+as the output dips. A third MIM, Cff, from `vin` into `fa` carries the gate's charge on a supply
+edge, so a line step needs no error at `fb`. A weak-inversion beta multiplier with its own
+start-up branch biases the amplifier, sinks a 16 uA floor from the output, and holds the pass
+gate at `vin` until the bias has run for 2 to 3 us. An undervoltage lockout in the bias cell
+holds the gate the same way while `vin` is below its falling threshold (2.42 to 2.44 V), and a
+sense loop beside the pass device limits the current into a shorted output (14.3 to 23.4 mA).
+Both ranges are over the corners of the results below, on the extracted core.
 
 ```
  vin ─┬────────────────┬─────────────────────┐
@@ -56,13 +57,14 @@ sweep was 59 to 109 mV whatever Cff's value.
 
 The pull-up of the pass gate lets go only 2 to 3 us after the bias current runs, so the loop
 never has to follow a supply ramp of up to about 5 us. The undervoltage lockout re-arms the same
-release whenever `vin` falls below about 2.43 V and lets go above about 2.51 V, so a supply that
-dips into dropout and returns switches the output off and on instead of carrying it up with the
-supply. The lockout's trips follow a fraction of `vin` against the bias current, and the
-window between 2.05 and 2.65 V leaves room for their spread. The current limit compares a
-sense copy of the pass device with a threshold current and pulls the gate up with the excess.
-A diode-connected replica on the gate, the plainer clamp, loaded the gate so much that the
-error at 5 mA grew to -56 mV. `doc/failures.rst` keeps these and every other failure met.
+release whenever `vin` falls below 2.42 to 2.44 V and lets go above 2.50 to 2.52 V (results
+below), so a supply that dips into dropout and returns switches the output off and on instead of
+carrying it up with the supply. The lockout's trips follow a fraction of `vin` against the bias
+current, and the window between 2.05 and 2.65 V leaves room for their spread. The current limit
+compares a sense copy of the pass device with a threshold current and pulls the gate up with the
+excess. A diode-connected replica on the gate, the plainer clamp, loaded the gate so much that
+the error at 5 mA grew to -56 mV (a scratch `signoff sim` run at tt on the extracted core).
+`doc/failures.rst` keeps these and every other failure met.
 
 Every drawn cell is a Magic Tcl script under `layout/` that places the kit's devices with
 Magic's generators and draws its own wires. The amplifier's input pair is a two-dimensional
@@ -135,11 +137,11 @@ sign-off row. Both runs simulate the extracted core. The model's own 300 samples
 amplifier and of the divider (`make model-mismatch300`, `doc/model_mismatch300.rst`,
 2026-12-25) give a 3 sigma of 11.54 mV, 0.996 times the transistors' 11.59 mV.
 
-The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI
-prints, holds the unmet stretch row `psrr_1m` (16.5 dB at worst against 20 dB, after three
-recorded design attempts) and every part of the trimmed grade that is not built yet: the trim
-cells and their code register, the trimmed divider, their benches and rows, the planted logic
-fault, the error budget by device group with its sensitivity row, and the design-review
+The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI prints,
+holds the unmet stretch row `psrr_1m` (16.5 dB at worst in the results above, against 20 dB,
+after three recorded design attempts) and every part of the trimmed grade that is not built yet:
+the trim cells and their code register, the trimmed divider, their benches and rows, the planted
+logic fault, the error budget by device group with its sensitivity row, and the design-review
 findings that wait for them.
 
 ## Building and testing
