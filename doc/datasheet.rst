@@ -81,13 +81,22 @@ Operating conditions
      - Note
    * - Supply ``vin``
      - 2.7 to 3.6 V
-     - A supply ramp of 1 us to 1 ms from 0 V is allowed. Below the lockout's falling threshold (at least 2.05 V) the output is off. Supply steps and dips
-are covered under "Supply transients and short circuit". * - Junction temperature - -40 to 125 C
-- * - Load current - 0.05 to 5 mA - Steps with 1 us edges. The 0.05 mA minimum is part of the
-loop's stability; the margins with no load at all are given below as figures, outside the
-specified range. * - Reference - 0.9 V - Through 10 kOhm. Its noise and error are not part of
-this datasheet. * - Process - SKY130 tt, ss and ff - Resistor and capacitor corners high and
-low, with the transistors' slow and fast.
+     - A supply ramp of 1 us to 1 ms from 0 V is allowed. Below the lockout's falling threshold
+       (at least 2.05 V) the output is off. Supply steps and dips are covered under "Supply
+       transients and short circuit".
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - Load current
+     - 0.05 to 5 mA
+     - Steps with 1 us edges. The 0.05 mA minimum is part of the loop's stability; the margins
+       with no load at all are given below as figures, outside the specified range.
+   * - Reference
+     - 0.9 V
+     - Through 10 kOhm. Its noise and error are not part of this datasheet.
+   * - Process
+     - SKY130 tt, ss and ff
+     - Resistor and capacitor corners high and low, with the transistors' slow and fast.
 
 The figures below are judged at seven corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C,
 high R and C), fast_hot (ff, 3.6 V, 125 C, low R and C), and four crossings: fast_hot_rc_high
@@ -128,21 +137,20 @@ A supply edge moves the pass gate through Cff, so the output holds within the ro
 (90 mV) for a step of 2.7 to 3.6 V and back with 1 us edges, at both loads. The tables give the
 figures of each edge. Edges faster than 1 us are not covered by a row, and the loop can't follow
 them: in scratch copies of the ``line_step`` runs of the sign-off run of commit de6fcb5
-(extracted core) with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V (0.05
-mA) and 2.38 V (5 mA) at tt, and up to 2.46 V at slow_cold. Keep the supply's edges at 1 us or
-slower.
+(extracted core) with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V
+(0.05 mA) and 2.38 V (5 mA) at tt, and up to 2.46 V at slow_cold. Keep the supply's edges at
+1 us or slower.
 
 Below the lockout's falling threshold the pass gate is held at ``vin`` and the output is off.
 The lockout is released at its rising threshold, and the pull-up lets go of the gate about 2 to
 3 us later, as at a power-up. Both thresholds are well below the specified 2.7 V and well above
-the 1.9 V at
-which the output leaves regulation at 5 mA, so every dip into dropout switches the output off
-and back on rather than carrying it with the returning supply. The row ``brownout_peak``
-bounds the output over dips to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us and returning in 0.1 and
-1 us. Once the lockout trips, the load and the floor sink take the output down: in ``signoff sim``
-runs of the ``lockout`` bench at 0.05 mA on the extracted core, on the design before the last
-sizing, it fell below 0.18 V
-2.2 to 3.7 us after the trip, and stayed there until the release.
+the 1.9 V at which the output leaves regulation at 5 mA, so every dip into dropout switches the
+output off and back on rather than carrying it with the returning supply. The row
+``brownout_peak`` bounds the output over dips to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us and
+returning in 0.1 and 1 us. Once the lockout trips, the load and the floor sink take the output
+down: in ``signoff sim`` runs of the ``lockout`` bench at 0.05 mA on the extracted core, on the
+design before the last sizing, it fell below 0.18 V 2.2 to 3.7 us after the trip, and stayed
+there until the release.
 
 A short on ``out`` is held by the current limit, a sense copy of the pass device compared with a
 threshold current from the bias. The row ``current_limit`` gives the current into a 1 Ohm short,
@@ -150,11 +158,11 @@ and the tables give its range over the corners, the peak as the short is applied
 settling. The ``limit`` bench also ramps the load at 0.5 mA/us and prints the load at which the
 output falls below 1.764 V (``onset_ma``). In the sign-off run of commit de6fcb5 on the
 extracted core it is 13.7 to 23.9 mA at the corners of 3.3 and 3.6 V, above which the output
-folds back to the limit, and 60 to 86 mA at the corners of 2.7 V, where dropout sets it. At 2.7
-V the limit does not act while the output regulates, because the sense copy's Vds is the pass
-device's less the cascode's Vsg and puts it in triode, so an overload is ended by dropout, and
-the limit takes over once the output has fallen. The limit is off at 5 mA, in DC and over the
-load step (rows ``clamp_off_dc`` and ``clamp_off``).
+folds back to the limit, and 60 to 86 mA at the corners of 2.7 V, where dropout sets it. At
+2.7 V the limit does not act while the output regulates, because the sense copy's Vds is the
+pass device's less the cascode's Vsg and puts it in triode, so an overload is ended by dropout,
+and the limit takes over once the output has fallen. The limit is off at 5 mA, in DC and over
+the load step (rows ``clamp_off_dc`` and ``clamp_off``).
 
 Error model
 -----------
@@ -341,7 +349,8 @@ PSRR at 1 MHz, a stretch row, is unmet at five of the seven corners in the sign-
 commit de6fcb5 on the extracted core (16.5 dB at worst, slow_hot_low_supply, and 19.8 dB at tt).
 Three design attempts were made, and Cff with a held cascode gate raised it from 3.2 dB. The
 rest would need more current in the folding branches or a faster cascode. Supply edges faster
-than 1 us carry the output well above 1.8 V (see "Supply transients and short circuit"). At 2.7
-V the current limit does not act on an overload while the output still regulates. The loop is
-verified down to 0.05 mA of load and with up to 20 pF of external capacitance, and mismatch is
-untrimmed, because the trimmed grade is not built yet. ``signoff/pending`` lists what is open.
+than 1 us carry the output well above 1.8 V (see "Supply transients and short circuit"). At
+2.7 V the current limit does not act on an overload while the output still regulates. The loop
+is verified down to 0.05 mA of load and with up to 20 pF of external capacitance, and mismatch
+is untrimmed, because the trimmed grade is not built yet. ``signoff/pending`` lists what is
+open.
