@@ -3,7 +3,7 @@
 .include $ROOT/build/wired/nepreg_wires.spice
 
 .subckt nepreg vin vss ref out
-Xbias vin_bias vss out_bias gate_bias pbias_bias pcasc_bias nbias_bias ncasc_bias nepreg_bias
+Xbias vin_bias vss out_bias gate_bias pbias_bias pcasc_bias nbias_bias ncasc_bias dead nepreg_bias
 Xea vin_ea vss ref fb_ea gate_ea fa_ea pbias_ea pcasc_ea nbias_ea ncasc_ea nepreg_ea
 Xcomp vin_comp out_comp gate_comp fa_comp vss nepreg_comp
 Xpass vin_pass gate_pass out_pass pbias_pass vss nepreg_pass

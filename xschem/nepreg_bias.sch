@@ -138,6 +138,7 @@ N 180 -210 180 -180 {lab=sp2}
 N 180 -120 180 -90 {lab=sp1}
 N 180 -30 180 70 {lab=su}
 N 180 -10 380 -10 {lab=su}
+N 340 -10 340 -100 {lab=su}
 N 220 100 260 100 {lab=nb}
 N 260 100 260 40 {lab=nb}
 N 260 40 580 40 {lab=nb}
@@ -287,6 +288,7 @@ C {devices/iopin.sym} 0 670 0 1 {name=p5 lab=pbias sim_pinnumber=5}
 C {devices/iopin.sym} 680 710 0 0 {name=p6 lab=pcasc sim_pinnumber=6}
 C {devices/iopin.sym} 460 710 0 0 {name=p7 lab=nbias sim_pinnumber=7}
 C {devices/iopin.sym} 200 710 0 0 {name=p8 lab=ncasc sim_pinnumber=8}
+C {devices/iopin.sym} 340 -100 3 0 {name=p9 lab=su sim_pinnumber=9}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 1 {name=MN1 W=20 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 100 0 0 {name=MN2a W=20 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 100 0 0 {name=MN2b W=20 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -14,7 +14,7 @@ Vgate gate 0 dc {gate}
 * floor sink's drain held at the nominal output
 Vout out 0 dc 1.8
 
-Xbias vin 0 out gate pbias pcasc nbias ncasc nepreg_bias
+Xbias vin 0 out gate pbias pcasc nbias ncasc su nepreg_bias
 Xea vin 0 ref fb gate fa pbias pcasc nbias ncasc nepreg_ea
 
 .csparam bracket={bracket}

@@ -10,7 +10,7 @@ Vreference ref 0 dc {vref}
 Vfb fb 0 dc {fb} ac 1
 Vout out 0 dc 1.8
 
-Xbias vin 0 out gate pbias pcasc nbias ncasc nepreg_bias
+Xbias vin 0 out gate pbias pcasc nbias ncasc su nepreg_bias
 Xea vin 0 ref fb gate fa pbias pcasc nbias ncasc nepreg_ea
 
 * a second amplifier on noiseless sources set to the same bias voltages
