@@ -7,7 +7,7 @@ Xbias vin_bias vss out_bias gate_bias pbias_bias pcasc_bias nbias_bias ncasc_bia
 Xea vin_ea vss ref fb_ea gate_ea fa_ea pbias_ea pcasc_ea nbias_ea ncasc_ea nepreg_ea
 Xcomp vin_comp out_comp gate_comp fa_comp vss nepreg_comp
 Xpass vin_pass gate_pass out_pass pbias_pass vss nepreg_pass
-Xdivider out_divider fb_divider vss nepreg_divider
+Xdivider out_divider fb_divider vss vss vss vss vss vin vin vin vin vin vss nepreg_divider
 Xcout out_cout vss nepreg_cout
 
 * estimated wires between the blocks, written from floorplan/nepreg.fp
