@@ -13,15 +13,17 @@ group level0  5 1 M0_0 M0_1 M0_2 M0_3 M0_4 M0_5 M0_6 M0_7 M0_8 M0_9 M0_10 M0_11 
 group segment 6 1 RF1 RF2 RF3 RF4 RF5 RF6 RF7 RF8 RF9 RF10 RF11 RF12 RF13 RF14 RF15 RF16 RS RF17 RF18 RF19 RF20 RF21 RF22 RF23 RF24 RF25 RF26 RF27 RF28 RF29 RF30 RF31 RF32
 dummy segment vss 2
 
-# halves in one row, and the cancelling capacitor
-group halves  7 1 RT1 RB1 RT2 RB2 RB3 RB4 RT3 RT4 RT5 RB5 RT6 RB6
-dummy halves vss 2
-group cx      7 2 CX
+# halves, interleaved in one row in the layout, and the cancelling capacitor
+group upper   7 1 RT1 RT2 RT3 RT4 RT5 RT6
+dummy upper vss 1
+group lower   7 2 RB1 RB2 RB3 RB4 RB5 RB6
+dummy lower vss 1
+group cx      7 3 CX
 
 # segment ends
-route tap32 metal3 1.0 halves segment cx
-route tap0  metal3 0.4 halves segment level0
-route out   metal3 1.0 halves cx
+route tap32 metal3 1.0 upper segment cx
+route tap0  metal3 0.4 lower segment level0
+route out   metal3 1.0 upper cx
 
 # taps
 route tap1  metal2 0.3 segment level0
