@@ -193,8 +193,8 @@ foreach column [list 0 $fine_last] {
 
 puts "nepreg_divider: placing the halves"
 
-# Order the halves' row so that both halves have the same centroid and the same second moment
-# about the centre: the upper half sits at offsets -5.5, -3.5, 0.5, 1.5, 2.5 and 4.5 pitches, the
+# Order the halves' row so that both halves share their centroid and their second moment about
+# the centre. The upper half sits at offsets -5.5, -3.5, 0.5, 1.5, 2.5 and 4.5 pitches and the
 # lower half in the other six places. Each half runs as a serpentine from one bottom head to
 # another, the upper half on the near strap bands and the lower half on the far ones.
 set halves_row {DUMMY_LEFT RT1 RB1 RT2 RB2 RB3 RB4 RT3 RT4 RT5 RB5 RT6 RB6 DUMMY_RIGHT}

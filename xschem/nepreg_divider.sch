@@ -7,8 +7,8 @@ S {}
 E {}
 T {Trimmed output divider, gain 2} -160 -580 0 0 0.4 0.4 {}
 T {15.2 kOhm units, six a half, for 550 um2
-of body a half; the halves share one row
-with equal centroids and second moments} -560 -320 0 0 0.2 0.2 {}
+of body a half, drawn in one row where the
+halves share centroid and second moment} -560 -320 0 0 0.2 0.2 {}
 T {the same unit as the upper half} -560 3540 0 0 0.2 0.2 {}
 T {8.865 um: with the fine string across it,
 the segment is 1.20% of the string at tt,
@@ -19,15 +19,15 @@ to cancel the pole that the tap and the
 tree put on fb; its L and MF are swept
 with Cc, Cf and Cff} 140 -320 0 0 0.2 0.2 {}
 T {6 um units, 53 kOhm in all, 23 times RS,
-so the 33 taps split the segment evenly;
-RF1 at the lower end} 240 -120 0 0 0.2 0.2 {}
-T {W 1 / L 0.5, the smallest g5v0d10v5 switch;
-no divider current flows through the tree,
-so its resistance only adds to the tap's
-resistance into the amplifier's gate} 560 -160 0 0 0.2 0.2 {}
-T {code c puts tap c on fb: sel_i is bit i of c
-at vin, selb_i its complement, and code 16
-is the centre of the fine string} 1300 40 0 0 0.2 0.2 {}
+so the 33 taps split the segment evenly
+whatever its own value} 240 -120 0 0 0.2 0.2 {}
+T {W 1 / L 0.5, the smallest g5v0d10v5 switch.
+No divider current flows through the tree, so
+its resistance only adds to the tap's resistance
+in series with the amplifier's gate} 560 -160 0 0 0.2 0.2 {}
+T {Code c puts tap c on fb. Bit i of c is high
+on sel_i (at vin) and low on selb_i, and
+code 16 is the centre of the fine string.} 1300 40 0 0 0.2 0.2 {}
 N -160 -420 100 -420 {lab=out}
 N 0 -420 0 -370 {lab=out}
 N 100 -420 100 -190 {lab=out}
