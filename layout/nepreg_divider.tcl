@@ -289,25 +289,32 @@ via2 [half 2] $tap0_jog
 hwire metal3 0.4 [expr {$tap0_drop - 0.2}] [expr {[half 2] + 0.2}] $tap0_jog
 vwire metal3 0.4 $tap0_drop [expr {$tap0_jog + 0.2}] [expr {$tap0_strap - 0.2}]
 
-# Place CX left of the halves, above the fine row
-# The generator's top plate spans -7.035 to 5.575 um in x about the cell's centre, and its
-# bottom plate reaches out to 7.43 um on the right, where a via3 strip brings it up to metal4.
-set cx_x 9.0
-set cx_y 17.0
-box position [expr {$cx_x - 7.43}] [expr {$cx_y - 6.7}]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CX w 13 l 13 nx 1 ny 1
+# Place CX left of the halves, above the fine row, with its lower right corner fixed
+# The size follows the schematic's CX, and a longer unit or more copies grow upwards. About a
+# unit's centre the generator's bottom plate reaches w/2 + 0.93 um to each side and l/2 + 0.2 um
+# up and down, with a via3 strip up to metal4 on its right edge, and the top plate starts
+# w/2 + 0.535 um to the left. Copies stack in a column at l + 1.6 um, placed by the top one.
+set cx_w 13
+set cx_l 13
+set cx_copies 1
+set cx_right 16.43
+set cx_bottom 10.3
+set cx_x [expr {$cx_right - $cx_w / 2.0 - 0.93}]
+set cx_y [expr {$cx_bottom + $cx_l / 2.0 + 0.2 + ($cx_copies - 1) * ($cx_l + 1.6)}]
+box position [expr {$cx_x - $cx_w / 2.0 - 0.93}] [expr {$cx_y - $cx_l / 2.0 - 0.2}]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CX w $cx_w l $cx_l nx 1 ny $cx_copies
 box values 0 0 0 0
 
 # Run out from RT1 to the bottom plate of CX on metal3
 set out_y 10.6
 vwire metal2 0.3 [half 1] $exit_y $out_y
 via2 [half 1] $out_y
-hwire metal3 0.4 [expr {$cx_x + 7.0}] [expr {[half 1] + 0.2}] $out_y
+hwire metal3 0.4 [expr {$cx_right - 0.43}] [expr {[half 1] + 0.2}] $out_y
 
-# Run the top plate of CX down and across to the tap 32 line on metal4
+# Run the lowest top plate of CX down and across to the tap 32 line on metal4
 set plate_x [expr {$cx_x - 1.0}]
 set joint_x [expr {[fine $segment_column] + 0.6}]
-vwire metal4 0.6 $plate_x [expr {$tap32_line - 0.3}] [expr {$cx_y - 5.5}]
+vwire metal4 0.6 $plate_x [expr {$tap32_line - 0.3}] [expr {$cx_bottom + 1.2}]
 hwire metal4 0.6 [expr {$plate_x - 0.3}] [expr {$joint_x + 0.2}] $tap32_line
 via3 $joint_x $tap32_line
 
