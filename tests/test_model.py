@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from nepreg import model
-from nepreg.model import Divider, ModelError, Operating
+from nepreg.model import BudgetRow, Divider, ModelError, Operating, Rule
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,13 +46,6 @@ def test_pass_gate_falls_as_the_output_rises():
 
 
 # Matching and noise terms
-
-def test_mismatch_three_sigma_by_hand():
-    offset, divider, total = model.mismatch_three_sigma(1e-3, 1e-3, 0.9, 0.5)
-    assert offset == pytest.approx(6e-3)
-    assert divider == pytest.approx(10.8e-3)
-    assert total == pytest.approx(math.hypot(6e-3, 10.8e-3))
-
 
 def test_flat_noise_integrates_to_density_times_root_bandwidth():
     frequencies = [10.0, 100.0, 1e3, 1e4, 1e5]
@@ -207,23 +200,309 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-# Mismatch record
+# Budget: devices of the netlist
 
-def test_mismatch_record_reads_offsets_and_ratios(tmp_path):
-    record = tmp_path / "model_mismatch.csv"
-    record.write_text("seed,fb_v,ratio\n1,0.9001,0.5001\n2,0.8999,0.4999\n")
-    offsets, ratios = model.read_mismatch_record(record)
-    assert offsets == [0.9001, 0.8999]
-    assert ratios == [0.5001, 0.4999]
+def case_devices():
+    return model.read_devices(model.netlist_text(CASES / "model_cells.spice"))
 
 
-def test_garbled_mismatch_record_fails(tmp_path):
-    record = tmp_path / "model_mismatch.csv"
-    record.write_text("seed,fb_v,ratio\n1,0.9001\n")
-    with pytest.raises(ModelError, match="line 2 is unreadable"):
-        model.read_mismatch_record(record)
+def test_devices_of_extracted_and_wired_cells():
+    devices = {device.tag: device for device in case_devices()}
+    print(f"devices: {sorted(devices)}")
+    assert devices["ea_x3"].kind == "pfet"
+    assert devices["ea_x3"].nets == ("fbf", "fb", "tail", "tail")
+    assert dict(devices["ea_x3"].geometry) == {"l": "2", "w": "10"}
+
+    # a wired device's continuation line and quoted expressions
+    assert devices["bias_xmn1"].nets == ("nb", "nb", "vss", "vss")
+    assert dict(devices["bias_xmn1"].geometry) == {"l": "1", "w": "20", "nf": "1", "mult": "1",
+                                                   "m": "1"}
+    assert devices["divider_x1"].kind == "res"
+    assert "bias_xwires" not in devices
 
 
-def test_missing_mismatch_record_fails(tmp_path):
-    with pytest.raises(ModelError, match="missing mismatch record"):
-        model.read_mismatch_record(tmp_path / "model_mismatch.csv")
+def test_devices_go_to_their_groups():
+    budgeting = model.classify(case_devices())
+    groups = {group: [device.tag for device in found]
+              for group, found in budgeting.members.items()}
+    reasons = {device.tag: reason for device, reason in budgeting.left_out.items()}
+    print(f"groups: {groups}")
+    assert groups == {"pair": ["ea_x2", "ea_x3"], "sinks": ["ea_x4", "ea_x5"],
+                      "mirror": ["ea_x0", "ea_x7"], "bias": ["bias_xmn1", "bias_xrs"],
+                      "divider": ["divider_x0", "divider_x1", "divider_x2"]}
+    assert reasons["ea_x1"] == model.DUMMY
+    assert reasons["ea_x6"] == model.DUMMY
+    assert reasons["divider_x3"] == model.DUMMY
+    assert reasons["bias_xcen"] == model.CAPACITOR
+    assert reasons["pass_xmp"] == model.UNBUDGETED_CELLS["nepreg_pass"]
+    assert reasons["comp_x0"] == model.UNBUDGETED_CELLS["nepreg_comp"]
+
+
+def test_group_that_matches_nothing_fails():
+    rules = (Rule("trim", "trim string", "nepreg_divider", ("res",), lengths=(30.0,)),
+             *model.GROUP_RULES)
+    with pytest.raises(ModelError, match="budget group trim matches no device"):
+        model.classify(case_devices(), rules)
+
+
+def test_group_with_only_dummies_fails():
+    rules = (Rule("dummies", "end dummies", "nepreg_ea", ("nfet",), gates=("vss",)),
+             *model.GROUP_RULES)
+    with pytest.raises(ModelError, match="budget group dummies matches no device"):
+        model.classify(case_devices(), rules)
+
+
+def test_rule_by_length_takes_its_units_first():
+    rules = (Rule("trim", "trim string", "nepreg_divider", ("res",), lengths=(65.0,)),
+             *model.GROUP_RULES)
+    with pytest.raises(ModelError, match="budget group divider matches no device"):
+        model.classify(case_devices(), rules)
+
+
+def test_device_that_no_rule_takes_fails():
+    rules = tuple(rule for rule in model.GROUP_RULES if rule.group != "sinks")
+    with pytest.raises(ModelError, match="ea_x4 .* is in no group"):
+        model.classify(case_devices(), rules)
+
+
+def test_cell_neither_budgeted_nor_left_out_fails():
+    devices = model.read_devices(".subckt nepreg_trim a b\n"
+                                 "X0 a b sky130_fd_pr__res_high_po_1p41 l=10\n.ends\n")
+    with pytest.raises(ModelError, match="nepreg_trim is neither"):
+        model.classify(devices)
+
+
+def test_unreadable_netlist_line_fails():
+    with pytest.raises(ModelError, match="unreadable netlist line"):
+        model.read_devices(".subckt nepreg_ea a b\nX0 a b c d sky130_fd_pr__pfet_g5v0d10v5 "
+                           "ad='2.9\n.ends\n")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(ModelError, match="missing netlist"):
+        model.netlist_text(CASES / "model_absent.spice")
+
+
+# Budget: operating points and benches
+
+def test_device_names_in_the_decks():
+    devices = {device.tag: device for device in case_devices()}
+    assert devices["ea_x3"].paths("xdut.") == ["m.xdut.xea.x3.msky130_fd_pr__pfet_g5v0d10v5"]
+    assert devices["bias_xrs"].paths() == ["r.xbias.xrs.x0.rhead", "r.xbias.xrs.x0.rbody"]
+
+
+def test_reversed_device_takes_its_drain_as_source():
+    # a PMOS netlisted drain first at the supply: BSIM4 reads vds -0.26 V, vgs 0.887 V
+    point = model.mos_point(1.81e-6, 0.886689, -0.260098, -0.260116)
+    assert point.vds == pytest.approx(0.260098)
+    assert point.vgs == pytest.approx(1.146787)
+    assert point.vbs == pytest.approx(-1.8e-5)
+    assert point.current == pytest.approx(1.81e-6)
+    assert model.mos_point(-2e-6, 1.2, 0.5, -0.1) == model.DevicePoint(2e-6, 1.2, 0.5, -0.1)
+
+
+def held(gates, drains=None):
+    values = {f"v(g{k})": value for k, value in enumerate(gates)}
+    values.update({f"v(d{k})": value for k, value in enumerate(drains or [0.5] * len(gates))})
+    values["v(dtarget)"] = 0.5
+    return values
+
+
+def test_nodesets_of_circuit_nodes_only():
+    values = {"v(out)": 1.8, "v(m.xdut.xea.x3.msky130_fd_pr__pfet_g5v0d10v5#body)": 2.1,
+              "i(vsupply)": -1e-4, "v(xdut.xea.tail)": 2.0000001}
+    assert model.nodesets(values) == [".nodeset v(out)=1.8", ".nodeset v(xdut.xea.tail)=2.0000001"]
+    with pytest.raises(ModelError, match="no node voltage"):
+        model.nodesets({"i(vsupply)": -1e-4})
+
+
+def test_sigma_of_gates_and_of_resistors():
+    gates = held([1.0, 1.002, 0.998, 1.0])
+    assert model.sigma_of_instances("nfet", gates, 4) == pytest.approx(math.sqrt(8e-6 / 3))
+    nodes = {f"v(a{k})": value for k, value in enumerate([0.1, 0.102, 0.098, 0.1])}
+    assert model.sigma_of_instances("res", nodes, 4) == pytest.approx(math.sqrt(8e-6 / 3) / 0.1)
+
+
+def test_sigma_bench_missing_a_copy_fails():
+    with pytest.raises(ModelError, match="wrote no v\\(g3\\)"):
+        model.sigma_of_instances("pfet", held([1.0] * 3), 4)
+
+
+def test_sigma_bench_with_a_copy_off_its_drain_voltage_fails():
+    values = held([1.0, 1.002, 0.998, 1.0], [0.5, 0.5, -0.49, 0.5002])
+    with pytest.raises(ModelError, match="did not hold copy 2 \\(and 0 more\\)"):
+        model.sigma_of_instances("nfet", values, 4)
+
+
+def test_sigma_bench_holds_each_copy_at_the_point():
+    item = model.SigmaClass("pfet", "sky130_fd_pr__pfet_g5v0d10v5", (("l", "2"), ("w", "10")),
+                            7.5e-7, 1.25, 0.0)
+    lines = model.sigma_instances(item, model.DevicePoint(7.5e-7, 1.064, 1.246, 0.0), 2)
+    print("\n".join(lines))
+    assert "Vgbase gbase 0 dc -1.064" in lines
+    assert "Vdtarget dtarget 0 dc -1.246" in lines
+    assert "X1 d1 g1 0 bulk sky130_fd_pr__pfet_g5v0d10v5 l=2 w=10" in lines
+    assert "I1 d1 0 dc 7.5e-07" in lines
+    assert "B1 g1 0 V = v(gbase) + 0.5*tanh(2000*(v(d1) - v(dtarget)))" in lines
+
+
+def test_shift_commands_step_and_undo():
+    devices = {device.tag: device for device in case_devices()}
+    lines = model.shift_commands([devices["ea_x3"], devices["divider_x1"]], "regulator", "xdut.")
+    text = "\n".join(lines)
+    print(text)
+    path = "@m.xdut.xea.x3.msky130_fd_pr__pfet_g5v0d10v5[delvto]"
+    body = "let shifted = @r.xdut.xdivider.x1.x0.rbody[resistance]"
+    assert [line for line in lines if line.startswith(body)] == \
+        [f"{body} * 1.01", f"{body} / 1.01", f"{body} * 0.99", f"{body} / 0.99"]
+    assert [line for line in lines if line.startswith(f"let shifted = {path}")] == \
+        [f"let shifted = {path} {sign} 0.01" for sign in "+--+"]
+    assert text.count("print ea_x3_up") == 1 and text.count("print divider_x1_down") == 1
+
+
+def test_shift_readout_printed_twice_fails():
+    devices = [device for device in case_devices() if device.tag == "ea_x3"]
+    with pytest.raises(ModelError, match="ea_x3_up printed 2 times"):
+        model.read_shifts("ea_x3_up = 1\nea_x3_up = 2\nea_x3_down = 0\n", devices)
+
+
+def test_sensitivities_by_hand():
+    # fb moves 2.6 mV for 20 mV of threshold, beta 0.5
+    assert model.amplifier_sensitivity(0.9013, 0.8987, 0.01, 0.5) == pytest.approx(0.26)
+
+    # beta 0.4995 and 0.5005 for +1% and -1%, fb at 0.9 V
+    assert model.divider_sensitivity(0.4995, 0.5005, 0.01, 0.9) == \
+        pytest.approx(0.9 * (1 / 0.4995 - 1 / 0.5005) / 0.02)
+    assert model.divider_sensitivity(0.4995, 0.5005, 0.01, 0.9) == pytest.approx(0.18, rel=1e-5)
+
+
+# Budget arithmetic
+
+def known_rows():
+    # terms of 0.6 and 0.8 mV in the pair, 4/3 mV in the sinks, 4 mV in the divider: group
+    # 3 sigma of 3, 4 and 12 mV, and 13 mV in all
+    return [BudgetRow("pair", "ea_x2", "pfet", 2e-3, 0.3),
+            BudgetRow("pair", "ea_x3", "pfet", 2e-3, -0.4),
+            BudgetRow("sinks", "ea_x4", "nfet", 8e-3 / 3, 0.5),
+            BudgetRow("divider", "divider_x0", "res", 0.02, 0.2)]
+
+
+def test_budget_sums_in_squares_within_and_across_groups():
+    by_group = model.group_three_sigma(known_rows(), ["pair", "sinks", "mirror", "divider"])
+    print(f"by group: {by_group}")
+    assert by_group["pair"] == pytest.approx(3e-3, rel=1e-9)
+    assert by_group["sinks"] == pytest.approx(4e-3, rel=1e-9)
+    assert by_group["mirror"] == 0
+    assert by_group["divider"] == pytest.approx(12e-3, rel=1e-9)
+    assert model.total_three_sigma(by_group) == pytest.approx(13e-3, rel=1e-9)
+
+
+def test_budget_without_a_group_falls_short():
+    rows = [row for row in known_rows() if row.group != "sinks"]
+    total = model.total_three_sigma(model.group_three_sigma(rows, ["pair", "sinks", "divider"]))
+    assert total == pytest.approx(math.sqrt(3 ** 2 + 12 ** 2) * 1e-3, rel=1e-9)
+    assert total < 13e-3 * 0.99
+
+
+@pytest.mark.parametrize("predicted, measured, error", [
+    (1.1e-3, 1.0e-3, 0.1),
+    (1.0e-3, 1.1e-3, -1 / 11),
+    (-1.1e-3, -1.0e-3, 0.1),
+    (-1.0e-3, -1.1e-3, -1 / 11),
+    (1.0e-3, -1.0e-3, -2.0),
+    (0.0, 2.5e-3, -1.0),
+])
+def test_relative_error(predicted, measured, error):
+    assert model.relative_error(predicted, measured) == pytest.approx(error, rel=1e-12)
+
+
+def test_relative_error_with_no_measured_shift_fails():
+    with pytest.raises(ModelError, match="did not move"):
+        model.relative_error(1e-3, 0.0)
+    with pytest.raises(ModelError, match="predicted"):
+        model.relative_error(float("nan"), 1e-3)
+
+
+def test_largest_sensitivity_in_both_orders():
+    devices = case_devices()[3:6]
+    sensitivities = dict(zip(devices, [0.2, -0.5, 0.4]))
+    assert model.largest(devices, sensitivities) is devices[1]
+    assert model.largest(list(reversed(devices)), sensitivities) is devices[1]
+    sensitivities = dict(zip(devices, [0.3, 0.1, -0.3]))
+    assert model.largest(devices, sensitivities) is devices[0]
+    assert model.largest(list(reversed(devices)), sensitivities) is devices[2]
+
+
+def test_largest_without_a_sensitivity_fails():
+    devices = case_devices()[3:5]
+    with pytest.raises(ModelError, match="no sensitivity"):
+        model.largest(devices, {devices[0]: 0.1})
+
+
+def test_check_of_a_device_that_the_budget_left_out_fails():
+    devices = {device.tag: device for device in case_devices()}
+    rows = known_rows()
+    assert model.predicted_shift(rows, devices["ea_x3"], 0.01) == pytest.approx(-4e-3)
+    rows = [row for row in rows if row.group != "sinks"]
+    predicted = model.predicted_shift(rows, devices["ea_x4"], 0.01)
+    assert predicted == 0
+    check = model.CheckRow("sinks", "ea_x4", 0.5, predicted, 5e-3)
+    assert abs(check.error) == pytest.approx(1.0)
+
+
+# Budget table
+
+def test_budget_table_round_trip(tmp_path):
+    path = tmp_path / "model_budget.csv"
+    model.write_budget(path, known_rows())
+    rows = model.read_budget(path)
+    assert [(row.group, row.device) for row in rows] == \
+        [(row.group, row.device) for row in known_rows()]
+    assert rows[2].term == pytest.approx(4e-3 / 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("group,device\npair,ea_x2\n", "header"),
+    (model.BUDGET_HEADER + "\npair,ea_x2,pfet,2e-3\n", "line 2 is unreadable"),
+    (model.BUDGET_HEADER + "\npair,ea_x2,pfet,2e-3,x,6e-4\n", "line 2 is unreadable"),
+    (model.BUDGET_HEADER + "\npair,ea_x2,pfet,-2e-3,0.3,6e-4\n", "line 2 is unreadable"),
+    (model.BUDGET_HEADER + "\n,ea_x2,pfet,2e-3,0.3,6e-4\n", "line 2 is unreadable"),
+    (model.BUDGET_HEADER + "\n", "holds no device"),
+])
+def test_garbled_budget_table_fails(tmp_path, text, message):
+    path = tmp_path / "model_budget.csv"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.read_budget(path)
+
+
+def test_missing_budget_table_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing budget table"):
+        model.read_budget(tmp_path / "model_budget.csv")
+
+
+def test_record_against_transistor_samples(tmp_path):
+    # 2.4 mV of pair and 1.8 mV of divider at 3 sigma make 3 mV
+    rows = [BudgetRow("pair", "ea_x2", "pfet", 0.8e-3, 1.0),
+            BudgetRow("divider", "divider_x0", "res", 6e-3, 0.1)]
+    model.write_budget(tmp_path / "model_budget.csv", rows)
+    doc = tmp_path / "record.rst"
+    model.write_record(doc, tmp_path, CASES / "mismatch_run", 4, "2027-01-01")
+    text = doc.read_text()
+    print(text)
+
+    # against the samples' 3 sqrt(14/3) mV
+    assert "   * - Model, input pair\n     - 1\n     - 2.40" in text
+    assert "   * - Model, divider halves\n     - 1\n     - 1.80" in text
+    assert "   * - Model, NMOS sinks and cascodes\n     - 0\n     - 0.00" in text
+    assert "   * - Model, all groups\n     - 2\n     - 3.00" in text
+    assert f"     - {3 * math.sqrt(14 / 3):.2f}" in text
+    assert f"{3 / (3 * math.sqrt(14 / 3)):.3f} times" in text
+
+
+def test_record_with_an_unknown_group_fails(tmp_path):
+    model.write_budget(tmp_path / "model_budget.csv", [BudgetRow("trim", "divider_x9", "res",
+                                                                 1e-3, 0.1)])
+    with pytest.raises(ModelError, match="groups trim that no rule has"):
+        model.write_record(tmp_path / "record.rst", tmp_path, CASES / "mismatch_run", 4,
+                           "2027-01-01")
