@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nepreg.mismatch import MismatchError, printed_figures
+from nepreg.model import group_words
 from nepreg.size import Limit, SizeError, corner_of, read_values as read_size_values
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -304,30 +305,50 @@ def share(value):
     return f"{value:.3g} mV"
 
 
+def model_worst(spec, figure):
+    """(value, corner) of the model's figure of largest magnitude over the corners."""
+    found = printed(spec, "model", figure)
+    return max(((value, corner) for corner, values in found.items() for value in values),
+               key=lambda pair: abs(pair[0]))
+
+
+def model_typical(spec, figure):
+    found = printed(spec, "model", figure)
+    if TYPICAL not in found:
+        raise DatasheetError(f"model printed no {figure} at {TYPICAL}")
+    return found[TYPICAL][0]
+
+
+def mismatch_rows(spec):
+    """The model's mismatch budget: each group's 3 sigma at its largest over the corners, and the
+    groups in squares at tt and at their largest."""
+    rows = []
+    for group, words in group_words().items():
+        value, corner = model_worst(spec, f"budget_{group}_mv")
+        rows.append([f"{words}, mismatch", "3 sigma, model, largest over the corners",
+                     share(value), corner, source_tag(spec, "model", corner)])
+    rows.append(["mismatch, model's groups in squares", "3 sigma, model",
+                 share(model_typical(spec, "mismatch_3sigma_mv")), TYPICAL,
+                 source_tag(spec, "model", TYPICAL)])
+    value, corner = model_worst(spec, "mismatch_3sigma_mv")
+    rows.append(["mismatch, model's groups in squares", "3 sigma, model, largest over the corners",
+                 share(value), corner, source_tag(spec, "model", corner)])
+    return rows
+
+
 def budget_rows(spec, values, run):
     """Each term's share of the output error, referred to the output, and the totals."""
-    def worst_of(figure):
-        found = printed(spec, "model", figure)
-        return max(((value, corner) for corner, values in found.items() for value in values),
-                   key=lambda pair: abs(pair[0]))
-
-    def at_typical(figure):
-        found = printed(spec, "model", figure)
-        if TYPICAL not in found:
-            raise DatasheetError(f"model printed no {figure} at {TYPICAL}")
-        return found[TYPICAL][0]
-
     rows = []
     for figure, words in (("offset_mv", "amplifier offset, systematic (pair, mirror, sinks)"),
                           ("divider_mv", "divider ratio, systematic"),
                           ("gain_light_mv", "finite loop gain at 0.05 mA"),
                           ("gain_heavy_mv", "finite loop gain at 5 mA"),
                           ("spread_mv", "spread over load and supply (2.7 to 3.6 V)")):
-        value, corner = worst_of(figure)
+        value, corner = model_worst(spec, figure)
         rows.append([words, "worst case", share(value), corner, source_tag(spec, "model", corner)])
 
     # Systematic totals
-    vout, corner = worst_of("vout_v")
+    vout, corner = model_worst(spec, "vout_v")
     rows.append(["systematic total, model's output less 1.8 V", "worst case",
                  share(1e3 * (vout - 1.8)), corner, source_tag(spec, "model", corner)])
     systematic = [(value, where) for name in ("systematic_error_light", "systematic_error_heavy")
@@ -335,16 +356,12 @@ def budget_rows(spec, values, run):
     value, where = max(systematic, key=lambda pair: abs(pair[0]))
     rows.append(["systematic total, transistors", "worst case", share(value), where,
                  source_tag(spec, "dc", where)])
-    value, corner = worst_of("dc_delta_mv")
+    value, corner = model_worst(spec, "dc_delta_mv")
     rows.append(["model less transistors", "worst case", share(value), corner,
                  source_tag(spec, "model", corner)])
 
     # Matching
-    for figure, words in (("offset_3sigma_mv", "amplifier input offset, mismatch"),
-                          ("divider_3sigma_mv", "divider ratio, mismatch"),
-                          ("mismatch_3sigma_mv", "mismatch, both terms")):
-        rows.append([words, "3 sigma, 50 samples of the block", share(at_typical(figure)),
-                     TYPICAL, source_tag(spec, "model", TYPICAL)])
+    rows += mismatch_rows(spec)
     rows.append(["mismatch, transistors", "3 sigma about the mean, 50 samples",
                  share(transistor_three_sigma(run)), TYPICAL, source_tag(spec, "dc", TYPICAL)])
     return rows
@@ -439,8 +456,11 @@ def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=P
     lines += rst_table(["Corner", "Iq", "Source"], iq_rows(spec))
     lines += ["Error budget", "------------", "",
               "Each term is referred to the output, with the reference excluded. Systematic terms "
-              "are the worst over the corners, 2.7 to 3.6 V and both loads; mismatch terms are "
-              "untrimmed, from fixed-seed runs at tt.", ""]
+              "are the worst over the corners, 2.7 to 3.6 V and both loads. The model's mismatch "
+              "lines are untrimmed, one for each group of devices: each device's sensitivity in "
+              "its block's bench at the corner times its sigma from a bench of copies of it under "
+              "the kit's mismatch, summed in squares. The transistors' mismatch is from "
+              "fixed-seed samples at tt.", ""]
     lines += rst_table(["Term", "Kind", "Share", "Where", "Source"],
                        budget_rows(spec, values, Path(spec).parent))
     lines += ["Output noise", "------------", "",

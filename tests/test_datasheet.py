@@ -1,5 +1,6 @@
 # Datasheet table tests
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -129,3 +130,40 @@ def test_run_folder_of_a_garbled_place(where):
     with pytest.raises(datasheet.DatasheetError) as caught:
         datasheet.run_folder(where)
     print(f"{where!r}: {caught.value}")
+
+
+def test_mismatch_budget_has_one_line_for_each_group():
+    rows = datasheet.mismatch_rows(CASES / "model_budget_run")
+    for row in rows:
+        print(f"budget line: {row}")
+    lines = {row[0]: row for row in rows[:-2]}
+    assert list(lines) == ["input pair, mismatch", "NMOS sinks and cascodes, mismatch",
+                           "PMOS mirror, cascodes and tail, mismatch", "bias cell, mismatch",
+                           "divider halves, mismatch"]
+    assert lines["input pair, mismatch"][2:4] == ["8.3 mV", "fast_hot"]
+    assert lines["NMOS sinks and cascodes, mismatch"][2:4] == ["5.6 mV", "slow_cold"]
+    assert lines["bias cell, mismatch"][2:4] == ["0.015 mV", "fast_hot"]
+    assert rows[-2][2:4] == ["11.6 mV", "tt"]
+    assert rows[-1][2:4] == ["12.3 mV", "slow_cold"]
+    for row in rows:
+        assert row[1].startswith("3 sigma, model")
+        assert row[4] == "model, blocks as extracted core"
+
+
+def test_mismatch_budget_with_a_group_never_printed_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "model_budget_run", run)
+    for log in (run / "model").glob("*/command.log"):
+        log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                               if not line.startswith("budget_sinks_mv")))
+    with pytest.raises(DatasheetError, match="printed no budget_sinks_mv"):
+        datasheet.mismatch_rows(run)
+
+
+def test_mismatch_budget_without_its_total_at_tt_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "model_budget_run", run)
+    log = run / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("mismatch_3sigma_mv = 11.6\n", ""))
+    with pytest.raises(DatasheetError, match="model printed no mismatch_3sigma_mv at tt"):
+        datasheet.mismatch_rows(run)
