@@ -87,14 +87,12 @@ plots: wired layout
 	signoff sim signoff/nepreg.toml model --corner tt --out build/plots/model
 	$(PYTHON) -m nepreg.plots --noise $(PLOTS_NOISE) $(PLOTS_ARGS)
 
-# 300 mismatch samples of the model's blocks at typical, against those of make mismatch300;
-# outside CI, writes doc/model_mismatch300.rst
+# the model's mismatch budget at typical against the 300 samples of make mismatch300, which runs
+# first only if its run folder is missing; outside CI, writes doc/model_mismatch300.rst
 MODEL300 := build/model300
-model-mismatch300: wired layout mismatch300
-	sed 's|^command = "python3 -m nepreg.model"$$|command = "python3 -m nepreg.model --samples 300"|' \
-	  signoff/nepreg.toml > build/model300.toml
-	grep -q -- '--samples 300' build/model300.toml
-	signoff sim build/model300.toml model --corner tt --out $(MODEL300)
+model-mismatch300: wired layout
+	test -d build/mismatch300/spec/dc || $(MAKE) mismatch300
+	signoff sim signoff/nepreg.toml model --corner tt --out $(MODEL300)
 	$(PYTHON) -m nepreg.model --samples 300 --record $(MODEL300)/spec/model/tt build/mismatch300 \
 	  doc/model_mismatch300.rst
 

@@ -1121,7 +1121,7 @@ def write_record(doc, model_run, transistor_run, samples, date):
         f"     - {len(rows)}",
         f"     - {1e3 * total:.2f}",
         "   * - Transistors, whole regulator (drawn cells extracted, others on estimated wires)",
-        "     - ",
+        "     -",
         f"     - {transistors.three_sigma:.2f}",
         "",
         f"The model's total is {1e3 * total / transistors.three_sigma:.3f} times the "
