@@ -63,6 +63,7 @@ class PassPoint:
 class Divider:
     ratio: float       # beta = V(fb)/V(out)
     current: float     # current at the nominal output (A)
+    switches: float    # resistance of the tree's conducting path at code 16 (ohm)
 
 
 @dataclass
@@ -288,9 +289,12 @@ def run_amplifier(runner, name, supply, gate):
 
 def run_divider(runner, name):
     folder, log = runner.run("divider.sp", name)
-    values = read_values(log, ["divider_ratio", "divider_current_a"])
+    values = read_values(log, ["divider_ratio", "divider_current_a", "switch_resistance_ohm"])
     noise = read_table(folder / "divider_noise.dat", ["onoise_spectrum"], "frequency")
-    return Divider(values["divider_ratio"][0], values["divider_current_a"][0]), noise
+    if not values["switch_resistance_ohm"][0] > 0:
+        raise ModelError(f"switch path reads {values['switch_resistance_ohm'][0]!r} ohm")
+    return Divider(values["divider_ratio"][0], values["divider_current_a"][0],
+                   values["switch_resistance_ohm"][0]), noise
 
 
 # Whole model at one corner
@@ -350,13 +354,17 @@ def aligned(frequencies, other, name):
         raise ModelError(f"{name} noise is on another frequency grid")
 
 
-def output_noise(corner, divider_noise, amplifier_rows, quiet_rows):
-    """Output density = sqrt(e_amp^2 + e_bias^2 + e_div^2) / beta, each referred to fb."""
+def output_noise(corner, divider_noise, amplifier_rows, quiet_rows, temperature_c):
+    """Output density = sqrt(e_amp^2 + e_bias^2 + e_div^2 + e_sw^2) / beta, each referred to fb.
+
+    e_sw = sqrt(4 k T R_sw) of the switches between the tap and fb.
+    """
     frequencies = [row[0] for row in divider_noise]
     aligned(frequencies, [row[0] for row in amplifier_rows], "amplifier")
     aligned(frequencies, [row[0] for row in quiet_rows], "quiet amplifier")
     beta = corner.divider.ratio
-    shares = {"amplifier": [], "divider": [], "bias": []}
+    switches = thermal_density(corner.divider.switches, temperature_c) / beta
+    shares = {"amplifier": [], "divider": [], "bias": [], "switches": []}
     for divider_row, amplifier_row, quiet_row in zip(divider_noise, amplifier_rows, quiet_rows):
         with_bias, alone = amplifier_row[1] ** 2, quiet_row[1] ** 2
 
@@ -368,6 +376,7 @@ def output_noise(corner, divider_noise, amplifier_rows, quiet_rows):
         shares["amplifier"].append(math.sqrt(alone) / beta)
         shares["bias"].append(math.sqrt(max(bias, 0.0)) / beta)
         shares["divider"].append(divider_row[1] / beta)
+        shares["switches"].append(switches)
     total = [math.sqrt(sum(shares[name][k] ** 2 for name in shares))
              for k in range(len(frequencies))]
     return frequencies, total, shares
@@ -376,11 +385,11 @@ def output_noise(corner, divider_noise, amplifier_rows, quiet_rows):
 def write_density(path, frequencies, total, shares, transistors):
     """The model's output density and its shares, beside the whole regulator's .noise."""
     aligned(frequencies, [row[0] for row in transistors], "whole regulator")
-    lines = ["frequency_hz,total,amplifier,divider,bias,transistors"]
+    lines = ["frequency_hz,total,amplifier,divider,bias,switches,transistors"]
     for k, frequency in enumerate(frequencies):
         lines.append(f"{frequency:.6g},{total[k]:.6e},{shares['amplifier'][k]:.6e},"
                      f"{shares['divider'][k]:.6e},{shares['bias'][k]:.6e},"
-                     f"{transistors[k][1]:.6e}")
+                     f"{shares['switches'][k]:.6e},{transistors[k][1]:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -462,7 +471,8 @@ GROUP_RULES = (
     Rule("sinks", "NMOS sinks and cascodes", "nepreg_ea", ("nfet",)),
     Rule("mirror", "PMOS mirror, cascodes and tail", "nepreg_ea", ("pfet",)),
     Rule("bias", "bias cell", "nepreg_bias", ("nfet", "pfet", "res")),
-    Rule("divider", "divider halves", "nepreg_divider", ("res",)),
+    Rule("divider", "divider halves", "nepreg_divider", ("res",), lengths=(65,)),
+    Rule("trim", "trim segment and fine string", "nepreg_divider", ("res",)),
 )
 
 # Block deck and instance of each budgeted cell; the regulator holds the same instances in xdut
@@ -479,6 +489,12 @@ UNBUDGETED_CELLS = {
                    "regulation",
     "nepreg_comp": "compensation: capacitors, and a nulling resistor with no DC current",
     "nepreg_cout": "output capacitor: no DC current",
+}
+# Reasons for leaving a kind of device of a budgeted cell out
+UNBUDGETED_KINDS = {
+    ("nepreg_divider", "nfet"): "tree switch: no divider current flows through it, so its "
+                                "threshold does not move the tap (its thermal noise is the "
+                                "model's switch term)",
 }
 DUMMY = "dummy: drain and source, or both ends, on one net, so it carries no current"
 CAPACITOR = "capacitor: no DC current"
@@ -672,6 +688,9 @@ def classify(devices, rules=GROUP_RULES):
             raise ModelError(f"cell {device.cell} is neither in the budget nor left out of it")
         if device.kind == "cap":
             budgeting.left_out[device] = CAPACITOR
+            continue
+        if (device.cell, device.kind) in UNBUDGETED_KINDS:
+            budgeting.left_out[device] = UNBUDGETED_KINDS[device.cell, device.kind]
             continue
         terminals = {"nfet": 4, "pfet": 4, "res": 3}.get(device.kind)
         if terminals is None:
@@ -1201,7 +1220,8 @@ def main(argv=None):
         frequencies, total, shares = output_noise(
             corner, divider_noise,
             read_table(folder / "amplifier_noise.dat", ["inoise_spectrum"], "frequency"),
-            read_table(folder / "amplifier_quiet_noise.dat", ["inoise_spectrum"], "frequency"))
+            read_table(folder / "amplifier_quiet_noise.dat", ["inoise_spectrum"], "frequency"),
+            temperature)
         write_density(directory / "noise_density.csv", frequencies, total, shares,
                       regulator_noise)
         divider_resistance = V_NOMINAL / corner.divider.current
@@ -1242,6 +1262,7 @@ def main(argv=None):
     report("noise_transistors_uvrms", 1e6 * integrate_noise(
         [row[0] for row in regulator_noise], [row[1] for row in regulator_noise]))
     report("divider_noise_ratio", tap_1k / divider_thermal)
+    report("switch_resistance_kohm", 1e-3 * corner.divider.switches)
     report("noise_devices", devices)
 
     # Mismatch budget by group, and each group's check

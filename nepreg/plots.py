@@ -34,7 +34,8 @@ MISMATCH_RUN = "build/mismatch300"
 MISMATCH_BENCH = "dc"
 MISMATCH_FIGURE = "error_light_mv"
 MISMATCH_ROW = "mismatch_error"
-NOISE_HEADER = ["frequency_hz", "total", "amplifier", "divider", "bias", "transistors"]
+NOISE_HEADER = ["frequency_hz", "total", "amplifier", "divider", "bias", "switches",
+                "transistors"]
 CORES = 2
 
 DPI = 100
@@ -584,7 +585,8 @@ def draw_noise(data, path, title):
     figure, axes = plt.subplots(figsize=SMALL)
     axes.loglog(data.freq, data.densities["total"], color="black", linewidth=2,
                 label="model, total")
-    for name, colour in zip(NOISE_HEADER[2:5], ("tab:blue", "tab:orange", "tab:green")):
+    for name, colour in zip(NOISE_HEADER[2:6], ("tab:blue", "tab:orange", "tab:green",
+                                                "tab:purple")):
         axes.loglog(data.freq, data.densities[name], color=colour, label=f"model, {name}")
     axes.loglog(data.freq, data.densities["transistors"], color="tab:red", linestyle="--",
                 label="whole regulator, .noise")

@@ -35,7 +35,7 @@ def test_offset_and_finite_gain_by_hand():
 
 
 def test_pass_current_adds_divider_and_floor():
-    divider = Divider(ratio=0.5, current=9e-6)
+    divider = Divider(ratio=0.5, current=9e-6, switches=20e3)
     assert model.pass_current(5e-3, 1.8, divider, 20e-6) == pytest.approx(5.029e-3, rel=1e-12)
 
 
@@ -51,6 +51,18 @@ def test_flat_noise_integrates_to_density_times_root_bandwidth():
     frequencies = [10.0, 100.0, 1e3, 1e4, 1e5]
     rms = model.integrate_noise(frequencies, [20e-9] * 5)
     assert rms == pytest.approx(20e-9 * math.sqrt(1e5 - 10), rel=1e-9)
+
+
+def test_switch_noise_is_its_own_share():
+    # 20 kOhm at 27 C is 18.2 nV/sqrt(Hz) at fb, 36.4 at the output with beta 0.5
+    corner = model.CornerModel(0.9, Divider(ratio=0.5, current=9e-6, switches=20e3), {}, [])
+    rows = [[10.0, 40e-9], [100.0, 40e-9]]
+    quiet = [[10.0, 30e-9], [100.0, 30e-9]]
+    frequencies, total, shares = model.output_noise(corner, rows, rows, quiet, 27.0)
+    print(f"switch share {shares['switches'][0]:.4g} V/sqrt(Hz), total {total[0]:.4g}")
+    assert shares["switches"][0] == pytest.approx(36.42e-9, rel=1e-3)
+    assert shares["divider"][0] == pytest.approx(80e-9, rel=1e-12)
+    assert total[0] == pytest.approx(math.sqrt(80e-9 ** 2 * 2 + 36.42e-9 ** 2), rel=1e-3)
 
 
 def test_noise_outside_the_band_fails():

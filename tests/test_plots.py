@@ -230,21 +230,28 @@ def test_noise_known_answer():
     data = plots.read_noise(NOISE)
     print(f"noise: {len(data.freq)} rows, total {data.densities['total']}")
     assert list(data.freq) == [10, 100, 1000, 10000, 100000]
-    assert list(data.densities) == ["total", "amplifier", "divider", "bias", "transistors"]
+    assert list(data.densities) == ["total", "amplifier", "divider", "bias", "switches",
+                                    "transistors"]
     assert data.densities["total"][0] == 1.3e-6
     assert data.densities["amplifier"][1] == 6e-7
     assert data.densities["divider"][3] == 6e-8
     assert data.densities["bias"][4] == 1e-8
+    assert data.densities["switches"][2] == 2e-8
     assert data.densities["transistors"][0] == 1.3e-6
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: [], "file is empty"),
-    (lambda lines: ["frequency_hz,amplifier,total,divider,bias,transistors"] + lines[1:], "header is"),
+    (lambda lines: ["frequency_hz,amplifier,total,divider,bias,switches,transistors"] + lines[1:],
+     "header is"),
+    (lambda lines: ["frequency_hz,total,amplifier,divider,bias,transistors"] + lines[1:],
+     "header is"),
     (lambda lines: lines[:1] + ["10,1e-6,1e-6"] + lines[2:], "line 2 has 3 columns"),
-    (lambda lines: lines[:2] + ["100,7e-7,six,3e-7,2e-7,7e-7"] + lines[3:], "line 3 is not numeric"),
-    (lambda lines: lines[:2] + ["100,nan,6e-7,3e-7,2e-7,7e-7"] + lines[3:], "not finite"),
-    (lambda lines: lines[:2] + ["100,7e-7,-6e-7,3e-7,2e-7,7e-7"] + lines[3:], "negative density"),
+    (lambda lines: lines[:2] + ["100,7e-7,six,3e-7,2e-7,2e-8,7e-7"] + lines[3:],
+     "line 3 is not numeric"),
+    (lambda lines: lines[:2] + ["100,nan,6e-7,3e-7,2e-7,2e-8,7e-7"] + lines[3:], "not finite"),
+    (lambda lines: lines[:2] + ["100,7e-7,-6e-7,3e-7,2e-7,2e-8,7e-7"] + lines[3:],
+     "negative density"),
     (lambda lines: lines[:1] + [lines[2], lines[1]] + lines[3:], "not positive and increasing"),
     (lambda lines: lines[:2], "1 rows, a curve needs two"),
 ])

@@ -1,9 +1,15 @@
-* Nepreg model block: divider ratio, current and noise at the tap
+* Nepreg model block: divider ratio, current, switch path and noise at the tap
 .include header.spice
 .include cells.spice
 
 Vout out 0 dc 1.8 ac 1
-Xdivider out fb 0 nepreg_divider
+
+* code 16 on the select lines, as the latches give it at power-up
+Vselect select 0 dc {vdd}
+Xdivider out fb 0 0 0 0 0 select select select select select 0 nepreg_divider
+
+* test current into fb, zero unless the deck sets it
+Iprobe 0 fb dc 0
 
 .control
 set wr_singlescale
@@ -17,8 +23,17 @@ let divider_ratio = v(fb)/v(out)
 let divider_current_a = -i(vout)
 print divider_ratio divider_current_a
 
-* thermal noise at the tap with the output held, one summary per point for each resistor's share
-noise v(fb) vout dec 10 10 100k 1
+* resistance of the conducting switches, from 10 nA pushed through them into the code's tap
+alter iprobe dc=10n
+op
+let switch_resistance_ohm = (v(fb) - v(xdivider.tap16))/10n
+print switch_resistance_ohm
+alter iprobe dc=0
+
+* Take the thermal noise at the tap above the tree, one summary per point for each resistor's
+* share. The kit gives a fully-on switch negative thermal noise, so the switches get their own
+* 4kTR term in the model instead.
+noise v(xdivider.tap16) vout dec 10 10 100k 1
 setplot previous
 wrdata divider_noise.dat onoise_spectrum
 write divider_noise.raw

@@ -3,7 +3,10 @@
 .include cells.spice
 
 Vout out 0 dc 1.8
-Xdivider out fb 0 nepreg_divider
+
+* code 16 on the select lines, as the latches give it at power-up
+Vselect select 0 dc {vdd}
+Xdivider out fb 0 0 0 0 0 select select select select select 0 nepreg_divider
 
 .control
 option numdgt=12
