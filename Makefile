@@ -1,6 +1,6 @@
 # Nepreg build and checks
 
-CELLS := nepreg_bias nepreg_ea nepreg_comp nepreg_pass nepreg_divider nepreg_cout
+CELLS := nepreg_bias nepreg_ea nepreg_comp nepreg_pass nepreg_divider nepreg_cout nepreg_trim
 DRAWN := nepreg_ea nepreg_comp nepreg_divider
 PYTHON ?= python3
 TECH ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
