@@ -7,7 +7,7 @@ E {}
 T {Out-good detector} 40 -2460 0 0 0.4 0.4 {}
 T {okb is high while out is below about 1.0 to 1.35 V} 40 -2410 0 0 0.2 0.2 {}
 T {Release delay} 640 -2460 0 0 0.4 0.4 {}
-T {okd rises 4 to 5 us after out passes 1.5 V and falls within 1.5 us of a collapse} 640 -2410 0 0 0.2 0.2 {}
+T {okd rises 4 to 8 us after out passes 1.5 V and falls within 2 us of a collapse} 640 -2410 0 0 0.2 0.2 {}
 T {Write strobe shifter} 1340 -2460 0 0 0.4 0.4 {}
 T {Write enable} 2200 -2460 0 0 0.4 0.4 {}
 T {wen = weh and okd, so trim_we is ignored
@@ -35,7 +35,7 @@ off while okb is high} 930 -2260 0 0 0.2 0.2 {}
 T {MRD1 to MRD8: W 0.42 / L 20
 in series, gates at vss,
 charge CRD, so okd rises
-3 to 4.2 us after okb falls} 930 -2120 0 0 0.2 0.2 {}
+3 to 7 us after okb falls} 930 -2120 0 0 0.2 0.2 {}
 T {CRD: 12 x 12 um MIM,
 about 0.3 pF, sets
 the delay} 1000 -980 0 0 0.2 0.2 {}
