@@ -600,18 +600,25 @@ def read_show(path):
 class Headroom:
     """Smallest |vds| - vdsat of one table, the device that sets it, and what was left out."""
 
-    def __init__(self, devices, exclude):
+    def __init__(self, devices, exclude, exclude_blocks=()):
         keys = {name: device_key(name) for name in devices}
         seen = set(keys.values())
         unmatched = [key for key in exclude if key not in seen]
         if unmatched:
             raise MeasureError(f"excluded {', '.join(unmatched)} match no device")
+        blocks = {key.split(".", 1)[0] for key in seen}
+        unmatched = [block for block in exclude_blocks if block not in blocks]
+        if unmatched:
+            raise MeasureError(f"excluded blocks {', '.join(unmatched)} match no device")
 
-        self.excluded = [name for name in devices if keys[name] in exclude]
+        def left_out(name):
+            return keys[name] in exclude or keys[name].split(".", 1)[0] in exclude_blocks
+
+        self.excluded = [name for name in devices if left_out(name)]
         self.dummies = []
         candidates = []
         for name, values in devices.items():
-            if keys[name] in exclude:
+            if left_out(name):
                 continue
             if abs(values["vds"]) < DUMMY_LIMIT and abs(values["vgs"]) < DUMMY_LIMIT:
                 self.dummies.append(name)
@@ -931,13 +938,14 @@ def run_limit(args, report):
 
 def run_headroom(args, report):
     exclude = [key.lower() for key in args.exclude]
+    exclude_blocks = [block.lower() for block in args.exclude_block]
     found = {}
     for load in LOADS:
         name = f"headroom_{load}_mv"
         try:
             path = Path(args.dir) / f"headroom_{load}.txt"
             report.note(f"reading {path}")
-            result = Headroom(read_show(path), exclude)
+            result = Headroom(read_show(path), exclude, exclude_blocks)
         except MeasureError as error:
             report.fail([name], f"{load}: {error}")
             continue
@@ -1004,6 +1012,8 @@ def parse_args(argv):
     headroom = kinds.add_parser("headroom", help="smallest |vds| - vdsat at both loads")
     headroom.add_argument("--exclude", nargs="+", default=[], metavar="BLOCK.DEVICE",
                           help="switches and start-up devices left out, such as xbias.msu")
+    headroom.add_argument("--exclude-block", nargs="+", default=[], metavar="BLOCK",
+                          help="blocks whose devices are all switches or logic, such as xtrim")
 
     # accept --dir after the kind as well
     for sub in kinds.choices.values():

@@ -139,10 +139,11 @@ def test_mismatch_budget_has_one_line_for_each_group():
     lines = {row[0]: row for row in rows[:-2]}
     assert list(lines) == ["input pair, mismatch", "NMOS sinks and cascodes, mismatch",
                            "PMOS mirror, cascodes and tail, mismatch", "bias cell, mismatch",
-                           "divider halves, mismatch"]
+                           "divider halves, mismatch", "trim segment and fine string, mismatch"]
     assert lines["input pair, mismatch"][2:4] == ["8.3 mV", "fast_hot"]
     assert lines["NMOS sinks and cascodes, mismatch"][2:4] == ["5.6 mV", "slow_cold"]
     assert lines["bias cell, mismatch"][2:4] == ["0.015 mV", "fast_hot"]
+    assert lines["trim segment and fine string, mismatch"][2:4] == ["0.12 mV", "slow_cold"]
     assert rows[-2][2:4] == ["11.6 mV", "tt"]
     assert rows[-1][2:4] == ["12.3 mV", "slow_cold"]
     for row in rows:

@@ -977,6 +977,31 @@ def test_headroom_worst(tmp_path, light_mv, heavy_mv, worst_first):
     assert f"smallest headroom at {worst_load} load" in stderr
 
 
+def test_headroom_block_exclusion(tmp_path):
+    devices = ordered_table(60.0, False)
+    devices["m.xdut.xtrim.xmq0.msky"] = mos(0.001, 0.3)
+    devices["m.xdut.xtrim.xmq1.msky"] = mos(0.002, 0.3)
+    for load in measure.LOADS:
+        write_show(tmp_path / f"headroom_{load}.txt", devices)
+    code, figures, stderr = run_cli("headroom", tmp_path)
+    values = figure_map(figures)
+    print(f"headroom with two idle latch devices: {values.get('headroom_mv')} mV (expected -299)")
+    assert code == 0, stderr
+    assert abs(values["headroom_mv"] - (-299.0)) < 1e-3
+
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude-block", "xtrim")
+    values = figure_map(figures)
+    print(f"headroom with the block xtrim left out: {values.get('headroom_mv')} mV (expected 60)")
+    assert code == 0, stderr
+    assert abs(values["headroom_mv"] - 60.0) < 1e-3
+    assert stderr.count("2 excluded") == 2
+
+    code, figures, stderr = run_cli("headroom", tmp_path, "--exclude-block", "xtrim", "xlatch")
+    print(f"headroom with a block that does not exist left out: exit {code}")
+    assert code != 0 and not figures
+    assert stderr.count("excluded blocks xlatch match no device") == 2
+
+
 def test_headroom_exclusion_matches_nothing(tmp_path):
     copy_tt_tables(tmp_path)
     exclusions = project_exclusions() + ["xbias.msp4"]

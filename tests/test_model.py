@@ -184,6 +184,21 @@ def test_noise_share_of_nan_fails():
         model.check_noise_shares(shares)
 
 
+def test_noise_of_the_code_latches_is_left_out():
+    shares = model.read_raw_point(CASES / "model_shares.raw")
+    shares["onoise.m.xdut.xtrim.xmon0.msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
+    shares["onoise.m.xdut.xtrim.xmon0.msky130_fd_pr__nfet_g5v0d10v5.id"] = float("nan")
+    assert model.check_noise_shares(shares) == 2
+
+    # a latch share large enough to matter still leaves the others short of the total
+    shares = model.read_raw_point(CASES / "model_shares.raw")
+    total = shares["onoise_spectrum"]
+    shares["onoise.m.xdut.xtrim.xmon0.msky130_fd_pr__nfet_g5v0d10v5"] = total / 2
+    shares["onoise_spectrum"] = math.sqrt(total ** 2 + (total / 2) ** 2)
+    with pytest.raises(ModelError, match="reads negative"):
+        model.check_noise_shares(shares)
+
+
 def test_missing_raw_file_fails():
     with pytest.raises(ModelError, match="missing raw file"):
         model.read_raw_point(CASES / "model_absent.raw")
@@ -241,7 +256,11 @@ def test_devices_go_to_their_groups():
     print(f"groups: {groups}")
     assert groups == {"pair": ["ea_x2", "ea_x3"], "sinks": ["ea_x4", "ea_x5"],
                       "mirror": ["ea_x0", "ea_x7"], "bias": ["bias_xmn1", "bias_xrs"],
-                      "divider": ["divider_x0", "divider_x1", "divider_x2"]}
+                      "divider": ["divider_x0", "divider_x1", "divider_x2"],
+                      "trim": ["divider_x4", "divider_x5", "divider_x6"]}
+    assert reasons["divider_x7"] == model.UNBUDGETED_KINDS["nepreg_divider", "nfet"]
+    assert reasons["divider_x8"] == model.UNBUDGETED_KINDS["nepreg_divider", "nfet"]
+    assert reasons["trim_xmon0"] == model.UNBUDGETED_CELLS["nepreg_trim"]
     assert reasons["ea_x1"] == model.DUMMY
     assert reasons["ea_x6"] == model.DUMMY
     assert reasons["divider_x3"] == model.DUMMY
@@ -251,9 +270,9 @@ def test_devices_go_to_their_groups():
 
 
 def test_group_that_matches_nothing_fails():
-    rules = (Rule("trim", "trim string", "nepreg_divider", ("res",), lengths=(30.0,)),
+    rules = (Rule("spare", "spare string", "nepreg_divider", ("res",), lengths=(30.0,)),
              *model.GROUP_RULES)
-    with pytest.raises(ModelError, match="budget group trim matches no device"):
+    with pytest.raises(ModelError, match="budget group spare matches no device"):
         model.classify(case_devices(), rules)
 
 
@@ -265,7 +284,7 @@ def test_group_with_only_dummies_fails():
 
 
 def test_rule_by_length_takes_its_units_first():
-    rules = (Rule("trim", "trim string", "nepreg_divider", ("res",), lengths=(65.0,)),
+    rules = (Rule("spare", "spare string", "nepreg_divider", ("res",), lengths=(65.0,)),
              *model.GROUP_RULES)
     with pytest.raises(ModelError, match="budget group divider matches no device"):
         model.classify(case_devices(), rules)
@@ -278,9 +297,9 @@ def test_device_that_no_rule_takes_fails():
 
 
 def test_cell_neither_budgeted_nor_left_out_fails():
-    devices = model.read_devices(".subckt nepreg_trim a b\n"
+    devices = model.read_devices(".subckt nepreg_spare a b\n"
                                  "X0 a b sky130_fd_pr__res_high_po_1p41 l=10\n.ends\n")
-    with pytest.raises(ModelError, match="nepreg_trim is neither"):
+    with pytest.raises(ModelError, match="nepreg_spare is neither"):
         model.classify(devices)
 
 
@@ -513,8 +532,8 @@ def test_record_against_transistor_samples(tmp_path):
 
 
 def test_record_with_an_unknown_group_fails(tmp_path):
-    model.write_budget(tmp_path / "model_budget.csv", [BudgetRow("trim", "divider_x9", "res",
+    model.write_budget(tmp_path / "model_budget.csv", [BudgetRow("spare", "divider_x9", "res",
                                                                  1e-3, 0.1)])
-    with pytest.raises(ModelError, match="groups trim that no rule has"):
+    with pytest.raises(ModelError, match="groups spare that no rule has"):
         model.write_record(tmp_path / "record.rst", tmp_path, CASES / "mismatch_run", 4,
                            "2027-01-01")

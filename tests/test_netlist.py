@@ -124,6 +124,7 @@ def test_regulator_symbol_netlists_to_one_line(tmp_path):
     instance = parsed.devices[0]
     assert instance.name.lower() == "x1"
     assert instance.model.lower() == "nepreg"
-    assert [node.lower() for node in instance.nodes] == ["vin", "vss", "ref", "out"]
+    assert [node.lower() for node in instance.nodes] == ["vin", "vss", "ref", "out", "trim0", "trim1",
+                                                         "trim2", "trim3", "trim4", "trim_we"]
     assert [node.lower() for node in instance.nodes] == [port.lower() for port in subckt[2:]]
     assert target.read_text().lower().count(".subckt") == 1

@@ -9,7 +9,10 @@ Vsupply supply 0 dc {supply}
 Rsupply supply vin 1
 Vreference reference 0 dc {vref}
 Rreference reference ref 10k
-Xdut vin 0 ref out nepreg
+
+* code 16 written through the transparent latches, since the latches are bistable at DC
+Vcode code 0 dc 1.8
+Xdut vin 0 ref out 0 0 0 0 code code nepreg
 
 * load current set by v(load), fading out below 0.2 V so it never pulls out below ground
 Vload load 0 dc 50u

@@ -20,10 +20,15 @@ X1 gate mid sky130_fd_pr__cap_mim_m3_1 l=11.25 w=30
 .ends nepreg_comp
 
 * nepreg_divider, extracted by Magic
-.subckt nepreg_divider out fb vss
+.subckt nepreg_divider out fb vss sel0 selb0
 X0 out net_1 vss sky130_fd_pr__res_high_po_1p41 l=65
-X1 net_1 fb vss sky130_fd_pr__res_high_po_1p41 l=65
-X2 fb vss vss sky130_fd_pr__res_high_po_1p41 l=65
+X1 net_1 tap2 vss sky130_fd_pr__res_high_po_1p41 l=65
+X4 tap2 tap0 vss sky130_fd_pr__res_high_po_1p41 l=8.87
+X5 tap0 tap1 vss sky130_fd_pr__res_high_po_1p41 l=6
+X6 tap1 tap2 vss sky130_fd_pr__res_high_po_1p41 l=6
+X7 tap1 sel0 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X8 tap0 selb0 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X2 tap0 vss vss sky130_fd_pr__res_high_po_1p41 l=65
 X3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=65
 .ends nepreg_divider
 
@@ -33,4 +38,8 @@ XMP out gate vin vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1500 nf=1 mult=1 m=1
 
 .subckt nepreg_cout out vss
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=50 m=1
+.ends
+
+.subckt nepreg_trim vin vss sel0 selb0
+XMON0 sel0 q0 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1 m=1
 .ends
