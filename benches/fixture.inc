@@ -18,15 +18,18 @@ Rsupply supply vin 1
 Vreference reference 0 {vref}
 Rreference reference ref 10k
 
-* Drive the trim code and its strobe at the out domain's levels through 1 kOhm. They hold the
-* latches transparent on code 16, the power-up code, unless a bench alters them: the latches are
-* bistable, and an operating point reached by gmin stepping can leave them on any code.
-Vtrim0 trim0_drive 0 dc 0 pwl(0 0 1 0)
-Vtrim1 trim1_drive 0 dc 0 pwl(0 0 1 0)
-Vtrim2 trim2_drive 0 dc 0 pwl(0 0 1 0)
-Vtrim3 trim3_drive 0 dc 0 pwl(0 0 1 0)
-Vtrim4 trim4_drive 0 dc 1.8 pwl(0 1.8 1 1.8)
-Vtrim_we trim_we_drive 0 dc 1.8 pwl(0 1.8 1 1.8)
+* Drive the code lines and the strobe as the register does, at the level of out, which supplies
+* it. Vcode sets the code (0 to 31, read to the nearest integer) and Vstrobe the strobe (0 or
+* 1). By default the latches are held transparent on code 16, the power-up code, because they are
+* bistable and an operating point reached by gmin stepping can leave them on any code.
+Vcode code 0 dc 16 pwl(0 16 1 16)
+Vstrobe strobe 0 dc 1 pwl(0 1 1 1)
+Btrim0 trim0_drive 0 V=max(v(out), 0)*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+Btrim1 trim1_drive 0 V=max(v(out), 0)*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+Btrim2 trim2_drive 0 V=max(v(out), 0)*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+Btrim3 trim3_drive 0 V=max(v(out), 0)*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+Btrim4 trim4_drive 0 V=max(v(out), 0)*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+Btrim_we trim_we_drive 0 V=max(v(out), 0)*v(strobe)
 Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k

@@ -11,10 +11,9 @@ Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
 set wr_singlescale
 set wr_vecnames
 
-* hold the code lines and the strobe low, as the register does while out is down, so the
-* latches come up on their own preset
-alter @vtrim4[pwl] = [ 0 0 1 0 ]
-alter @vtrim_we[pwl] = [ 0 0 1 0 ]
+* hold the strobe low, as the register does after its reset, so the latches come up on their
+* own preset
+alter @vstrobe[pwl] = [ 0 0 1 0 ]
 
 save v(out) v(vin) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)

@@ -1,4 +1,4 @@
-* Nepreg trim code sweep at DC with the code latches transparent
+* Nepreg trim code sweep with the code latches transparent
 .include $ROOT/benches/fixture.inc
 
 Vsupply supply 0 dc {vdd}
@@ -6,36 +6,36 @@ Vsupply supply 0 dc {vdd}
 Vload load 0 dc 50u
 Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
 
-.control
-* keep the results in a plot of their own, since every op opens a new one
-setplot new
-set results = $curplot
-let vout_code = vector(32)
+.option reltol=1e-4
 
-* step the code with the strobe held high by the fixture, so each op takes it
+.control
+* Step the code from 0 to 31 in a transient, with the strobe held high by the fixture, and take
+* the settled output of each code. An operating point per code would have to flip the latches
+* by Newton's method, which fails and falls back to ngspice's transient op.
+let first = 20u
+let hold = 12u
+let points = vector(2 + 4*31)
+let points[0] = 0
+let points[1] = 0
+let code = 1
+while code lt 32
+  let start = first + (code - 1)*hold
+  let points[4*code - 2] = start
+  let points[4*code - 1] = code - 1
+  let points[4*code] = start + 10n
+  let points[4*code + 1] = code
+  let code = code + 1
+end
+alter @vcode[pwl] = points
+save v(out)
+tran 50n 400u
+let vout_code = vector(32)
 let code = 0
 while code lt 32
-  * Set each line's time-zero value with its DC value, because an operating point that falls
-  * back to ngspice's transient op ramps the sources to their time-zero values.
-  let level = 1.8*(floor(code/2) lt code/2)
-  alter vtrim0 dc=$&level
-  alter @vtrim0[pwl] = [ 0 $&level 1 $&level ]
-  let level = 1.8*(floor(code/4) lt floor(code/2)/2)
-  alter vtrim1 dc=$&level
-  alter @vtrim1[pwl] = [ 0 $&level 1 $&level ]
-  let level = 1.8*(floor(code/8) lt floor(code/4)/2)
-  alter vtrim2 dc=$&level
-  alter @vtrim2[pwl] = [ 0 $&level 1 $&level ]
-  let level = 1.8*(floor(code/16) lt floor(code/8)/2)
-  alter vtrim3 dc=$&level
-  alter @vtrim3[pwl] = [ 0 $&level 1 $&level ]
-  let level = 1.8*(floor(code/32) lt floor(code/16)/2)
-  alter vtrim4 dc=$&level
-  alter @vtrim4[pwl] = [ 0 $&level 1 $&level ]
-  op
-  set vout = $&v(out)
-  setplot $results
-  let vout_code[code] = $vout
+  let stop = first + code*hold
+  let start = stop - 2u
+  meas tran settled avg v(out) from=$&start to=$&stop
+  let vout_code[code] = settled
   let code = code + 1
 end
 

@@ -6,24 +6,20 @@ Vsupply supply 0 dc {vdd}
 Vload load 0 dc 50u
 Bload out 0 I=v(load)*min(max(v(out), 0)/0.2, 1)
 
-* Write code 31 with a 1 us strobe at 5 us. The code lines then fall and rise with the output
-* across the short, as the register's outputs would, since out supplies the register.
+* Short out to vss through 1 Ohm from 30 to 50 us, while vin stays. The fixture's code lines and
+* strobe follow out through the short, as the register's outputs do.
 .param short_on=30u
 .param short_off=50u
 .param edge=100n
 
-* conductance of the 1 Ohm short in S, on from 30 to 50 us
+* conductance of the short in S
 Vshort short 0 pwl(0 0 {short_on} 0 {short_on + edge} 1 {short_off} 1 {short_off + edge} 0)
 Bshort out 0 I=v(out)*v(short)
 
 .control
-* code lines high from the start, their level following the output through the short
-alter @vtrim0[pwl] = [ 0 1.8 30u 1.8 30.1u 0 50u 0 51u 1.8 ]
-alter @vtrim1[pwl] = [ 0 1.8 30u 1.8 30.1u 0 50u 0 51u 1.8 ]
-alter @vtrim2[pwl] = [ 0 1.8 30u 1.8 30.1u 0 50u 0 51u 1.8 ]
-alter @vtrim3[pwl] = [ 0 1.8 30u 1.8 30.1u 0 50u 0 51u 1.8 ]
-alter @vtrim4[pwl] = [ 0 1.8 30u 1.8 30.1u 0 50u 0 51u 1.8 ]
-alter @vtrim_we[pwl] = [ 0 0 5u 0 5.01u 1.8 6u 1.8 6.01u 0 ]
+* code 31 from the start, written by a 1 us strobe at 5 us
+alter @vcode[pwl] = [ 0 31 1 31 ]
+alter @vstrobe[pwl] = [ 0 0 5u 0 5.01u 1 6u 1 6.01u 0 ]
 save v(out) v(xdut.sel0) v(xdut.sel4)
 tran 20n 130u
 meas tran vout_before avg v(out) from=25u to=30u

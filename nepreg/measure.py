@@ -15,6 +15,7 @@ SETTLE_WINDOW = 1e-6
 LOADS = ("light", "heavy")
 LOOP_CASES = ("light", "heavy", "none", "light_cload", "heavy_cload")
 CLOAD_CASES = ("light_cload", "heavy_cload")
+FB_POLE_CASES = ("light", "heavy")
 VOUT_NOMINAL = 1.8
 VOUT_TOLERANCE = 0.02
 POWER_UP_TAIL = 5e-6
@@ -235,6 +236,20 @@ def output_pole(freq, gain):
     below = np.nonzero(phase <= target)[0]
     if len(below) == 0:
         raise MeasureError("phase of T does not fall 135 deg within the sweep")
+    k = below[0] - 1
+    return log_point(freq, k, (target - phase[k]) / (phase[k + 1] - phase[k]))
+
+
+def feedback_pole(freq, ratio):
+    """Frequency where the phase of fb over out has fallen 45 deg below its low-frequency value.
+
+    A phase lead of the cancelling capacitor comes first and is passed over.
+    """
+    phase = loop_phase_deg(ratio)
+    target = phase[0] - 45.0
+    below = np.nonzero(phase <= target)[0]
+    if len(below) == 0:
+        raise MeasureError("phase of fb over out does not fall 45 deg within the sweep")
     k = below[0] - 1
     return log_point(freq, k, (target - phase[k]) / (phase[k + 1] - phase[k]))
 
@@ -720,7 +735,7 @@ def print_worst(report, name, found, cases, pick, words):
 
 
 def run_loop(args, report):
-    margins = {}
+    margins, crossovers = {}, {}
     for load in LOOP_CASES:
         pm, fc, gm, pole = (f"pm_{load}_deg", f"fc_{load}_hz", f"gm_{load}_db", f"pole_{load}_hz")
         try:
@@ -736,6 +751,7 @@ def run_loop(args, report):
         values = report.figures([pm, fc], lambda: phase_margin(freq, gain))
         if values:
             margins[load] = values[0]
+            crossovers[load] = values[1]
 
         margin = gain_margin(freq, gain)
         if margin is None:
@@ -748,6 +764,21 @@ def run_loop(args, report):
 
     print_worst(report, "pm_cload_deg", margins, CLOAD_CASES, min,
                 "smallest margin with added capacitance")
+
+    # the feedback network's own pole against the highest crossover of the specified loads
+    names = ["fb_pole_hz", "fb_pole_over_fc"]
+    try:
+        table = load_table(report, args.dir, "loop_fb.dat", "frequency")
+        ratio = table.vector("v(fb_ea)", True) / table.vector("v(out)", True)
+    except MeasureError as error:
+        report.fail(names, error)
+        return
+    if any(load not in crossovers for load in FB_POLE_CASES):
+        report.fail(names, "a specified load has no crossover")
+        return
+    crossover = max(crossovers[load] for load in FB_POLE_CASES)
+    report.figures(names, lambda: (lambda pole: (pole, pole / crossover))(
+        feedback_pole(table.scale, ratio)))
 
 
 def run_psrr(args, report):

@@ -91,7 +91,15 @@ def probe_runs(gain, y11=2e-5, y22=5e-6):
     return voltage_run, current_run
 
 
+def write_fb_file(directory, freq, pole_hz=1e8, names=("v(out)", "v(fb_ea)")):
+    """The divider's transfer from out to fb_ea with one pole, for synthetic loop folders."""
+    ratio = 0.5 / (1 + 1j * freq / pole_hz)
+    write_wrdata(directory / "loop_fb.dat", "frequency", freq,
+                 list(zip(names, (np.full(freq.shape, 2.0 + 0j), 2.0 * ratio))))
+
+
 def write_loop_files(directory, load, freq, gain, names=("v(fb_div)", "v(fb_ea)", "i(vloop)")):
+    write_fb_file(directory, freq)
     (v_div_v, i_loop_v), (v_div_i, i_loop_i) = probe_runs(gain)
     write_wrdata(directory / f"loop_{load}_v.dat", "frequency", freq,
                  list(zip(names, (v_div_v, v_div_v + 1, i_loop_v))))
@@ -205,6 +213,73 @@ def test_loop_deck_cli(deck_run):
     worst = min(margins[load] for load in measure.CLOAD_CASES)
     print(f"loop deck with added capacitance: worst PM {values['pm_cload_deg']:.3f}/{worst:.3f} deg")
     assert abs(values["pm_cload_deg"] - worst) < 1.0
+
+    # rtop, rbot and rin in parallel with cin
+    resistance = 1 / (1 / params["rtop"] + 1 / params["rbot"] + 1 / params["rin"])
+    pole = 1 / (2 * math.pi * resistance * params["cin"])
+    crossover = max(values["fc_light_hz"], values["fc_heavy_hz"])
+    print(f"loop deck feedback pole {values['fb_pole_hz']:.4g}/{pole:.4g} Hz, over fc "
+          f"{values['fb_pole_over_fc']:.4g}/{pole / crossover:.4g} (measured/analytic)")
+    assert abs(values["fb_pole_hz"] / pole - 1) < 0.01
+    assert abs(values["fb_pole_over_fc"] / (pole / crossover) - 1) < 0.01
+
+
+def phase_crossing(phase, low, high, target=-45.0):
+    """Frequency where phase(f) falls through target, by bisection in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if phase(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def test_feedback_pole_after_a_lead():
+    # a zero at 1 MHz and poles at 2 and 20 MHz lead first, then lag 45 deg near 20 MHz
+    def response(f):
+        return (1 + 1j * f / 1e6) / ((1 + 1j * f / 2e6) * (1 + 1j * f / 2e7))
+
+    freq = np.logspace(3, 9, 6 * 50 + 1)
+    pole = measure.feedback_pole(freq, response(freq))
+    expected = phase_crossing(lambda f: math.degrees(np.angle(response(f))), 3e6, 1e9)
+    lead = np.degrees(np.angle(response(freq))).max()
+    print(f"lead of {lead:.1f} deg, then lag: feedback pole {pole:.5g} Hz, exact {expected:.5g} Hz")
+    assert lead > 10.0
+    assert abs(pole / expected - 1) < 0.01
+
+
+@pytest.mark.parametrize("low, high", [(1e7, 1e8), (1e8, 1e7)])
+def test_feedback_pole_two_poles_either_order(low, high):
+    def response(f):
+        return 0.5 / ((1 + 1j * f / low) * (1 + 1j * f / high))
+
+    freq = np.logspace(3, 10, 7 * 50 + 1)
+    pole = measure.feedback_pole(freq, response(freq))
+    expected = phase_crossing(lambda f: math.degrees(np.angle(response(f))), 1e3, 1e10)
+    print(f"poles at {low:g} and {high:g} Hz: feedback pole {pole:.5g} Hz, exact {expected:.5g} Hz")
+    assert abs(pole / expected - 1) < 0.01
+    assert pole < 1e7
+
+
+def test_feedback_pole_not_reached():
+    freq = np.logspace(3, 9, 301)
+    with pytest.raises(measure.MeasureError, match="does not fall 45 deg"):
+        measure.feedback_pole(freq, 0.5 / (1 + 1j * freq / 1e10))
+
+
+def test_loop_feedback_file_missing(tmp_path):
+    gain, _ = poles_gain(1000, (100.0, 3e5, 5e6))
+    freq = np.logspace(0, 9, 181)
+    for load in measure.LOOP_CASES:
+        write_loop_files(tmp_path, load, freq, gain(freq))
+    (tmp_path / "loop_fb.dat").unlink()
+    code, figures, stderr = run_cli("loop", tmp_path)
+    values = figure_map(figures)
+    print(f"loop folder without loop_fb.dat: exit {code}, printed {sorted(values)}")
+    assert code != 0
+    assert "fb_pole_hz" not in values and "fb_pole_over_fc" not in values
+    assert "pm_light_deg" in values
 
 
 def test_loop_synthetic_three_poles():

@@ -27,6 +27,9 @@ Cin fb_ea 0 {cin}
 Vloop fb_ea fb_div dc 0 ac 0
 Iloop 0 fb_div dc 0 ac 0
 
+* drive of the running loop for the divider's own transfer
+Iout 0 out dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,5 +99,15 @@ alter @vloop[acmag]=0
 alter @iloop[acmag]=1
 ac dec 50 1 1g
 wrdata loop_heavy_cload_i.dat v(fb_div) v(fb_ea) i(vloop)
+
+* divider and amplifier input, driven from out at light load
+alterparam rl={rlight}
+alterparam cadded=0
+reset
+alter @vloop[acmag]=0
+alter @iloop[acmag]=0
+alter @iout[acmag]=1
+ac dec 50 1k 1g
+wrdata loop_fb.dat v(out) v(fb_ea)
 .endc
 .end
