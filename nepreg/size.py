@@ -22,23 +22,25 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Candidates
 PAIR_UNITS = [(2, 20)]                       # input pair unit (L, W) in um, nf stays 2
-CC_LENGTHS = [45, 50, 55]                    # Miller capacitor length in um, W stays 30
+CC_LENGTHS = [45, 50]                        # Miller capacitor length in um, W stays 30
 CC_UNITS = 4                                 # the length is shared by four parallel units
 CF_SIDES = [40]                              # fast-path capacitor side in um, as one square
 CF_UNITS = 2                                 # the square's area is shared by two square units
-CFF_LENGTHS = [50, 60, 70, 80]               # supply feed-forward capacitor length in um, W 30
+CFF_LENGTHS = [50, 60]                       # supply feed-forward capacitor length in um, W 30
 CFF_UNITS = 4                                # the length is shared by four parallel units
+CX_LENGTHS = [8, 13, 18]                     # divider's cancelling capacitor length in um, W 13
 MOST_CANDIDATES = 24
 
 PAIR_DEVICES = [f"M{side}{unit}" for side in "AB" for unit in "1234"]
 
 # Figures and the project's own targets, tighter than the locked limits
-FIGURES = ["phase_margin_light", "phase_margin_heavy", "phase_margin_cload",
+FIGURES = ["phase_margin_light", "phase_margin_heavy", "phase_margin_cload", "fb_pole",
            "load_step_undershoot", "psrr_10k", "psrr_1m", "line_step", "systematic_error_light",
            "systematic_error_heavy", "mismatch_error"]
 TARGETS = {
     "phase_margin_light": 50,
     "phase_margin_heavy": 50,
+    "fb_pole": 12,
     "load_step_undershoot": 130,
     "psrr_10k": 37,
 }
@@ -60,7 +62,7 @@ MISMATCH_SAMPLES = 50
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Run bounds: candidates at once times the cores of each never exceeds MOST_RUNS
-MOST_RUNS = 2
+MOST_RUNS = 8
 
 
 class SizeError(Exception):
@@ -84,11 +86,13 @@ class Candidate:
     cc_length: float
     cf_side: float
     cff_length: float
+    cx_length: float
 
     @property
     def name(self):
         return (f"l{name_part(self.pair_length)}_cc{name_part(self.cc_length)}"
-                f"_cf{name_part(self.cf_side)}_cff{name_part(self.cff_length)}")
+                f"_cf{name_part(self.cf_side)}_cff{name_part(self.cff_length)}"
+                f"_cx{name_part(self.cx_length)}")
 
     @property
     def cf_unit(self):
@@ -102,13 +106,14 @@ class Candidate:
             "nepreg_comp": {"CC": {"L": self.cc_length / CC_UNITS, "MF": CC_UNITS},
                             "CF": {"W": self.cf_unit, "L": self.cf_unit, "MF": CF_UNITS},
                             "CFF": {"L": self.cff_length / CFF_UNITS, "MF": CFF_UNITS}},
+            "nepreg_divider": {"CX": {"L": self.cx_length}},
         }
 
 
 def candidates():
-    found = [Candidate(length, width, cc, cf, cff)
+    found = [Candidate(length, width, cc, cf, cff, cx)
              for length, width in PAIR_UNITS for cc in CC_LENGTHS for cf in CF_SIDES
-             for cff in CFF_LENGTHS]
+             for cff in CFF_LENGTHS for cx in CX_LENGTHS]
     if len(found) > MOST_CANDIDATES:
         raise SizeError(f"{len(found)} candidates, at most {MOST_CANDIDATES} are allowed")
     return found
@@ -600,6 +605,7 @@ NAMES = {
     "phase_margin_light": "PM light",
     "phase_margin_heavy": "PM heavy",
     "phase_margin_cload": "PM 20 pF",
+    "fb_pole": "fb pole / fc",
     "load_step_undershoot": "Undershoot",
     "psrr_10k": "PSRR 10 kHz",
     "psrr_1m": "PSRR 1 MHz",
@@ -668,7 +674,9 @@ def write_document(path, results, chosen, limits, corners, info):
         "``MA4``, ``MB1`` to ``MB4`` in ``nepreg_ea``, at equal area and nf = 2), and in "
         "``nepreg_comp`` the length of the Miller capacitor ``CC`` (W = 30 um), the side of the "
         "fast-path capacitor ``CF`` and the length of the supply feed-forward capacitor ``CFF`` "
-        "(W = 30 um). The sizes are written into a fresh copy of the tracked files for each "
+        "(W = 30 um), and in ``nepreg_divider`` the length of ``CX``, the capacitor across the "
+        "upper half that cancels the pole of the tap and the amplifier's input (W = 13 um). The "
+        "sizes are written into a fresh copy of the tracked files for each "
         "candidate, the wired netlists are regenerated from the floorplans, and the benches are "
         "run at every corner with a further mismatch run at typical. You rerun the sweep with "
         "``make size``.",
@@ -726,6 +734,7 @@ def write_document(path, results, chosen, limits, corners, info):
         "     - CC L (um, four units)",
         "     - CF side (um, as one square, two units)",
         "     - CFF L (um, four units)",
+        "     - CX L (um)",
     ]
     lines += [f"     - {NAMES[name]}" for name in FIGURES]
     lines += ["     - Least margin", "     - Status"]
@@ -737,6 +746,7 @@ def write_document(path, results, chosen, limits, corners, info):
             f"     - {number_text(candidate.cc_length)}",
             f"     - {number_text(candidate.cf_side)}",
             f"     - {number_text(candidate.cff_length)}",
+            f"     - {number_text(candidate.cx_length)}",
         ]
         if result.failure:
             lines += ["     -"] * (len(FIGURES) + 1)

@@ -70,7 +70,7 @@ def test_candidates_cover_the_grid():
     areas = {length * width for length, width in size.PAIR_UNITS}
     print(f"{len(found)} candidates, pair areas {areas}")
     expected = (len(size.PAIR_UNITS) * len(size.CC_LENGTHS) * len(size.CF_SIDES)
-                * len(size.CFF_LENGTHS))
+                * len(size.CFF_LENGTHS) * len(size.CX_LENGTHS))
     assert len(found) == len(names) == expected <= size.MOST_CANDIDATES
     assert len(areas) == 1
     edits = found[0].edits()
@@ -88,17 +88,22 @@ def test_candidates_cover_the_grid():
     cff = found[-1].edits()["nepreg_comp"]["CFF"]
     assert cff["MF"] == size.CFF_UNITS
     assert cff["L"] * cff["MF"] == pytest.approx(found[-1].cff_length)
-    assert found[-1].name.endswith(f"_cff{size.name_part(found[-1].cff_length)}")
+    assert f"_cff{size.name_part(found[-1].cff_length)}_" in found[-1].name
+
+    # the divider's cancelling capacitor is one unit whose length is swept
+    assert found[-1].edits()["nepreg_divider"] == {"CX": {"L": found[-1].cx_length}}
+    assert found[-1].name.endswith(f"_cx{size.name_part(found[-1].cx_length)}")
 
 
 def test_candidates_bounded(monkeypatch):
     monkeypatch.setattr(size, "CFF_LENGTHS", list(range(60, 200, 10)))
     with pytest.raises(SizeError, match=f"at most {size.MOST_CANDIDATES} are allowed"):
         size.candidates()
-    print(f"grid of {14 * len(size.CC_LENGTHS) * len(size.CF_SIDES)} candidates refused")
+    print(f"grid of {14 * len(size.CC_LENGTHS) * len(size.CF_SIDES) * len(size.CX_LENGTHS)} "
+          "candidates refused")
 
 
-@pytest.mark.parametrize("options", [["--parallel", "3"], ["--parallel", "2", "--cores", "2"],
+@pytest.mark.parametrize("options", [["--parallel", "9"], ["--parallel", "3", "--cores", "3"],
                                      ["--cores", "0"]])
 def test_runs_bounded(options, capsys):
     with pytest.raises(SystemExit) as caught:
@@ -200,12 +205,13 @@ def result(**shares):
         if limit.low is not None and limit.high is not None:
             value = limit.high * (1 - share)
         figures[figure] = Worst(value, "tt", abs(bound) * share, share)
-    return Result(size.Candidate(1, 40, 110, 30, 80), figures)
+    return Result(size.Candidate(1, 40, 110, 30, 80, 13), figures)
 
 
 LIMITS = {
     "phase_margin_light": Limit(low=45), "phase_margin_heavy": Limit(low=45),
-    "phase_margin_cload": Limit(low=45), "load_step_undershoot": Limit(high=150),
+    "phase_margin_cload": Limit(low=45), "fb_pole": Limit(low=10),
+    "load_step_undershoot": Limit(high=150),
     "psrr_10k": Limit(low=35), "psrr_1m": Limit(low=20),
     "line_step": Limit(-90, 90), "systematic_error_light": Limit(-20, 20), "systematic_error_heavy": Limit(-20, 20),
     "mismatch_error": Limit(high=18),
@@ -262,7 +268,7 @@ def test_pick_nearest_the_stretch_aim():
 
 
 def test_pick_skips_failed_and_may_find_none():
-    failed = Result(size.Candidate(1, 40, 110, 30, 80), failure="make wired exited with status 2")
+    failed = Result(size.Candidate(1, 40, 110, 30, 80, 13), failure="make wired exited with status 2")
     missed = result(phase_margin_light=3 / 45)
     assert size.pick([failed, missed], LIMITS) is None
 
