@@ -18,7 +18,11 @@ bias with its own start-up branch feeds the amplifier, sinks a 16 uA floor from 
 holds the pass gate at the supply until the bias has run for 2 to 3 us, so the output can't
 follow a fast supply ramp. An undervoltage lockout in the bias cell does the same while the
 supply is below its threshold, and a current limit beside the pass device bounds the current
-into a shorted output.
+into a shorted output. The divider carries the trim hardware of a tighter grade: a short
+segment between its halves with a fine string of 32 taps across it, a tree of NMOS switches
+that puts one tap on the feedback node, and latches supplied by ``vin`` that hold the 5-bit
+code. The untrimmed grade runs at code 16, the string's centre, which the latches take at
+power-up.
 
 ::
 
@@ -31,13 +35,15 @@ into a shorted output.
       │                   │       │     └──┴── nepreg_comp ───┤
       │                   │       │         (Cff from vin)    │
       │                   │       └─────────── nepreg_divider ┤
-      └── floor sink ─────┼───────────────────────────────────┤
+      │                   │             ▲ sel, selb       │
+      │ su                │        nepreg_trim ◀── trim0 to trim4, trim_we
+      └── floor sink ─────┼───────────────────────────────┤
                           │                    nepreg_cout ───┘
                     0.9 V through 10 kOhm
 
-The regulator needs no logic: it has no enable, no trim and no mode, so there is no digital
-block, flow or logic bench. The trimmed grade, with its code register, is not built yet
-(``signoff/pending``).
+The code register that writes the latches (``nepreg_trim_reg``) and the production trim
+procedure are not built yet (``signoff/pending``), so this datasheet covers the untrimmed grade
+and the trim hardware as built.
 
 Pins
 ----
@@ -64,9 +70,18 @@ Pins
        verified with up to 20 pF of external capacitance on ``out`` (row
        ``phase_margin_cload``); keep the load's own capacitance and its wiring below that. The
        current into a shorted output is bounded by ``current_limit``.
+   * - ``trim0`` to ``trim4``
+     - input
+     - Trim code, ``trim4`` its most significant bit, at the levels of ``out`` (0 V and
+       ``out``). Tie them to ``vss`` for the untrimmed grade.
+   * - ``trim_we``
+     - input
+     - Write strobe of the code latches, at the levels of ``out``. The latches take the code
+       while it is high and ``out`` has been good for 4 to 8 us. Tie it to ``vss`` for the
+       untrimmed grade.
 
 You place the IP with the symbol ``xschem/nepreg.sym``, which netlists to
-``x1 vin vss ref out nepreg``. The subcircuit is ``spice/nepreg.spice`` with the leaf netlists
+``x1 vin vss ref out trim0 trim1 trim2 trim3 trim4 trim_we nepreg``. The subcircuit is ``spice/nepreg.spice`` with the leaf netlists
 built by ``make netlists``. The symbol has no schematic behind it.
 
 Operating conditions
@@ -164,6 +179,37 @@ pass device's less the cascode's Vsg and puts it in triode, so an overload is en
 and the limit takes over once the output has fallen. The limit is off at 5 mA, in DC and over
 the load step (rows ``clamp_off_dc`` and ``clamp_off``).
 
+Trim hardware
+-------------
+
+The divider's two halves (six res_high_po units of 1.41 by 65 um each) are joined through a
+short segment ``RS`` with a fine string of 32 equal units (``RF1`` to ``RF32``) across it. The
+segment and its string are 1.20% of the whole string at tt and 27 C, so each code moves the
+tap by 1/32 of that. A binary tree of five levels of NMOS switches (W 1, L 0.5 um) puts one of
+the 32 taps on ``fb``: code 0 is the segment's lower end and gives the highest output, code 31
+the lowest, and code 16 the string's centre, where the untrimmed grade runs. No divider current
+flows through a switch, so the switches add no DC error. Their resistance and the tap's lie in
+series with the amplifier's input capacitance, and the capacitor ``CX`` across the upper half
+cancels most of that pole. The row ``fb_pole`` holds what remains at ten times the crossover
+or more.
+
+``nepreg_trim`` holds the code in five latches supplied by ``vin``. Each latch drives ``sel``
+and its complement ``selb`` rail to rail, so every level of the tree conducts one branch. The
+latches take the code on ``trim0`` to ``trim4`` while ``trim_we`` is high and a detector in the
+cell has seen ``out`` above about 1.0 to 1.35 V for 4 to 8 us (scratch block runs of the cell
+with the bias cell at the corners of the configuration, which sign-off does not repeat). They ignore ``trim_we`` while
+``out`` is down and for that time after it returns, because the register that drives them is
+supplied by ``out``. The latches come up at code 16 at power-up, preset by the bias's dead-bias
+sense ``su`` and skewed towards that state, so a chip that never writes a code gets the
+untrimmed grade. A short of ``out`` while ``vin`` stays keeps the code (row ``trim_keep``). A
+dip of ``vin`` deep enough to stop the latches loses it, and the part comes back at code 16.
+
+The rows ``trim_span_up`` and ``trim_span_down`` (at least 18 mV each way from code 16),
+``trim_step`` (at most 1.5 mV) and ``trim_monotonic`` hold the code's effect at every corner,
+from the ``trim`` bench, which steps the code from 0 to 31 in a transient with the latches
+transparent. The tables above give the figures. The production trim procedure and the code
+register are not built yet.
+
 Error model
 -----------
 
@@ -219,22 +265,35 @@ good model from one that returns twice the reference. Two more rows give the mod
 ``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
 fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
 layout alike) moves it to 1.543 V in the sign-off run of commit de6fcb5.
-``model_mismatch_3sigma`` gives
-the output's 3 sigma from 50
-fixed-seed runs of the amplifier alone (its input offset) and of the divider alone (its ratio),
+``model_mismatch_3sigma`` gives the output's 3 sigma from a budget by device group. Each
+device's sigma of Vgs (of resistance, for a poly unit) comes from a bench of 400 copies of that
+device at its own size and operating point, with the kit's mismatch switched on and a fixed seed.
+Each device's sensitivity :math:`S_i` comes from its block's own bench, with BSIM4 ``delvto``
+shifted by 10 mV each way (1% of resistance for a poly unit). The budget is
 
 .. math::
 
-   3\sigma_{OUT} = 3 \sqrt{\left(\frac{\sigma_{OS}}{\beta}\right)^2 +
-   \left(\frac{V_{REF}\,\sigma_\beta}{\beta^2}\right)^2}
+   3\sigma_{g} = 3 \sqrt{\sum_{i \in g} (S_i\,\sigma_i)^2}, \qquad
+   3\sigma_{OUT} = \sqrt{\sum_g (3\sigma_g)^2}
 
-and a goal holds its ratio to the transistors' ``mismatch_error`` between 0.75 and 1.33.
-``make model-mismatch300`` repeats the comparison with 300 samples of each
-(``doc/model_mismatch300.rst``): in its run of 2026-12-25 the model gives 11.54 mV at 3 sigma
-against 11.59 mV from 300 samples of the whole regulator.
+over the groups: the input pair, the NMOS sinks and cascodes, the PMOS mirror, cascodes and
+tail, the bias cell, the divider's halves, and the trim segment with its fine string. Dummies,
+the tree's switches (no divider current flows through them), the code latches, the pass cell,
+the compensation and the output capacitor are left out, each with its reason in
+``nepreg/model.py``. The transistors' ``mismatch_error`` draws its own samples, and a goal holds
+the ratio of the two between 0.75 and 1.33. The row ``model_sensitivity_error`` checks the
+sensitivities against the whole regulator at every corner: for each group the device of largest
+sensitivity is shifted in the whole regulator, and the output's shift must lie within 10% of
+the one that the budget's own table predicts, so a group that the budget leaves out fails it
+(the planted fault ``model_drops_sinks``). The budget's lines are in the error budget table.
+``make model-mismatch300`` compares the budget with 300 samples of the whole regulator
+(``doc/model_mismatch300.rst``).
 
-The output noise density is the amplifier's input-referred noise (bias included) and the
-divider's noise at its tap, over :math:`\beta`, which holds below the loop's 1 MHz crossover.
+The output noise density is the amplifier's input-referred noise (bias included), the
+divider's noise at its centre tap above the tree, and the thermal noise 4kTR of the tree's
+conducting switches, whose resistance the divider's bench measures, over :math:`\beta`, which
+holds below the loop's 1 MHz crossover. The switches get their own term because the kit gives a
+fully-on g5v0d10v5 NMOS wrong thermal noise.
 It is integrated from 10 Hz to 100 kHz. The pass device's and the floor sink's noise currents
 are suppressed by the loop gain and left out. The reference and its 10 kOhm are excluded; the
 whole regulator's ``.noise`` runs with the 10 kOhm marked noiseless. Two checks guard the noise
@@ -243,6 +302,9 @@ at its tap with the thermal noise of its two halves in parallel, so a poly resis
 no noise in ``.noise`` fails it. The model also reads each device's noise share at 1 kHz from
 the whole regulator and fails its run when a share is not a number or the shares do not add up
 to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise would show.
+The code latches' devices are left out of that check, because the kit gives their fully-on
+devices nan and they reach ``out`` only through the switch gates; the other devices must still
+make up the total within 2%.
 Such devices are ``MSN`` of the bias, which holds ``su`` low once the bias runs, and the
 conducting NMOS of the lockout's two inverters. Their drains reach only gates that draw no
 current. In the model bench of the sign-off run of commit de6fcb5 no share was negative at any
@@ -317,7 +379,11 @@ draws these pictures from them.
 
 .. figure:: schematic_nepreg_divider.png
 
-   Divider ``nepreg_divider``.
+   Divider ``nepreg_divider`` with its trim segment, fine string and switch tree.
+
+.. figure:: schematic_nepreg_trim.png
+
+   Code latches ``nepreg_trim``.
 
 .. figure:: schematic_nepreg_cout.png
 
@@ -327,8 +393,8 @@ Layout
 ------
 
 The amplifier, the compensation and the divider are drawn by Magic scripts under ``layout/``;
-``make pictures`` draws these pictures. The bias, the pass device and the output capacitor are
-not drawn yet, and their area above is the floorplan's estimate.
+``make pictures`` draws these pictures. The bias, the pass device, the output capacitor and the
+code latches are not drawn yet, and their area above is the floorplan's estimate.
 
 .. figure:: layout_nepreg_ea.png
 
@@ -340,7 +406,9 @@ not drawn yet, and their area above is the floorplan's estimate.
 
 .. figure:: layout_nepreg_divider.png
 
-   ``nepreg_divider``: twelve units alternating about the centre, a dummy at each end.
+   ``nepreg_divider``: the halves in a row whose two halves share their centroid and their
+   second moment, a dummy at each end; below it the fine string with the segment at its
+   centre, the switch tree in rows of equal pairs, and ``CX``.
 
 Limitations
 -----------
@@ -352,5 +420,5 @@ rest would need more current in the folding branches or a faster cascode. Supply
 than 1 us carry the output well above 1.8 V (see "Supply transients and short circuit"). At
 2.7 V the current limit does not act on an overload while the output still regulates. The loop
 is verified down to 0.05 mA of load and with up to 20 pF of external capacitance, and mismatch
-is untrimmed, because the trimmed grade is not built yet. ``signoff/pending`` lists what is
-open.
+is untrimmed: the trim hardware is built, but the code register and the production trim
+procedure of the trimmed grade are not. ``signoff/pending`` lists what is open.

@@ -225,10 +225,10 @@ Review of the drawn core
 ------------------------
 
 The drawn core was then run through supply steps and dips, no load and added capacitance on
-``out``, and its documents were read against the runs. Rows 24, 25 and 28 of that review wait
-for the error budget by device group and the trimmed divider, and are listed in
-``signoff/pending``. The figures in the last column of this table and the next come from
-``signoff sim`` or sign-off runs on the extracted core, as each names.
+``out``, and its documents were read against the runs. Rows 24, 25 and 28 were taken up with
+the error budget by device group and the trimmed divider. The figures in the last column of this
+table and the next come from ``signoff sim`` or sign-off runs on the extracted core, as each
+names.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +283,27 @@ for the error budget by device group and the trimmed divider, and are listed in
      - The datasheet states 20 pF as the largest external capacitance verified.
      - Project row ``phase_margin_cload`` (at least 45 deg, both loads, 20 pF added) at every
        corner. In the sign-off run of commit de6fcb5 the worst is 49.1 deg (fast_hot, 0.05 mA).
+   * - 24
+     - The model's 50 mismatch samples used the same seeds as the transistors' ``mismatch_error``
+       and drew the same amplifier devices, so its offset term followed the transistors' error
+       and the ratio goal compared a figure with itself.
+     - a check that can't fail
+     - The model's 3 sigma is a budget by device group: each device's sensitivity in its
+       block's bench times its sigma of Vgs (or of resistance) from a bench of 400 copies of it
+       under the kit's mismatch, summed in squares within each group and over the groups. The
+       paired-seed runs are gone, and the transistors keep their own samples.
+     - Goal ``model_mismatch_ratio`` (0.75 to 1.33) and row ``model_mismatch_3sigma`` at tt:
+       @MODEL3S@ mV against the transistors' @MISMATCH@ mV in @RUN@. A model without the pair's
+       term was not planted; from the group lines it would read about @NOPAIR@ mV, a ratio of
+       @NOPAIRRATIO@.
+   * - 25
+     - The model printed an offset of -2.5e-5 mV and gain terms of 0.02 and -0.003 mV, which no
+       row could see, and one lumped 9 mV line for pair, mirror, sinks and bias.
+     - the budget can't say where the error comes from
+     - One 3 sigma line for each group: input pair, NMOS sinks and cascodes, PMOS mirror,
+       cascodes and tail, bias cell, divider halves, and the trim segment with its fine string.
+     - The model bench prints ``budget_GROUP_mv`` at every corner, and the datasheet's error
+       budget gives each line with its worst corner. At tt in @RUN@: @BUDGET@.
    * - 26
      - ``iq`` ran at tt only, and the datasheet gave 67.0 uA there as the worst, while a run
        at fast_hot gave 92.3 uA. Rows judged at one corner appeared with a worst figure.
@@ -305,11 +326,25 @@ for the error budget by device group and the trimmed divider, and are listed in
      - ``mismatch_error``. In the sign-off run of commit de6fcb5 the band runs from -10.6 to
        12.4 mV, so the documents give 12.4 mV.
 
+   * - 28
+     - The divider's upper units sat in columns 1, 3, 5, 8, 10 and 12 and the lower in 2, 4, 6, 7,
+       9 and 11: equal centroids, but squared offsets of 89.5 against 53.5, so a quadratic
+       gradient did not cancel. The amplifier's mirror has its ``ta`` fingers next to the end
+       dummies.
+     - minor
+     - The divider is redrawn with its trim string: the halves at offsets of -5.5, -3.5, 0.5,
+       1.5, 2.5 and 4.5 pitches (upper) and the other six slots (lower) share both their sum and
+       their sum of squares, with a dummy at each end, and the segment sits at the centre of the
+       fine string's row below. The mirror's two dummies at each end are not drawn yet
+       (``signoff/pending``).
+     - ``signoff run signoff/nepreg_divider.toml``: DRC clean, LVS match and its ``function``
+       row met; ``systematic_error_light`` and ``mismatch_error`` on the extracted divider.
+
 Review of the plan for supply transients
 ----------------------------------------
 
 The plan for the supply transients and the trimmed grade was reviewed in the same way. Rows 29
-and 31 to 33 concern the trimmed grade and are listed in ``signoff/pending``.
+and 31 to 33 concern the trim hardware, and row 32 the model's checks.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +374,49 @@ and 31 to 33 concern the trimmed grade and are listed in ``signoff/pending``.
        (``benches/limit.sp``, ``benches/step.sp``). In the sign-off run of commit de6fcb5 the
        falling trip is 2.421 to 2.442 V, the rising trip 2.501 to 2.523 V, the hysteresis 79.4
        to 80.4 mV, and the current into the short 14.3 to 23.4 mA over the corners.
+   * - 29
+     - At ff 125 C and 0.05 mA the margin was 55.7 deg as built, 50.6 with Cff of 4.5 pF, and
+       41.6 with the tree as 20 kOhm and 0.35 pF added, which puts a pole on ``fb`` near 3.3
+       times the crossover.
+     - blocks phase_margin_light
+     - ``CX`` across the divider's upper half cancels the pole of the tap's resistance and the
+       amplifier's input capacitance, and ``make size`` sweeps its length with Cc and Cff.
+     - Project row ``fb_pole``: the frequency at which ``fb`` lags ``out`` by 45 deg, read from
+       the ``loop`` bench with a current into ``out`` driving the running loop, at least ten
+       times the larger crossover of the two loads. @FBPOLE@ in @RUN@, where
+       ``phase_margin_light`` is @PML@ deg at worst. ``make size``: @SIZE@.
+   * - 31
+     - Every collapse of ``out`` took the code register down, so a short returned at code 16,
+       and with ``out`` at 0 V each level shifter's bit and complement were both low, so the tree
+       could float ``fb``.
+     - blocks the trimmed grade
+     - ``nepreg_trim``: five latches supplied by ``vin``, written from the ``out``-level code
+       while ``trim_we`` is high and a detector has seen ``out`` good for 4 to 8 us, preset to
+       code 16 by the bias's ``su`` and by each latch's power-up skew. Each latch drives ``sel``
+       and ``selb`` from its own two nodes at ``vin``.
+     - Project row ``trim_keep``: code 31 written, ``out`` shorted through 1 Ohm for 20 us while
+       ``vin`` stays, the settled output within 1 mV of its value before (@KEEP@ in @RUN@). Row
+       ``power_up_code``: code 16 after the 10 us power-up at every corner. The case of
+       ``trim_we`` high as ``out`` returns belongs to the code register's work and is not a row
+       yet.
+   * - 32
+     - With the budget's sigmas, a model that dropped the sinks, the mirror or the divider read
+       0.93, 0.88 or 0.95 of the transistors, inside the ratio goal, and the kit draws no
+       threshold mismatch for these devices.
+     - a check that can't fail
+     - Each group's sensitivity is checked against the whole regulator: its device of largest
+       sensitivity is shifted in the whole regulator (10 mV of ``delvto``, or 1% of a resistor),
+       and the output's shift is compared with the budget's own prediction. Each device's sigma
+       comes from its own bench of copies.
+     - Project row ``model_sensitivity_error`` (at most 10%) at every corner: @SENS@ in @RUN@.
+       The planted fault ``model_drops_sinks`` (a patch on a copy of ``nepreg/model.py``) fails
+       it: @SLIP@.
+   * - 33
+     - One W 1 / L 0.5 switch is 4.65 kOhm at ss -40 C, and the kit gives a fully-on NMOS
+       negative thermal noise, so ``poly_resistor_noise`` read through the tree is wrong.
+     - fails a sound divider
+     - The divider's noise is probed at the centre tap ``tap16`` above the tree, and the model
+       adds 4kTR of the conducting path, whose resistance the divider's bench measures with a
+       test current into ``fb``.
+     - Row ``poly_resistor_noise``: @PRN@ in @RUN@. The model prints ``switch_resistance_kohm``
+       (@SWR@) and ``noise_switches_uvrms``.

@@ -4,8 +4,8 @@ Design failures
 Each failure met while the design was built, with its cause and the fix that was taken. The
 runs were scratch ngspice runs of the transistor netlist with estimated wires at the corner
 named, unless a sign-off bench is named. The tables follow the order of the work: the first
-cut, the work for margin, power-up and the drawn core, the error model, and the supply
-transients with the current limit.
+cut, the work for margin, power-up and the drawn core, the error model, the supply
+transients with the current limit, and the trim hardware with the error budget by group.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,72 @@ run folders, on the extracted core (at tt unless a corner is named). The sizing 
      - The limit is read from the end of the transient that applies the short at 0.05 mA,
        20 us after the short, where the load has faded to microamps. It agrees with the earlier
        operating point within 0.03% at the corners where that one converged.
+
+Trim hardware and the error budget by group
+-------------------------------------------
+
+The runs in this table are ``signoff sim`` runs of the named bench, or scratch copies of their
+run folders, on the extracted core (at tt unless a corner is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the code latches in place and the code lines and strobe tied low, the ``dc`` bench
+       read 22.0 mV of ``systematic_error_light`` at tt, 125 C and 2.7 V (code 0), and one of
+       its 50 mismatch samples read 22.1 mV. A scratch copy at -40 C and 3.3 V left ``sel4`` at
+       0.91 V.
+     - Every operating point of the whole regulator needs gmin stepping or ngspice's transient
+       fallback (finding 37). Either can write the bistable latches on its way, or stop on
+       their metastable point, and ``.nodeset`` on the latch nodes does not survive the
+       stepping.
+     - The fixture drives the code lines and the strobe from one code source, at the level of
+       ``out``, and holds the latches transparent on code 16 in every bench but ``startup``,
+       which powers up with the strobe low and reads the code (row ``power_up_code``). Nodesets
+       near the regulating point and on the lockout cut the fallbacks from 8 to 5 of the
+       ``dc`` bench's 57 runs at tt.
+   * - The first ``trim`` bench, one ``op`` for each code, gave garbage at slow_cold (a span of
+       0.06 mV, 21 rising steps) and at slow_hot_low_supply.
+     - Every one of its 32 operating points at slow_cold ended in the transient fallback, which
+       runs 10 us from the supplies at their full value by default, shorter than the latches'
+       write delay of up to 8 us after ``out`` is good. A DC sweep of the code did no better,
+       because each point must flip latches by Newton's method and falls back all the same.
+     - The bench steps the code in one transient, 12 us a code, and averages the last 2 us of
+       each. The fallback of every configuration now runs 50 us (``optran`` in ``[spice]
+       init``, and in the model's own decks).
+   * - The transient ``trim`` bench read every code one code late at slow_cold.
+     - The code lines were the bits of ``floor()`` of the code source's voltage, and the
+       source's ramp ends a hair below the next integer.
+     - The fixture rounds the code to the nearest integer before it takes the bits.
+   * - The trim bench altered ``vtrim$index`` in a loop, and codes 0 to 31 gave a pattern of
+       steps from -17 mV to 20 mV.
+     - ngspice did not substitute the loop variable in the source's name, so the alter did
+       nothing, and ``>`` and ``<`` in ``let`` lines are read as redirections.
+     - One alter for each line, and ``gt``, ``lt`` and ``le`` in comparisons. The lines are now
+       driven from one code source in any case.
+   * - The model bench stopped: ``noise generators with no valid density`` for the code latches'
+       devices.
+     - The kit gives their fully-on NMOS devices (drivers and write stacks at a rail) nan
+       thermal noise.
+     - The whole regulator's noise check leaves out the generators of ``xtrim``, whose logic
+       reaches ``out`` only through the tree's switch gates. The other devices must still make
+       up the whole total within 2%.
+   * - The ``loop`` bench's first feedback-pole figure was 5.4 kHz at fast_hot, 0.004 of the
+       crossover.
+     - The supply drove the loop, so the pair's own capacitance from its tail, which follows
+       ``vin``, coupled into ``fb_ea`` and swamped the divider's share at low frequency.
+     - A current into ``out`` drives the loop for that run. The figure is 15.9 to 21 times the
+       crossover.
+   * - ``saturation_headroom`` read -1954 mV with the trim cell in place.
+     - The latches' and drivers' devices sit at a rail by design, and so do the tree's
+       switches.
+     - The headroom bench leaves out every device of the blocks ``xtrim`` and ``xdivider``
+       (``--exclude-block``), with the reason in the configuration.
+   * - With the trimmed divider in place, ``poly_resistor_noise`` read 1.18 with the noise
+       probed at ``fb``.
+     - ``fb`` sits behind the tree, whose conducting switches the kit gives wrong thermal noise.
+     - The divider's noise is probed at the centre tap ``tap16`` above the tree, and the
+       switches' 4kTR is the model's own term from their measured resistance.

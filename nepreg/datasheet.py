@@ -16,7 +16,7 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nepreg.toml"
 TYPICAL = "tt"
 DRAWN = ["nepreg_ea", "nepreg_comp", "nepreg_divider"]
-ESTIMATED = ["nepreg_bias", "nepreg_pass", "nepreg_cout"]
+ESTIMATED = ["nepreg_bias", "nepreg_pass", "nepreg_cout", "nepreg_trim"]
 
 README_START = "<!-- results: written by nepreg/datasheet.py from the last sign-off run -->"
 README_END = "<!-- end of results -->"
@@ -48,6 +48,11 @@ EXTRA = [
     ("limit", "short_settle_us", "settling of the short's current", "us", 1, "max"),
     ("startup", "startup_peak_v", "peak output at start-up (10 us ramp)", "V", 1, "max"),
     ("startup", "bias_vin_v", "vin when the bias reaches 90%", "V", 1, "max"),
+    ("loop", "fb_pole_hz", "feedback pole through the divider and the tree", "MHz", 1e-6,
+     "min"),
+    ("trim", "step_min_mv", "smallest trim step", "mV", 1, "min"),
+    ("model", "switch_resistance_kohm", "resistance of the tree's conducting path at code 16",
+     "kOhm", 1, "max"),
     ("model", "amplifier_gain_db", "amplifier gain at the pass gate's voltage", "dB", 1, "min"),
     ("model", "noise_transistors_uvrms", "output noise, whole regulator's .noise", "uV rms", 1,
      "max"),
@@ -59,6 +64,7 @@ NOISE = [
     ("noise_amplifier_uvrms", "model, amplifier"),
     ("noise_divider_uvrms", "model, divider"),
     ("noise_bias_uvrms", "model, bias"),
+    ("noise_switches_uvrms", "model, tree switches"),
     ("noise_transistors_uvrms", "whole regulator, .noise"),
 ]
 
@@ -284,6 +290,28 @@ def row_words(summary, spec):
     return [name, limit_text(row), typical, worst, summary.worst_where, worst_margin, tag]
 
 
+def pending_keys(root=PROJECT_ROOT):
+    """Keys of signoff/pending, the first word of each line."""
+    path = Path(root) / "signoff" / "pending"
+    if not path.is_file():
+        raise DatasheetError(f"missing pending list {path}")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def characteristic_words(rows, values, pending, spec):
+    """A line for each row; a row with no value stands only when the pending list holds it."""
+    lines = []
+    for row in rows:
+        if row.name in values:
+            lines.append(row_words(summarise(row, values[row.name]), spec))
+        elif f"nepreg:spec:{row.name}" in pending:
+            lines.append([row.name, limit_text(row), "not built", "not built", "", "",
+                          "listed in signoff/pending"])
+        else:
+            raise DatasheetError(f"row {row.name} has no value in {spec}/values.csv")
+    return lines
+
+
 def rst_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -401,14 +429,8 @@ def iq_rows(spec):
 def write_tables(spec, signoff_dir, run_name, doc_path, readme_path=None, root=PROJECT_ROOT):
     rows = read_rows(root=root)
     values = read_values(Path(spec) / "values.csv")
-    summaries = []
-    for row in rows:
-        if row.name not in values:
-            raise DatasheetError(f"row {row.name} has no value in {spec}/values.csv")
-        summaries.append(summarise(row, values[row.name]))
-
     header = ["Row", "Limit", "At tt", "Worst", "Where", "Margin", "Source"]
-    characteristic_rows = [row_words(summary, spec) for summary in summaries]
+    characteristic_rows = characteristic_words(rows, values, pending_keys(root), spec)
 
     extra_rows = []
     for bench, figure, words, unit, scale, pick in EXTRA:

@@ -168,3 +168,29 @@ def test_mismatch_budget_without_its_total_at_tt_fails(tmp_path):
     log.write_text(log.read_text().replace("mismatch_3sigma_mv = 11.6\n", ""))
     with pytest.raises(DatasheetError, match="model printed no mismatch_3sigma_mv at tt"):
         datasheet.mismatch_rows(run)
+
+
+# rows with no value
+
+def test_row_without_value_stands_only_when_pending(tmp_path):
+    rows = [datasheet.Row("quiescent_current_corners", "iq.iq_ua", None, 100, "uA"),
+            datasheet.Row("logic_bench", "logic.failures", None, 0, "failures")]
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "quiescent_current_corners,tt,69.8,uA,configured\n"
+        "quiescent_current_corners,fast_hot,95.9,uA,configured\n")
+    values = datasheet.read_values(tmp_path / "values.csv")
+    lines = datasheet.characteristic_words(rows, values, {"nepreg:spec:logic_bench"},
+                                           CASES / "datasheet_run")
+    for line in lines:
+        print(f"row: {line}")
+    assert lines[1] == ["logic_bench", "at most 0 failures", "not built", "not built", "", "",
+                        "listed in signoff/pending"]
+    with pytest.raises(DatasheetError, match="row logic_bench has no value"):
+        datasheet.characteristic_words(rows, values, {"nepreg:spec:other"},
+                                       CASES / "datasheet_run")
+
+
+def test_pending_list_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing pending list"):
+        datasheet.pending_keys(tmp_path)

@@ -16,7 +16,11 @@ start-up branch biases the amplifier, sinks a 16 uA floor from the output, and h
 gate at `vin` until the bias has run for 2 to 3 us. An undervoltage lockout in the bias cell
 holds the gate the same way while `vin` is below its falling threshold (2.42 to 2.44 V), and a
 sense loop beside the pass device limits the current into a shorted output (14.3 to 23.4 mA).
-Both ranges are over the corners of the results below, on the extracted core.
+Both ranges are over the corners of the results below, on the extracted core. The divider
+carries the trim hardware of a tighter grade: a segment with a fine string of 32 taps between
+its halves, a five-level NMOS switch tree onto `fb`, and `vin`-supplied latches that hold a
+5-bit code. The untrimmed grade runs at code 16, the string's centre, which the latches take at
+power-up.
 
 ```
  vin ─┬────────────────┬─────────────────────┐
@@ -28,6 +32,8 @@ Both ranges are over the corners of the results below, on the extracted core.
    │                   │       │     └──┴── nepreg_comp ───┤
    │                   │       │         (Cff from vin)    │
    │                   │       └─────────── nepreg_divider ┤
+   │                   │             ▲ sel, selb           │
+   │ su                │        nepreg_trim ◀── trim0 to trim4, trim_we
    └── floor sink ─────┼───────────────────────────────────┤
                        │                    nepreg_cout ───┘
                  0.9 V through 10 kOhm
@@ -35,13 +41,14 @@ Both ranges are over the corners of the results below, on the extracted core.
 
 | Cell | Ports | Contents | View signed off |
 |---|---|---|---|
-| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias with 2 pF on the NMOS cascode gate, 16 uA floor sink, pass-gate pull-up released by a 2 pF delay charged from the core current, undervoltage lockout (res_high_po ladder from `vin`, degenerated comparator, 80 mV of hysteresis) | schematic with estimated wires |
+| `nepreg_bias` | vin vss out gate pbias pcasc nbias ncasc su | beta multiplier (K = 4, 28 kOhm), start-up branch, cascode bias with 2 pF on the NMOS cascode gate, 16 uA floor sink, pass-gate pull-up released by a 2 pF delay charged from the core current, undervoltage lockout (res_high_po ladder from `vin`, degenerated comparator, 80 mV of hysteresis); `su`, the dead-bias sense, presets the code latches | schematic with estimated wires |
 | `nepreg_ea` | vin vss ref fb gate fa pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (W 20, L 2 um), common-centroid, folding sinks of six bias units a side, drawn | extracted layout |
 | `nepreg_comp` | vin out gate fa vss | Cc 2.7 pF (four cap_mim_m3_1 units) in series with Rz 716 Ohm (res_high_po), Cf 3.2 pF (two units) from `out` to `fa`, Cff 3.0 pF (four units) from `vin` to `fa`, drawn | extracted layout |
 | `nepreg_pass` | vin gate out pbias vss | pfet_g5v0d10v5, 1500 um / 0.5 um, and the current limit: a W 0.42 um sense copy with a cascode on `out`, a threshold current from `pbias`, and a PMOS mirror that pulls the gate up with the excess | schematic with estimated wires |
-| `nepreg_divider` | out fb vss | twelve res_high_po units of 1.41 um by 65 um in a common-centroid row with a dummy at each end, drawn | extracted layout |
+| `nepreg_divider` | out fb vss sel0 to sel4 selb0 to selb4 | twelve res_high_po units of 1.41 um by 65 um, six a half, in a row whose halves share their centroid and second moment; between the halves a segment `RS` (8.865 um) with a fine string of 32 units (6 um) across it, 1.20% of the string; a tree of 62 NMOS switches (W 1, L 0.5 um) that puts tap 0 to 31 on `fb`; `CX` (0.34 pF) across the upper half; drawn | extracted layout |
 | `nepreg_cout` | out vss | cap_mim_m3_1, 50 units of 2 pF | schematic with estimated wires |
-| `nepreg` | vin vss ref out | level above the leaves, with the estimated top-level wires | hand-written SPICE |
+| `nepreg_trim` | vin vss out su trim0 to trim4 trim_we sel0 to sel4 selb0 to selb4 | five `vin`-supplied latches written from the `out`-level code while `trim_we` is high and `out` has been good for 4 to 8 us, preset to code 16 by `su` and by their power-up skew, each driving `sel` and `selb` rail to rail | schematic with estimated wires |
+| `nepreg` | vin vss ref out trim0 to trim4 trim_we | level above the leaves, with the estimated top-level wires | hand-written SPICE |
 
 ## Design choices
 
@@ -66,12 +73,25 @@ excess. A diode-connected replica on the gate, the plainer clamp, loaded the gat
 the error at 5 mA grew to -56 mV (a scratch `signoff sim` run at tt on the extracted core).
 `doc/failures.rst` keeps these and every other failure met.
 
+The trim segment and its fine string are 1.20% of the divider's string, which puts code 0 about
+22 mV above code 16 and code 31 about 20 mV below, with steps of 1.32 to 1.39 mV, inside the
+1.5 mV row with the largest step next to code 0. The tree's switches carry no divider current.
+Their resistance and the tap's (about 76 kOhm seen from `fb` at tt in a scratch run of the
+divider alone) against the amplifier's input capacitance (about 0.35 pF, by hand) would put a
+pole near five times the crossover, so `CX` across the upper half cancels the tap's share, and the row `fb_pole` holds the rest above ten times the crossover. The
+code latches are bistable, so every bench except `startup` holds them transparent on code 16
+through the fixture, and `startup` powers up with the strobe low and reads the code from the
+select lines (row `power_up_code`).
+
 Every drawn cell is a Magic Tcl script under `layout/` that places the kit's devices with
 Magic's generators and draws its own wires. The amplifier's input pair is a two-dimensional
 common-centroid array (A B B A over B A A B) in a ring of dummies, its sinks and load mirror are
 interdigitated with a dummy at each end, and `ref` and `fb` run on equal lines between the
-pair's rows. The divider's units alternate about the centre (U L U L U L | L U L U L U). The
-pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
+pair's rows. The divider's halves sit in one row as D U L U L L L U U U L U L D, which gives the
+upper half (at -5.5, -3.5, 0.5, 1.5, 2.5 and 4.5 pitches from the centre) and the lower half
+equal sums and equal sums of squares of their offsets. The fine string lies in a second row
+with `RS` at its centre and a dummy at each end, and the tree below it in rows of equal pairs.
+The pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
 `doc/layout_nepreg_divider.png`.
 
 ## Results
