@@ -39,9 +39,8 @@ Rtrim_we trim_we_drive trim_we 1k
 
 Xdut vin 0 ref out trim0 trim1 trim2 trim3 trim4 trim_we nepreg
 
-* Start the loop near its regulating point and the lockout released. Without a guess the
-* operating point needs ngspice's transient fallback more often (8 of the dc bench's 57 runs at
-* tt, against 5 with it), because the gmin steps pass through states where the lockout empties en.
+* Start the loop near its regulating point and the lockout released, so that more operating
+* points converge by Newton's method alone.
 .nodeset v(out)=1.8 v(xdut.fb)=0.9 v(ref)=0.9 v(xdut.gate)={vdd - 1}
 .nodeset v(xdut.su)=0 v(xdut.xbias.en)={vdd} v(xdut.xbias.uvlo)=0 v(xdut.xbias.uvlob)={vdd}
 .nodeset v(xdut.xbias.trip)=0
