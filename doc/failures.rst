@@ -328,6 +328,17 @@ run folders, on the extracted core (at tt unless a corner is named).
      - The bench steps the code in one transient, 12 us a code, and averages the last 2 us of
        each. The fallback of every configuration now runs 50 us (``optran`` in ``[spice]
        init``, and in the model's own decks).
+   * - With the longer fallback, the ``loop`` bench took 63 s at slow_cold on one core, and the
+       faults' clean run of the whole configuration, which sign-off runs on one core, had not
+       ended after an hour.
+     - Before the fallback, ngspice tries gmin stepping and source stepping, which fail on the
+       whole regulator at nearly every operating point and cost most of the time. A scratch
+       test at tt, 125 C and 2.7 V converged by Newton's method alone once the lockout's switch
+       on ``en`` (``MUE``) or the pull-up ``MPU`` was taken out, so the lockout and the pull-up
+       take part; the cause is not found yet (finding 37).
+     - A failed Newton goes straight to the transient op (``optran 1 0 0 500n 50u 0``). The
+       ``loop`` bench at slow_cold takes 14.5 s, with the phase margins within 0.04 deg, and the
+       ``dc`` bench 16 s in place of 46 s, its figures within 0.08 mV.
    * - The transient ``trim`` bench read every code one code late at slow_cold.
      - The code lines were the bits of ``floor()`` of the code source's voltage, and the
        source's ramp ends a hair below the next integer.
