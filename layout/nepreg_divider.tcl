@@ -295,7 +295,7 @@ vwire metal3 0.4 $tap0_drop [expr {$tap0_jog + 0.2}] [expr {$tap0_strap - 0.2}]
 # up and down, with a via3 strip up to metal4 on its right edge, and the top plate starts
 # w/2 + 0.535 um to the left. Copies stack in a column at l + 1.6 um, placed by the top one.
 set cx_w 13
-set cx_l 13
+set cx_l 18
 set cx_copies 1
 set cx_right 16.43
 set cx_bottom 10.3

@@ -14,10 +14,10 @@ T {8.865 um: with the fine string across it,
 the segment is 1.20% of the string at tt,
 27 C, so code 0 gives +21.9 mV and code 31
 gives -20.0 mV against code 16} -560 1640 0 0 0.2 0.2 {}
-T {0.35 pF from out to the segment's top,
+T {0.47 pF from out to the segment's top,
 to cancel the pole that the tap and the
 tree put on fb; its L and MF are swept
-with Cc, Cf and Cff} 140 -320 0 0 0.2 0.2 {}
+with Cc, Cf and Cff (make size)} 140 -320 0 0 0.2 0.2 {}
 T {6 um units, 53 kOhm in all, 23 times RS,
 so the 33 taps split the segment evenly
 whatever its own value} 240 -120 0 0 0.2 0.2 {}
@@ -238,7 +238,7 @@ C {devices/ipin.sym} 1500 550 0 0 {name=p10 lab=selb1 sim_pinnumber=10}
 C {devices/ipin.sym} 1500 600 0 0 {name=p11 lab=selb2 sim_pinnumber=11}
 C {devices/ipin.sym} 1500 650 0 0 {name=p12 lab=selb3 sim_pinnumber=12}
 C {devices/ipin.sym} 1500 700 0 0 {name=p13 lab=selb4 sim_pinnumber=13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -160 2 0 {name=CX W=13 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -160 2 0 {name=CX W=13 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -340 0 0 {name=RT1 L=65 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -260 0 0 {name=RT2 L=65 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -180 0 0 {name=RT3 L=65 mult=1 model=res_high_po_1p41 spiceprefix=X}

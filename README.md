@@ -45,7 +45,7 @@ power-up.
 | `nepreg_ea` | vin vss ref fb gate fa pbias pcasc nbias ncasc | folded cascode, input pair of four units a side (W 20, L 2 um), common-centroid, folding sinks of six bias units a side, drawn | extracted layout |
 | `nepreg_comp` | vin out gate fa vss | Cc 2.7 pF (four cap_mim_m3_1 units) in series with Rz 716 Ohm (res_high_po), Cf 3.2 pF (two units) from `out` to `fa`, Cff 3.0 pF (four units) from `vin` to `fa`, drawn | extracted layout |
 | `nepreg_pass` | vin gate out pbias vss | pfet_g5v0d10v5, 1500 um / 0.5 um, and the current limit: a W 0.42 um sense copy with a cascode on `out`, a threshold current from `pbias`, and a PMOS mirror that pulls the gate up with the excess | schematic with estimated wires |
-| `nepreg_divider` | out fb vss sel0 to sel4 selb0 to selb4 | twelve res_high_po units of 1.41 um by 65 um, six a half, in a row whose halves share their centroid and second moment; between the halves a segment `RS` (8.865 um) with a fine string of 32 units (6 um) across it, 1.20% of the string; a tree of 62 NMOS switches (W 1, L 0.5 um) that puts tap 0 to 31 on `fb`; `CX` (0.34 pF) across the upper half; drawn | extracted layout |
+| `nepreg_divider` | out fb vss sel0 to sel4 selb0 to selb4 | twelve res_high_po units of 1.41 um by 65 um, six a half, in a row whose halves share their centroid and second moment; between the halves a segment `RS` (8.865 um) with a fine string of 32 units (6 um) across it, 1.20% of the string; a tree of 62 NMOS switches (W 1, L 0.5 um) that puts tap 0 to 31 on `fb`; `CX` (0.47 pF, as `make size` picked it) across the upper half; drawn | extracted layout |
 | `nepreg_cout` | out vss | cap_mim_m3_1, 50 units of 2 pF | schematic with estimated wires |
 | `nepreg_trim` | vin vss out su trim0 to trim4 trim_we sel0 to sel4 selb0 to selb4 | five `vin`-supplied latches written from the `out`-level code while `trim_we` is high and `out` has been good for 4 to 8 us, preset to code 16 by `su` and by their power-up skew, each driving `sel` and `selb` rail to rail | schematic with estimated wires |
 | `nepreg` | vin vss ref out trim0 to trim4 trim_we | level above the leaves, with the estimated top-level wires | hand-written SPICE |
