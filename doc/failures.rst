@@ -336,9 +336,14 @@ run folders, on the extracted core (at tt unless a corner is named).
        test at tt, 125 C and 2.7 V converged by Newton's method alone once the lockout's switch
        on ``en`` (``MUE``) or the pull-up ``MPU`` was taken out, so the lockout and the pull-up
        take part; the cause is not found yet (finding 37).
-     - A failed Newton goes straight to the transient op (``optran 1 0 0 500n 50u 0``). The
-       ``loop`` bench at slow_cold takes 14.5 s, with the phase margins within 0.04 deg, and the
-       ``dc`` bench 16 s in place of 46 s, its figures within 0.08 mV.
+     - Not fixed. Going straight to the transient op after a failed Newton
+       (``optran 1 0 0 500n 50u 0``) took the ``loop`` bench at slow_cold to 14.5 s and the
+       ``dc`` bench to 16 s from 46 s, but in ``.ci/run`` on commit 6bdefdd the transient op
+       then failed with "timestep too small" at fast_hot, -40 C and 3.3 V, and the model's
+       amplifier deck lost its balance point at every corner. Skipping only the source
+       stepping failed the model's whole-regulator deck in the same way. The default order is
+       kept, with the longer fallback, and the faults' clean run, which sign-off runs on one
+       core, is what makes CI long.
    * - The transient ``trim`` bench read every code one code late at slow_cold.
      - The code lines were the bits of ``floor()`` of the code source's voltage, and the
        source's ramp ends a hair below the next integer.

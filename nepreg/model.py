@@ -31,9 +31,9 @@ BOLTZMANN = 1.380649e-23
 # Root bracket of the amplifier deck, about the first-order estimate
 BRACKET_NOMINAL = 0.5e-3
 
-# A failed Newton goes straight to a 50 us transient op, past the trim latches' write delay
+# A fallback to ngspice's transient op runs 50 us, past the trim latches' write delay
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-             "optran 1 0 0 500n 50u 0\n")
+             "optran 1 1 1 100n 50u 0\n")
 
 # Each MOS device's noise generators; the device's own entry has none of these suffixes
 MOS_GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
