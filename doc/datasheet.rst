@@ -35,9 +35,9 @@ power-up.
       │                   │       │     └──┴── nepreg_comp ───┤
       │                   │       │         (Cff from vin)    │
       │                   │       └─────────── nepreg_divider ┤
-      │                   │             ▲ sel, selb       │
+      │                   │             ▲ sel, selb           │
       │ su                │        nepreg_trim ◀── trim0 to trim4, trim_we
-      └── floor sink ─────┼───────────────────────────────┤
+      └── floor sink ─────┼───────────────────────────────────┤
                           │                    nepreg_cout ───┘
                     0.9 V through 10 kOhm
 
@@ -81,8 +81,9 @@ Pins
        untrimmed grade.
 
 You place the IP with the symbol ``xschem/nepreg.sym``, which netlists to
-``x1 vin vss ref out trim0 trim1 trim2 trim3 trim4 trim_we nepreg``. The subcircuit is ``spice/nepreg.spice`` with the leaf netlists
-built by ``make netlists``. The symbol has no schematic behind it.
+``x1 vin vss ref out trim0 trim1 trim2 trim3 trim4 trim_we nepreg``. The subcircuit is
+``spice/nepreg.spice`` with the leaf netlists built by ``make netlists``. The symbol has no
+schematic behind it.
 
 Operating conditions
 --------------------
@@ -134,10 +135,10 @@ Each figure carries a source tag, read from the netlists that its own run simula
 - **model, blocks as** followed by one of the above: the error model of ``nepreg/model.py``,
   described below, whose parameters come from block runs at the same corner on those netlists.
 
-Mismatch figures are untrimmed, because the regulator has no trim. The locked row
-``mismatch_error`` bounds both ends of the band, the mean less and plus 3 sigma over 50 samples,
-within -18 to 18 mV. Its figure below is the end of larger magnitude, and the error budget gives
-the 3 sigma about the mean.
+Mismatch figures are untrimmed, at the power-up code 16. The locked row ``mismatch_error``
+bounds both ends of the band, the mean less and plus 3 sigma over 50 samples, within -18 to
+18 mV. Its figure below is the end of larger magnitude, and the error budget gives the 3 sigma
+about the mean.
 
 A row that the specification judges at one corner only (``function_typical``,
 ``mismatch_error``, ``regulation_low_supply``, ``quiescent_current``) says so in place of a
@@ -151,10 +152,11 @@ Supply transients and short circuit
 A supply edge moves the pass gate through Cff, so the output holds within the row ``line_step``
 (90 mV) for a step of 2.7 to 3.6 V and back with 1 us edges, at both loads. The tables give the
 figures of each edge. Edges faster than 1 us are not covered by a row, and the loop can't follow
-them: in scratch copies of the ``line_step`` runs of the sign-off run of commit de6fcb5
-(extracted core) with 100 ns edges, the step from 2.7 to 3.6 V took the output to 2.32 V
-(0.05 mA) and 2.38 V (5 mA) at tt, and up to 2.46 V at slow_cold. Keep the supply's edges at
-1 us or slower.
+them: on the design before the trim hardware, in scratch copies of the ``line_step`` runs of
+the sign-off run of commit de6fcb5 (extracted core) with 100 ns edges, the step from 2.7 to
+3.6 V took the output to 2.32 V (0.05 mA) and 2.38 V (5 mA) at tt, and up to 2.46 V at
+slow_cold. These runs were not repeated on the present design. Keep the supply's edges at 1 us
+or slower.
 
 Below the lockout's falling threshold the pass gate is held at ``vin`` and the output is off.
 The lockout is released at its rising threshold, and the pull-up lets go of the gate about 2 to
@@ -163,18 +165,18 @@ the 1.9 V at which the output leaves regulation at 5 mA, so every dip into dropo
 output off and back on rather than carrying it with the returning supply. The row
 ``brownout_peak`` bounds the output over dips to 0, 1.5, 1.6, 1.9 and 2.3 V, held 20 us and
 returning in 0.1 and 1 us. Once the lockout trips, the load and the floor sink take the output
-down: in ``signoff sim`` runs of the ``lockout`` bench at 0.05 mA on the extracted core, on the
-design before the last sizing, it fell below 0.18 V 2.2 to 3.7 us after the trip, and stayed
-there until the release.
+down: in ``signoff sim`` runs of the ``lockout`` bench at 0.05 mA on the extracted core, on a
+design before the last sizing and the trim hardware, it fell below 0.18 V 2.2 to 3.7 us after
+the trip, and stayed there until the release.
 
 A short on ``out`` is held by the current limit, a sense copy of the pass device compared with a
 threshold current from the bias. The row ``current_limit`` gives the current into a 1 Ohm short,
 and the tables give its range over the corners, the peak as the short is applied and its
 settling. The ``limit`` bench also ramps the load at 0.5 mA/us and prints the load at which the
-output falls below 1.764 V (``onset_ma``). In the sign-off run of commit de6fcb5 on the
-extracted core it is 13.7 to 23.9 mA at the corners of 3.3 and 3.6 V, above which the output
-folds back to the limit, and 60 to 86 mA at the corners of 2.7 V, where dropout sets it. At
-2.7 V the limit does not act while the output regulates, because the sense copy's Vds is the
+output falls below 1.764 V (``onset_ma``). In the sign-off run of ``.ci/run`` on commit dae1713
+on the extracted core it is 13.7 to 24.2 mA at the corners of 3.3 and 3.6 V, above which the
+output folds back to the limit, and 60 to 85 mA at the corners of 2.7 V, where dropout sets it.
+At 2.7 V the limit does not act while the output regulates, because the sense copy's Vds is the
 pass device's less the cascode's Vsg and puts it in triode, so an overload is ended by dropout,
 and the limit takes over once the output has fallen. The limit is off at 5 mA, in DC and over
 the load step (rows ``clamp_off_dc`` and ``clamp_off``).
@@ -197,12 +199,13 @@ or more.
 and its complement ``selb`` rail to rail, so every level of the tree conducts one branch. The
 latches take the code on ``trim0`` to ``trim4`` while ``trim_we`` is high and a detector in the
 cell has seen ``out`` above about 1.0 to 1.35 V for 4 to 8 us (scratch block runs of the cell
-with the bias cell at the corners of the configuration, which sign-off does not repeat). They ignore ``trim_we`` while
-``out`` is down and for that time after it returns, because the register that drives them is
-supplied by ``out``. The latches come up at code 16 at power-up, preset by the bias's dead-bias
-sense ``su`` and skewed towards that state, so a chip that never writes a code gets the
-untrimmed grade. A short of ``out`` while ``vin`` stays keeps the code (row ``trim_keep``). A
-dip of ``vin`` deep enough to stop the latches loses it, and the part comes back at code 16.
+with the bias cell at the corners of the configuration, which sign-off does not repeat). They
+ignore ``trim_we`` while ``out`` is down and for that time after it returns, because the
+register that drives them is supplied by ``out``. The latches come up at code 16 at power-up,
+preset by the bias's dead-bias sense ``su`` and skewed towards that state, so a chip that never
+writes a code gets the untrimmed grade. A short of ``out`` while ``vin`` stays keeps the code
+(row ``trim_keep``). A dip of ``vin`` deep enough to stop the latches loses it, and the part
+comes back at code 16.
 
 The rows ``trim_span_up`` and ``trim_span_down`` (at least 18 mV each way from code 16),
 ``trim_step`` (at most 1.5 mV) and ``trim_monotonic`` hold the code's effect at every corner,
@@ -264,7 +267,8 @@ systematic error is a fraction of a millivolt at every corner, so that row alone
 good model from one that returns twice the reference. Two more rows give the model teeth:
 ``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
 fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
-layout alike) moves it to 1.543 V in the sign-off run of commit de6fcb5.
+layout alike) moves it to 1.546 V at every corner in the sign-off run of ``.ci/run`` on commit
+dae1713.
 ``model_mismatch_3sigma`` gives the output's 3 sigma from a budget by device group. Each
 device's sigma of Vgs (of resistance, for a poly unit) comes from a bench of 400 copies of that
 device at its own size and operating point, with the kit's mismatch switched on and a fixed seed.
@@ -287,7 +291,7 @@ sensitivity is shifted in the whole regulator, and the output's shift must lie w
 the one that the budget's own table predicts, so a group that the budget leaves out fails it
 (the planted fault ``model_drops_sinks``). The budget's lines are in the error budget table.
 ``make model-mismatch300`` compares the budget with 300 samples of the whole regulator
-(``doc/model_mismatch300.rst``).
+(``doc/model_mismatch300.rst``, whose run was on the design before the trim hardware).
 
 The output noise density is the amplifier's input-referred noise (bias included), the
 divider's noise at its centre tap above the tree, and the thermal noise 4kTR of the tree's
@@ -304,20 +308,21 @@ the whole regulator and fails its run when a share is not a number or the shares
 to the total, which is how a fully-on g5v0d10v5 NMOS with negative thermal noise would show.
 The code latches' devices are left out of that check, because the kit gives their fully-on
 devices nan and they reach ``out`` only through the switch gates; the other devices must still
-make up the total within 2%.
-Such devices are ``MSN`` of the bias, which holds ``su`` low once the bias runs, and the
-conducting NMOS of the lockout's two inverters. Their drains reach only gates that draw no
-current. In the model bench of the sign-off run of commit de6fcb5 no share was negative at any
-of the
-seven corners, and the share of ``MSN`` at 1 kHz was at most 2.1e-14 V/sqrt(Hz)
-(fast_hot_rc_high) against a total near 2e-7 V/sqrt(Hz).
+make up the total within 2%. Outside the latches, the fully-on NMOS devices are ``MSN`` of the
+bias, which holds ``su`` low once the bias runs, and the conducting NMOS of the lockout's two
+inverters. Their drains reach only gates that draw no current. In the model bench of the
+sign-off run of ``.ci/run`` on commit dae1713 no share outside the latches was negative or not a
+number at any of the seven corners, and the share of ``MSN`` at 1 kHz was at most
+2.1e-14 V/sqrt(Hz) (fast_hot_rc_high) against a total of 2.0e-7 to 2.4e-7 V/sqrt(Hz).
 
 Curves
 ------
 
 Each curve is drawn by ``make plots`` (``nepreg/plots.py``) from a bench run at tt on the
 extracted core. ``doc/plots.rst`` names each run, its date and the figures read off each curve,
-which the script checks against the bench's own.
+which the script checks against the bench's own. The curves were drawn on the design before the
+trim hardware (commits eb34f37 and de6fcb5) and have not been drawn again since, so they show
+the shapes, and the tables above give the present design's figures.
 
 .. figure:: plot_loop.png
 
@@ -413,12 +418,13 @@ code latches are not drawn yet, and their area above is the floorplan's estimate
 Limitations
 -----------
 
-PSRR at 1 MHz, a stretch row, is unmet at five of the seven corners in the sign-off run of
-commit de6fcb5 on the extracted core (16.5 dB at worst, slow_hot_low_supply, and 19.8 dB at tt).
-Three design attempts were made, and Cff with a held cascode gate raised it from 3.2 dB. The
-rest would need more current in the folding branches or a faster cascode. Supply edges faster
-than 1 us carry the output well above 1.8 V (see "Supply transients and short circuit"). At
-2.7 V the current limit does not act on an overload while the output still regulates. The loop
-is verified down to 0.05 mA of load and with up to 20 pF of external capacitance, and mismatch
-is untrimmed: the trim hardware is built, but the code register and the production trim
-procedure of the trimmed grade are not. ``signoff/pending`` lists what is open.
+PSRR at 1 MHz, a stretch row, is unmet at three of the seven corners in the sign-off run of
+``.ci/run`` on commit dae1713 on the extracted core: 17.0 dB at worst (slow_hot_low_supply),
+17.1 dB at fast_hot_rc_high and 18.9 dB at slow_cold, and 21.0 dB at tt. Three design attempts
+were made, and Cff with a held cascode gate raised it from 3.2 dB. The rest would need more
+current in the folding branches or a faster cascode. Supply edges faster than 1 us carry the
+output well above 1.8 V (see "Supply transients and short circuit"). At 2.7 V the current limit
+does not act on an overload while the output still regulates. The loop is verified down to
+0.05 mA of load and with up to 20 pF of external capacitance, and mismatch is untrimmed: the
+trim hardware is built, but the code register and the production trim procedure of the trimmed
+grade are not. ``signoff/pending`` lists what is open.

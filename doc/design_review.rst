@@ -28,7 +28,9 @@ Findings on the plan
        With a 30 uA floor, ``signoff sim`` of ``loop`` and ``step`` gave 3 deg more margin at
        fast_hot and 7 mV less undershoot at slow_hot_low_supply, and ``iq`` gave 11 uA more at
        tt. That change was not taken. The floor was later lowered to 16 uA to keep Iq within
-       100 uA at fast_hot (row 26), at a cost of 1.4 deg there (scratch ``signoff sim`` runs of ``loop`` at fast_hot on the extracted core, floor of 20 against 16 uA, before the lockout and the limit were merged).
+       100 uA at fast_hot (row 26), at a cost of 1.4 deg there (scratch ``signoff sim`` runs of
+       ``loop`` at fast_hot on the extracted core, floor of 20 against 16 uA, before the lockout
+       and the limit were merged).
      - ``loop`` at every corner, both loads, printing ``fc_*_hz`` and ``pole_*_hz``. The corner
        fast_hot_low_supply (ff, 2.7 V, 125 C) is a corner of the configuration.
    * - 2
@@ -95,11 +97,11 @@ Findings on the plan
      - PSRR at 1 MHz follows finding 2 and comes to about 3 dB.
      - minor (stretch row)
      - Three design attempts with Cff (row 21): Cff's value alone, a longer pass device, and
-       2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of commit de6fcb5 it
-       gives 16.5 dB at worst (slow_hot_low_supply) and 19.8 dB at tt, against 3.2 dB before,
-       and it stays unmet: at 1 MHz ``fa`` still moves about a quarter of ``vin``, because the
-       cascode's source conductance is only a few times Cff's admittance, and the loop gain is
-       near 1.
+       2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of ``.ci/run`` on
+       commit dae1713 it gives 17.0 dB at worst (slow_hot_low_supply) and 21.0 dB at tt, against
+       3.2 dB before the attempts, and it stays unmet at three corners: at 1 MHz ``fa`` still
+       moves about a quarter of ``vin``, because the cascode's source conductance is only a few
+       times Cff's admittance, and the loop gain is near 1.
      - psrr_1m, printed, and on ``signoff/pending`` while unmet.
    * - 10
      - Halving Rz moves the phase margin by about 1 deg, and Cc on the folding node raises it,
@@ -275,7 +277,8 @@ names.
      - ``loop`` prints ``pm_none_deg`` and ``gm_none_db`` at every corner, and the datasheet
        lists their worst. In the sign-off run of commit de6fcb5 the no-load margin is 35.2 deg
        at worst (fast_hot, gain margin 8.7 dB), and 41.6 deg at tt. The 16 uA floor of row 26
-       took 3.1 deg of it (scratch ``signoff sim`` runs of ``loop`` at fast_hot on the extracted core, floor of 20 against 16 uA, before the lockout and the limit were merged).
+       took 3.1 deg of it (scratch ``signoff sim`` runs of ``loop`` at fast_hot on the extracted
+       core, floor of 20 against 16 uA, before the lockout and the limit were merged).
    * - 23
      - At ff 125 C low RC and 0.05 mA the margin fell from 55.3 deg to 51.9 with 20 pF more on
        ``out`` and to 42.0 with 100 pF, while the datasheet said "add no other".
@@ -284,18 +287,18 @@ names.
      - Project row ``phase_margin_cload`` (at least 45 deg, both loads, 20 pF added) at every
        corner. In the sign-off run of commit de6fcb5 the worst is 49.1 deg (fast_hot, 0.05 mA).
    * - 24
-     - The model's 50 mismatch samples used the same seeds as the transistors' ``mismatch_error``
-       and drew the same amplifier devices, so its offset term followed the transistors' error
-       and the ratio goal compared a figure with itself.
+     - The model's 50 mismatch samples used the same seeds as the transistors'
+       ``mismatch_error`` and drew the same amplifier devices, so its offset term followed the
+       transistors' error and the ratio goal compared a figure with itself.
      - a check that can't fail
      - The model's 3 sigma is a budget by device group: each device's sensitivity in its
        block's bench times its sigma of Vgs (or of resistance) from a bench of 400 copies of it
        under the kit's mismatch, summed in squares within each group and over the groups. The
        paired-seed runs are gone, and the transistors keep their own samples.
      - Goal ``model_mismatch_ratio`` (0.75 to 1.33) and row ``model_mismatch_3sigma`` at tt:
-       @MODEL3S@ mV against the transistors' @MISMATCH@ mV in @RUN@. A model without the pair's
-       term was not planted; from the group lines it would read about @NOPAIR@ mV, a ratio of
-       @NOPAIRRATIO@.
+       11.87 mV against the transistors' 11.65 mV in the sign-off run of ``.ci/run`` on commit
+       dae1713. A model without the pair's term was not planted; from the group lines it would
+       read about 8.1 mV, a ratio of 0.70, below the goal.
    * - 25
      - The model printed an offset of -2.5e-5 mV and gain terms of 0.02 and -0.003 mV, which no
        row could see, and one lumped 9 mV line for pair, mirror, sinks and bias.
@@ -303,7 +306,9 @@ names.
      - One 3 sigma line for each group: input pair, NMOS sinks and cascodes, PMOS mirror,
        cascodes and tail, bias cell, divider halves, and the trim segment with its fine string.
      - The model bench prints ``budget_GROUP_mv`` at every corner, and the datasheet's error
-       budget gives each line with its worst corner. At tt in @RUN@: @BUDGET@.
+       budget gives each line with its worst corner. At tt in the sign-off run of ``.ci/run`` on
+       commit dae1713: pair 8.66 mV, sinks 4.40 mV, mirror 5.87 mV, bias 0.007 mV, divider
+       halves 3.48 mV, trim string 0.11 mV, 11.87 mV in all.
    * - 26
      - ``iq`` ran at tt only, and the datasheet gave 67.0 uA there as the worst, while a run
        at fast_hot gave 92.3 uA. Rows judged at one corner appeared with a worst figure.
@@ -327,8 +332,8 @@ names.
        12.4 mV, so the documents give 12.4 mV.
 
    * - 28
-     - The divider's upper units sat in columns 1, 3, 5, 8, 10 and 12 and the lower in 2, 4, 6, 7,
-       9 and 11: equal centroids, but squared offsets of 89.5 against 53.5, so a quadratic
+     - The divider's upper units sat in columns 1, 3, 5, 8, 10 and 12 and the lower in 2, 4, 6,
+       7, 9 and 11: equal centroids, but squared offsets of 89.5 against 53.5, so a quadratic
        gradient did not cancel. The amplifier's mirror has its ``ta`` fingers next to the end
        dummies.
      - minor
@@ -383,19 +388,25 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
        amplifier's input capacitance, and ``make size`` sweeps its length with Cc and Cff.
      - Project row ``fb_pole``: the frequency at which ``fb`` lags ``out`` by 45 deg, read from
        the ``loop`` bench with a current into ``out`` driving the running loop, at least ten
-       times the larger crossover of the two loads. @FBPOLE@ in @RUN@, where
-       ``phase_margin_light`` is @PML@ deg at worst. ``make size``: @SIZE@.
+       times the larger crossover of the two loads. 15.8 times at worst (fast_hot_low_supply),
+       24.6 at tt, in the sign-off run of ``.ci/run`` on commit dae1713, where
+       ``phase_margin_light`` is 53.9 deg at worst. ``make size``: 12 candidates of Cc, Cff and
+       ``CX`` (``doc/sizing.rst``); ``CX`` of 8 um left the pole at 9.6 times the crossover and
+       the light-load margin at 48.6 deg, and the pick is ``CX`` of 18 um (0.47 pF) with Cc
+       2.7 pF and Cff 3.0 pF.
    * - 31
      - Every collapse of ``out`` took the code register down, so a short returned at code 16,
-       and with ``out`` at 0 V each level shifter's bit and complement were both low, so the tree
-       could float ``fb``.
+       and with ``out`` at 0 V each level shifter's bit and complement were both low, so the
+       tree could float ``fb``.
      - blocks the trimmed grade
      - ``nepreg_trim``: five latches supplied by ``vin``, written from the ``out``-level code
        while ``trim_we`` is high and a detector has seen ``out`` good for 4 to 8 us, preset to
        code 16 by the bias's ``su`` and by each latch's power-up skew. Each latch drives ``sel``
        and ``selb`` from its own two nodes at ``vin``.
      - Project row ``trim_keep``: code 31 written, ``out`` shorted through 1 Ohm for 20 us while
-       ``vin`` stays, the settled output within 1 mV of its value before (@KEEP@ in @RUN@). Row
+       ``vin`` stays, the settled output within 1 mV of its value before. In the sign-off run of
+       ``.ci/run`` on commit dae1713 it reads 0 mV at every corner, with the output at most
+       23 mV during the short. Row
        ``power_up_code``: code 16 after the 10 us power-up at every corner. The case of
        ``trim_we`` high as ``out`` returns belongs to the code register's work and is not a row
        yet.
@@ -408,9 +419,10 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
        sensitivity is shifted in the whole regulator (10 mV of ``delvto``, or 1% of a resistor),
        and the output's shift is compared with the budget's own prediction. Each device's sigma
        comes from its own bench of copies.
-     - Project row ``model_sensitivity_error`` (at most 10%) at every corner: @SENS@ in @RUN@.
-       The planted fault ``model_drops_sinks`` (a patch on a copy of ``nepreg/model.py``) fails
-       it: @SLIP@.
+     - Project row ``model_sensitivity_error`` (at most 10%) at every corner: 3.2% at worst
+       (fast_hot), every group but the bias within 0.11% in the sign-off run of ``.ci/run`` on
+       commit dae1713. The planted fault ``model_drops_sinks`` (a patch on a copy of
+       ``nepreg/model.py``) fails it: 100% at every corner in that run.
    * - 33
      - One W 1 / L 0.5 switch is 4.65 kOhm at ss -40 C, and the kit gives a fully-on NMOS
        negative thermal noise, so ``poly_resistor_noise`` read through the tree is wrong.
@@ -418,5 +430,12 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
      - The divider's noise is probed at the centre tap ``tap16`` above the tree, and the model
        adds 4kTR of the conducting path, whose resistance the divider's bench measures with a
        test current into ``fb``.
-     - Row ``poly_resistor_noise``: @PRN@ in @RUN@. The model prints ``switch_resistance_kohm``
-       (@SWR@) and ``noise_switches_uvrms``.
+     - Row ``poly_resistor_noise``: 1.128 to 1.130 over the corners in the sign-off run of
+       ``.ci/run`` on commit dae1713. The model prints ``switch_resistance_kohm`` (16.0 kOhm at
+       tt, 37.9 kOhm at worst) and ``noise_switches_uvrms``.
+   * - 34
+     - Published figures came from commit de6fcb5's run, before the trim hardware; noise was
+       understated 11%.
+     - misleads the integrator
+     - Figures restated from the run of dae1713, or marked as of the older design.
+     - Each table names its run.

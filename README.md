@@ -53,14 +53,15 @@ power-up.
 ## Design choices
 
 The amplifier was sized by its estimated wires against every corner (`make size`,
-`doc/sizing.rst`). The last sweep ran 12 candidates of Cc and Cff at a 40 um Cf, after two
-sweeps of 24 that had also varied Cf, and picked `l2_cc45_cf40_cff50`: Cc of 2.7 pF, Cf of
-3.2 pF and Cff of 3.0 pF, with pair units of W 20 and L 2 um. Every candidate must meet the
-targets (phase margin 50 deg at both loads, undershoot 130 mV, PSRR at 10 kHz 37 dB), the line
-step's 60 mV and PSRR at 1 MHz's 20 dB are aims that rank them, and the largest smallest margin
-decides among the nearest. Cff reaches the gate only if the NMOS cascode's gate stays put on a
-supply edge, so `ncasc` carries 2 pF to `vss`. Without it the worst line step of the first
-sweep was 59 to 109 mV whatever Cff's value.
+`doc/sizing.rst`). The last sweep ran 12 candidates of Cc, Cff and the divider's cancelling
+capacitor `CX` at a 40 um Cf, after earlier sweeps of Cc, Cf and Cff, and picked
+`l2_cc45_cf40_cff50_cx18`: Cc of 2.7 pF, Cf of 3.2 pF, Cff of 3.0 pF and `CX` of 0.47 pF, with
+pair units of W 20 and L 2 um. Every candidate must meet the targets (phase margin 50 deg at
+both loads, the feedback pole 12 times the crossover, undershoot 130 mV, PSRR at 10 kHz 37 dB),
+the line step's 60 mV and PSRR at 1 MHz's 20 dB are aims that rank them, and the largest
+smallest margin decides among the nearest. Cff reaches the gate only if the NMOS cascode's gate
+stays put on a supply edge, so `ncasc` carries 2 pF to `vss`. Without it the worst line step of
+the first sweep was 59 to 109 mV whatever Cff's value.
 
 The pull-up of the pass gate lets go only 2 to 3 us after the bias current runs, so the loop
 never has to follow a supply ramp of up to about 5 us. The undervoltage lockout re-arms the same
@@ -70,18 +71,20 @@ carrying it up with the supply. The lockout's trips follow a fraction of `vin` a
 current, and the window between 2.05 and 2.65 V leaves room for their spread. The current limit
 compares a sense copy of the pass device with a threshold current and pulls the gate up with the
 excess. A diode-connected replica on the gate, the plainer clamp, loaded the gate so much that
-the error at 5 mA grew to -56 mV (a scratch `signoff sim` run at tt on the extracted core).
-`doc/failures.rst` keeps these and every other failure met.
+the error at 5 mA grew to -56 mV (a scratch `signoff sim` run at tt on the extracted core, on
+the design before the trim hardware). `doc/failures.rst` keeps these and every other failure
+met.
 
 The trim segment and its fine string are 1.20% of the divider's string, which puts code 0 about
-22 mV above code 16 and code 31 about 20 mV below, with steps of 1.32 to 1.39 mV, inside the
-1.5 mV row with the largest step next to code 0. The tree's switches carry no divider current.
-Their resistance and the tap's (about 76 kOhm seen from `fb` at tt in a scratch run of the
-divider alone) against the amplifier's input capacitance (about 0.35 pF, by hand) would put a
-pole near five times the crossover, so `CX` across the upper half cancels the tap's share, and the row `fb_pole` holds the rest above ten times the crossover. The
-code latches are bistable, so every bench except `startup` holds them transparent on code 16
-through the fixture, and `startup` powers up with the strobe low and reads the code from the
-select lines (row `power_up_code`).
+22 mV above code 16 and code 31 about 20 mV below, with steps of 1.32 to 1.39 mV over the
+corners of the results below, inside the 1.5 mV row with the largest step next to code 0. The
+tree's switches carry no divider current. Their resistance and the tap's (about 76 kOhm seen
+from `fb` at tt in a scratch run of the divider alone) against the amplifier's input capacitance
+(about 0.35 pF, by hand) would put a pole near five times the crossover, so `CX` across the
+upper half cancels the tap's share, and the row `fb_pole` holds the rest above ten times the
+crossover. The code latches are bistable, so every bench except `startup` holds them transparent
+on code 16 through the fixture, and `startup` powers up with the strobe low and reads the code
+from the select lines (row `power_up_code`).
 
 Every drawn cell is a Magic Tcl script under `layout/` that places the kit's devices with
 Magic's generators and draws its own wires. The amplifier's input pair is a two-dimensional
@@ -96,73 +99,93 @@ The pictures are `doc/layout_nepreg_ea.png`, `doc/layout_nepreg_comp.png` and
 
 ## Results
 
-Every figure below comes from the sign-off run of `make signoff` on commit de6fcb5 on
-2026-12-25, with the whole circuit simulated as transistors in ngspice. The drawn cells run
-their extracted layouts (capacitance only), and the other leaves and the level above run their
-schematics with estimated wires ("extracted core"). The worst case is over seven corners: the
-specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V and 125 C with high
-R and C, ss at 2.7 V and -40 C with low R and C, ss and ff at 2.7 V and 125 C). The margin is
-the worst figure's distance to the nearest limit. The figure of `mismatch_error` is the end of
-the band of larger magnitude, the mean plus or minus 3 sigma over 50 samples. A row that the
-specification judges at one corner says so in place of a worst case.
+Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of commit dae1713
+on 2026-12-26, with the whole circuit simulated as transistors in ngspice. The commits after
+dae1713 change documents only, so the circuits, benches and rows are the ones that run judged.
+The drawn cells run their extracted layouts (capacitance only), and the other leaves and the
+level above run their schematics with estimated wires ("extracted core"). The worst case is over
+seven corners: the specification's tt, slow_cold and fast_hot, and four crossings (ff at 3.6 V
+and 125 C with high R and C, ss at 2.7 V and -40 C with low R and C, ss and ff at 2.7 V and
+125 C). The margin is the worst figure's distance to the nearest limit. The figure of
+`mismatch_error` is the end of the band of larger magnitude, the mean plus or minus 3 sigma over
+50 samples. A row that the specification judges at one corner says so in place of a worst case.
 
 <!-- results: written by nepreg/datasheet.py from the last sign-off run -->
 | Row | Limit | At tt | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | function_typical | 1.764 to 1.836 V | 1.8000 V | 1.8000 V, judged at tt only | tt | 0.0360 V | extracted core |
-| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8001 V | fast_hot_low_supply | 0.0359 V | extracted core |
-| systematic_error_light | ±20 mV | 0.10685 mV | 0.16826 mV | fast_hot temp=125 vdd=2.7 | 19.8 mV | extracted core |
-| systematic_error_heavy | ±20 mV | 0.028552 mV | 0.099339 mV | slow_cold_rc_low temp=125 vdd=3.3 | 19.9 mV | extracted core |
-| mismatch_error | ±18 mV | 12.428 mV | 12.428 mV | tt, 3sigma of 50 samples | 5.57 mV | extracted core |
-| regulation_low_supply | ±18 mV | not judged at tt | -0.0010176 mV, judged at slow_cold only | slow_cold | 18.0 mV | extracted core |
-| phase_margin_light | at least 45 deg | 61.897 deg | 52.950 deg | fast_hot | 7.95 deg | extracted core |
-| phase_margin_heavy | at least 45 deg | 81.154 deg | 79.112 deg | fast_hot | 34.1 deg | extracted core |
-| load_step_undershoot | at most 150 mV | 77.325 mV | 107.51 mV | slow_hot_low_supply | 42.5 mV | extracted core |
-| startup_time | at most 20 us | 11.766 us | 14.877 us | slow_cold | 5.12 us | extracted core |
-| bias_startup_time | at most 20 us | 5.3298 us | 6.7015 us | slow_cold_rc_low | 13.3 us | extracted core |
-| psrr_10k | at least 35 dB | 66.288 dB | 61.202 dB | slow_hot_low_supply | 26.2 dB | extracted core |
-| psrr_1m (stretch) | at least 20 dB | 19.791 dB | 16.531 dB | slow_hot_low_supply | unmet by 3.47 dB | extracted core |
-| quiescent_current | at most 100 uA | 69.842 uA | 69.842 uA, judged at tt only | tt | 30.2 uA | extracted core |
-| model_dc_agreement | ±3 mV | -0.065525 mV | -0.082763 mV | slow_cold_rc_low | 2.92 mV | model, blocks as extracted core |
-| output_noise (stretch) | at most 60 uV rms | 30.772 uV rms | 36.551 uV rms | slow_hot_low_supply | 23.4 uV rms | model, blocks as extracted core |
-| power_up_peak (project row) | at most 1.98 V | 1.8049 V | 1.8361 V | fast_hot_low_supply | 0.144 V | extracted core |
-| brownout_peak (project row) | at most 1.98 V | 1.8118 V | 1.8315 V | fast_hot_low_supply | 0.148 V | extracted core |
-| uvlo_falling (project row) | at least 2.05 V | 2.4211 V | 2.4211 V | tt | 0.371 V | extracted core |
-| uvlo_rising (project row) | at most 2.65 V | 2.5006 V | 2.5226 V | slow_cold | 0.127 V | extracted core |
-| uvlo_hysteresis (project row) | at least 50 mV | 79.436 mV | 79.436 mV | tt | 29.4 mV | extracted core |
-| phase_margin_cload (project row) | at least 45 deg | 58.852 deg | 49.095 deg | fast_hot | 4.09 deg | extracted core |
-| quiescent_current_corners (stretch) (project row) | at most 100 uA | 69.842 uA | 95.860 uA | fast_hot | 4.14 uA | extracted core |
-| current_limit (project row) | 8 to 30 mA | 17.529 mA | 14.261 mA | slow_cold | 6.26 mA | extracted core |
-| clamp_off (project row) | at most 100 nA | 0.0000013343 nA | 0.010030 nA | fast_hot_low_supply | 100.0 nA | extracted core |
-| clamp_off_dc (project row) | at most 100 nA | 0.0000013343 nA | 0.010021 nA | fast_hot_low_supply | 100.0 nA | extracted core |
-| short_ringing (project row) | at most 10 % | 0.033495 % | 0.051346 % | slow_cold | 9.95 % | extracted core |
-| saturation_headroom (project row) | at least 50 mV | 121.78 mV | 71.174 mV | slow_cold | 21.2 mV | extracted core |
-| line_step (project row) | ±90 mV | 24.531 mV | 32.993 mV | fast_hot_rc_high | 57.0 mV | extracted core |
-| model_vout (project row) | 1.764 to 1.836 V | 1.8000 V | 1.8001 V | fast_hot | 0.0359 V | model, blocks as extracted core |
-| model_mismatch_3sigma (project row) | at most 18 mV | 10.471 mV | 10.471 mV, judged at tt only | tt | 7.53 mV | model, blocks as extracted core |
-| poly_resistor_noise (project row) | 0.9 to 1.5 | 1.00000 | 1.00000 | tt | 0.1000 | model, blocks as extracted core |
+| function_corners | 1.764 to 1.836 V | 1.8001 V | 1.8002 V | fast_hot_rc_high | 0.0358 V | extracted core |
+| systematic_error_light | ±20 mV | 0.16688 mV | 0.22883 mV | fast_hot_rc_high temp=125 vdd=2.7 | 19.8 mV | extracted core |
+| systematic_error_heavy | ±20 mV | 0.083249 mV | 0.094204 mV | fast_hot temp=125 vdd=2.7 | 19.9 mV | extracted core |
+| mismatch_error | ±18 mV | 11.647 mV | 11.647 mV | tt, 3sigma of 50 samples | 6.35 mV | extracted core |
+| regulation_low_supply | ±18 mV | not judged at tt | 0.070712 mV, judged at slow_cold only | slow_cold | 17.9 mV | extracted core |
+| phase_margin_light | at least 45 deg | 63.625 deg | 53.904 deg | fast_hot_low_supply | 8.90 deg | extracted core |
+| phase_margin_heavy | at least 45 deg | 82.958 deg | 79.141 deg | fast_hot_low_supply | 34.1 deg | extracted core |
+| load_step_undershoot | at most 150 mV | 75.586 mV | 105.88 mV | slow_hot_low_supply | 44.1 mV | extracted core |
+| startup_time | at most 20 us | 11.777 us | 14.876 us | slow_cold | 5.12 us | extracted core |
+| bias_startup_time | at most 20 us | 6.0986 us | 7.5595 us | slow_cold_rc_low | 12.4 us | extracted core |
+| psrr_10k | at least 35 dB | 84.367 dB | 68.608 dB | fast_hot_low_supply | 33.6 dB | extracted core |
+| psrr_1m (stretch) | at least 20 dB | 21.002 dB | 16.990 dB | slow_hot_low_supply | unmet by 3.01 dB | extracted core |
+| quiescent_current | at most 100 uA | 69.734 uA | 69.734 uA, judged at tt only | tt | 30.3 uA | extracted core |
+| model_dc_agreement | ±3 mV | -0.033333 mV | -0.084184 mV | slow_cold | 2.92 mV | model, blocks as extracted core |
+| output_noise (stretch) | at most 60 uV rms | 33.780 uV rms | 42.520 uV rms | slow_hot_low_supply | 17.5 uV rms | model, blocks as extracted core |
+| logic_bench | at most 0 failures | not built | not built |  |  | listed in signoff/pending |
+| logic_reset | at most 0 outputs | not built | not built |  |  | listed in signoff/pending |
+| flow_setup_slack | at least 0 ns | not built | not built |  |  | listed in signoff/pending |
+| flow_hold_slack | at least 0 ns | not built | not built |  |  | listed in signoff/pending |
+| flow_route_violations | at most 0 violations | not built | not built |  |  | listed in signoff/pending |
+| power_up_peak (project row) | at most 1.98 V | 1.8042 V | 1.8366 V | fast_hot_low_supply | 0.143 V | extracted core |
+| brownout_peak (project row) | at most 1.98 V | 1.8159 V | 1.8340 V | fast_hot_low_supply | 0.146 V | extracted core |
+| uvlo_falling (project row) | at least 2.05 V | 2.4210 V | 2.4210 V | tt | 0.371 V | extracted core |
+| uvlo_rising (project row) | at most 2.65 V | 2.5005 V | 2.5226 V | slow_cold | 0.127 V | extracted core |
+| uvlo_hysteresis (project row) | at least 50 mV | 79.410 mV | 79.410 mV | fast_hot | 29.4 mV | extracted core |
+| phase_margin_cload (project row) | at least 45 deg | 60.563 deg | 50.042 deg | fast_hot | 5.04 deg | extracted core |
+| quiescent_current_corners (stretch) (project row) | at most 100 uA | 69.734 uA | 95.783 uA | fast_hot | 4.22 uA | extracted core |
+| current_limit (project row) | 8 to 30 mA | 17.529 mA | 14.263 mA | slow_cold | 6.26 mA | extracted core |
+| clamp_off (project row) | at most 100 nA | 0.0000013342 nA | 0.010029 nA | fast_hot_low_supply | 100.0 nA | extracted core |
+| clamp_off_dc (project row) | at most 100 nA | 0.0000013337 nA | 0.010021 nA | fast_hot_low_supply | 100.0 nA | extracted core |
+| short_ringing (project row) | at most 10 % | 0.056621 % | 0.059449 % | slow_cold | 9.94 % | extracted core |
+| saturation_headroom (project row) | at least 50 mV | 121.79 mV | 71.186 mV | slow_cold | 21.2 mV | extracted core |
+| line_step (project row) | ±90 mV | 21.766 mV | 29.101 mV | fast_hot_rc_high | 60.9 mV | extracted core |
+| power_up_code (project row) | 16 to 16 code | 16.000 code | 16.000 code | tt | 0 code | extracted core |
+| fb_pole (project row) | at least 10 times fc | 24.596 times fc | 15.769 times fc | fast_hot_low_supply | 5.77 times fc | extracted core |
+| trim_span_up (project row) | at least 18 mV | 21.873 mV | 21.737 mV | fast_hot_rc_high | 3.74 mV | extracted core |
+| trim_span_down (project row) | at least 18 mV | 20.037 mV | 19.937 mV | fast_hot_rc_high | 1.94 mV | extracted core |
+| trim_step (project row) | at most 1.5 mV | 1.3820 mV | 1.3890 mV | slow_cold_rc_low | 0.111 mV | extracted core |
+| trim_monotonic (project row) | at most 0 steps | 0 steps | 0 steps | tt | 0 steps | extracted core |
+| trim_keep (project row) | ±1 mV | 0 mV | 0 mV | tt | 1.00 mV | extracted core |
+| model_vout (project row) | 1.764 to 1.836 V | 1.8001 V | 1.8002 V | fast_hot_rc_high | 0.0358 V | model, blocks as extracted core |
+| model_mismatch_3sigma (project row) | at most 18 mV | 11.873 mV | 11.873 mV, judged at tt only | tt | 6.13 mV | model, blocks as extracted core |
+| model_sensitivity_error (project row) | at most 10 % | 1.8144 % | 3.2159 % | fast_hot | 6.78 % | model, blocks as extracted core |
+| poly_resistor_noise (project row) | 0.9 to 1.5 | 1.1291 | 1.1281 | fast_hot_rc_high | 0.228 | model, blocks as extracted core |
 <!-- end of results -->
 
 "Model" means the error model of `nepreg/model.py`, whose parameters come from block runs at the
 same corner. The datasheet, `doc/datasheet.rst`, adds the figures that the
 benches print beside the rows, the error budget, the curves and the areas.
 
-The estimated and the extracted netlists are compared in `doc/phase_margins.rst` (the phase
-margins differ by at most 0.6 deg at every corner and load) and `doc/extraction.rst`, with the
-reasons for the nets that differ in `doc/extraction_notes.rst`. Mismatch from 300 fixed-seed
-samples at tt (`make mismatch300`, `doc/mismatch300.rst`, 2026-12-25) gives for the error at
-0.05 mA a sigma of 3.86 mV, a 3 sigma of 11.6 mV about the mean and a range of -8.8 to
-13.0 mV, against a band of -10.6 to 12.4 mV (a 3 sigma of 11.5 mV) from the 50 samples of the
-sign-off row. Both runs simulate the extracted core. The model's own 300 samples of the
-amplifier and of the divider (`make model-mismatch300`, `doc/model_mismatch300.rst`,
-2026-12-25) give a 3 sigma of 11.54 mV, 0.996 times the transistors' 11.59 mV.
+The records of `make compare`, `make mismatch300` and `make model-mismatch300` and the
+datasheet's curves were made on the design before the trim hardware (commits eb34f37 and
+c6f0b20, 2026-12-25) and have not been made again since. On that design the estimated and the
+extracted netlists gave phase margins within 0.6 deg of each other at every corner and load
+(`doc/phase_margins.rst`, `doc/extraction.rst`, with the reasons for the nets that differ in
+`doc/extraction_notes.rst`); 300 fixed-seed samples of the `dc` bench at tt gave for the error
+at 0.05 mA a sigma of 3.86 mV, a 3 sigma of 11.6 mV about the mean and a range of -8.8 to
+13.0 mV (`doc/mismatch300.rst`); and the model's budget by group gave a 3 sigma of 11.88 mV,
+1.025 times those samples' 11.59 mV (`doc/model_mismatch300.rst`). On the present design, the 50
+samples of the sign-off row above give a band of -10.9 to 11.6 mV (a 3 sigma of 11.3 mV about
+the mean), and the model's budget by group gives 11.87 mV, 1.019 times the band's end (goal
+`model_mismatch_ratio`).
 
-The last lines of the four sign-off runs read SIGNOFF PASS. `signoff/pending`, which CI prints,
-holds the unmet stretch row `psrr_1m` (16.5 dB at worst in the results above, against 20 dB,
-after three recorded design attempts) and every part of the trimmed grade that is not built yet:
-the trim cells and their code register, the trimmed divider, their benches and rows, the planted
-logic fault, the error budget by device group with its sensitivity row, and the design-review
-findings that wait for them.
+In that run `signoff/nepreg_ea.toml`, `signoff/nepreg_comp.toml` and
+`signoff/nepreg_divider.toml` end in SIGNOFF PASS, and `signoff/nepreg.toml` ends in SIGNOFF
+OPEN: 37 of its 42 rows pass, both goals pass and all six planted faults are caught, and the
+five rows that fail are the locked rows of the code register's bench, reset test and flow, whose
+benches are not built. The stretch row `psrr_1m` is missed at three corners and printed. These
+six rows stand on `signoff/pending`, which CI prints, with every other part of the trimmed grade
+that is not built yet (the register, its planted fault, the production trim and the mixed-signal
+run), the amplifier mirror's second dummies, the supply edges faster than 1 us, and two notes on
+the tool notes found while building the model. Only a last line of SIGNOFF PASS is signed off.
 
 ## Building and testing
 
@@ -176,22 +199,25 @@ and run the whole check (pytest, then `signoff run` on every configuration in `s
     make test
 
 `.ci/run` installs what the build needs, runs `make test` and prints `signoff/pending`. On a
-fresh clone of commit 27bb5a1 on 8 cores, with an empty HOME, it took 388 s on 2026-12-25
-(about 31 s of pytest, 146 s of the regulator's rows, 186 s of its five planted faults, the
-rest the build and the drawn cells' runs), apt and pip included.
+fresh clone of commit dae1713 on 8 cores, with an empty HOME, it took 2535 s on 2026-12-26 (57 s
+of pytest, 1166 s of the regulator's rows, 1159 s of its six planted faults, the rest the build
+and the drawn cells' runs), apt and pip included. The faults' clean run of the rows that they
+aim at runs on one core, and most operating points of the whole regulator end in ngspice's
+transient fallback (`doc/failures.rst`), which is most of that time.
 
 After a sign-off run, `make datasheet RUN="words naming the run"` writes the datasheet's tables
 (`doc/datasheet_tables.rst`) and the results table above from `build/signoff`.
 
 A chip that integrates the regulator places `xschem/nepreg.sym`, which netlists to
-`x1 vin vss ref out nepreg`. The symbol has no schematic behind it (`default_schematic=ignore`),
-so the chip's netlist takes the subcircuit from `spice/nepreg.spice` and the leaf netlists.
+`x1 vin vss ref out trim0 trim1 trim2 trim3 trim4 trim_we nepreg`. The symbol has no schematic
+behind it (`default_schematic=ignore`), so the chip's netlist takes the subcircuit from
+`spice/nepreg.spice` and the leaf netlists.
 
 These targets stay outside CI and record their results under `doc/`:
 
 | Target | Run | Writes |
 |---|---|---|
-| `make size` | the sizing sweep, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (11.8 min for 12 candidates, two at once on one core each, in its last run) | `doc/sizing.rst` |
+| `make size` | the sizing sweep of Cc, Cff and the divider's `CX`, each candidate in its own copy under `build/size/` with its wires regenerated from the floorplans (61.4 min for 12 candidates, six at once on one core each, in its last run) | `doc/sizing.rst` |
 | `make mismatch300` | the `dc` bench at tt with 300 mismatch samples (5.0 min, two runs at once) | `doc/mismatch300.rst` |
 | `make compare` | extraction of the drawn cells and the `loop` bench on the estimated and the extracted netlists | `doc/extraction.rst`, `doc/phase_margins.rst` |
 | `make pictures` | a picture of each drawn cell with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout_*.png` |
