@@ -268,7 +268,7 @@ good model from one that returns twice the reference. Two more rows give the mod
 ``model_vout`` holds the model's own output within 2% of 1.8 V at every corner, and the planted
 fault ``divider_off_centre_model`` (the feedback tap one unit off centre, in schematic and
 layout alike) moves it to 1.546 V at every corner in the sign-off run of ``.ci/run`` on commit
-dae1713.
+dae1713 (model, blocks as extracted core).
 ``model_mismatch_3sigma`` gives the output's 3 sigma from a budget by device group. Each
 device's sigma of Vgs (of resistance, for a poly unit) comes from a bench of 400 copies of that
 device at its own size and operating point, with the kit's mismatch switched on and a fixed seed.
@@ -311,9 +311,10 @@ devices nan and they reach ``out`` only through the switch gates; the other devi
 make up the total within 2%. Outside the latches, the fully-on NMOS devices are ``MSN`` of the
 bias, which holds ``su`` low once the bias runs, and the conducting NMOS of the lockout's two
 inverters. Their drains reach only gates that draw no current. In the model bench of the
-sign-off run of ``.ci/run`` on commit dae1713 no share outside the latches was negative or not a
-number at any of the seven corners, and the share of ``MSN`` at 1 kHz was at most
-2.1e-14 V/sqrt(Hz) (fast_hot_rc_high) against a total of 2.0e-7 to 2.4e-7 V/sqrt(Hz).
+sign-off run of ``.ci/run`` on commit dae1713 (the whole regulator's ``.noise``, extracted core)
+no share outside the latches was negative or not a number at any of the seven corners, and the
+share of ``MSN`` at 1 kHz was at most 2.1e-14 V/sqrt(Hz) (fast_hot_rc_high) against a total of
+2.0e-7 to 2.4e-7 V/sqrt(Hz).
 
 Curves
 ------

@@ -98,10 +98,10 @@ Findings on the plan
      - minor (stretch row)
      - Three design attempts with Cff (row 21): Cff's value alone, a longer pass device, and
        2 pF on the NMOS cascode's gate, which was kept. In the sign-off run of ``.ci/run`` on
-       commit dae1713 it gives 17.0 dB at worst (slow_hot_low_supply) and 21.0 dB at tt, against
-       3.2 dB before the attempts, and it stays unmet at three corners: at 1 MHz ``fa`` still
-       moves about a quarter of ``vin``, because the cascode's source conductance is only a few
-       times Cff's admittance, and the loop gain is near 1.
+       commit dae1713 (extracted core) it gives 17.0 dB at worst (slow_hot_low_supply) and
+       21.0 dB at tt, against 3.2 dB before the attempts, and it stays unmet at three corners:
+       at 1 MHz ``fa`` still moves about a quarter of ``vin``, because the cascode's source
+       conductance is only a few times Cff's admittance, and the loop gain is near 1.
      - psrr_1m, printed, and on ``signoff/pending`` while unmet.
    * - 10
      - Halving Rz moves the phase margin by about 1 deg, and Cc on the folding node raises it,
@@ -296,7 +296,8 @@ names.
        under the kit's mismatch, summed in squares within each group and over the groups. The
        paired-seed runs are gone, and the transistors keep their own samples.
      - Goal ``model_mismatch_ratio`` (0.75 to 1.33) and row ``model_mismatch_3sigma`` at tt:
-       11.87 mV against the transistors' 11.65 mV in the sign-off run of ``.ci/run`` on commit
+       11.87 mV (model, blocks as extracted core) against the transistors' 11.65 mV (extracted
+       core) in the sign-off run of ``.ci/run`` on commit
        dae1713. A model without the pair's term was not planted; from the group lines it would
        read about 8.1 mV, a ratio of 0.70, below the goal.
    * - 25
@@ -307,8 +308,8 @@ names.
        cascodes and tail, bias cell, divider halves, and the trim segment with its fine string.
      - The model bench prints ``budget_GROUP_mv`` at every corner, and the datasheet's error
        budget gives each line with its worst corner. At tt in the sign-off run of ``.ci/run`` on
-       commit dae1713: pair 8.66 mV, sinks 4.40 mV, mirror 5.87 mV, bias 0.007 mV, divider
-       halves 3.48 mV, trim string 0.11 mV, 11.87 mV in all.
+       commit dae1713 (model, blocks as extracted core): pair 8.66 mV, sinks 4.40 mV, mirror
+       5.87 mV, bias 0.007 mV, divider halves 3.48 mV, trim string 0.11 mV, 11.87 mV in all.
    * - 26
      - ``iq`` ran at tt only, and the datasheet gave 67.0 uA there as the worst, while a run
        at fast_hot gave 92.3 uA. Rows judged at one corner appeared with a worst figure.
@@ -389,11 +390,11 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
      - Project row ``fb_pole``: the frequency at which ``fb`` lags ``out`` by 45 deg, read from
        the ``loop`` bench with a current into ``out`` driving the running loop, at least ten
        times the larger crossover of the two loads. 15.8 times at worst (fast_hot_low_supply),
-       24.6 at tt, in the sign-off run of ``.ci/run`` on commit dae1713, where
+       24.6 at tt, in the sign-off run of ``.ci/run`` on commit dae1713 (extracted core), where
        ``phase_margin_light`` is 53.9 deg at worst. ``make size``: 12 candidates of Cc, Cff and
-       ``CX`` (``doc/sizing.rst``); ``CX`` of 8 um left the pole at 9.6 times the crossover and
-       the light-load margin at 48.6 deg, and the pick is ``CX`` of 18 um (0.47 pF) with Cc
-       2.7 pF and Cff 3.0 pF.
+       ``CX`` (``doc/sizing.rst``, schematics with estimated wires); ``CX`` of 8 um left the
+       pole at 9.6 times the crossover and the light-load margin at 48.6 deg, and the pick is
+       ``CX`` of 18 um (0.47 pF) with Cc 2.7 pF and Cff 3.0 pF.
    * - 31
      - Every collapse of ``out`` took the code register down, so a short returned at code 16,
        and with ``out`` at 0 V each level shifter's bit and complement were both low, so the
@@ -405,11 +406,10 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
        and ``selb`` from its own two nodes at ``vin``.
      - Project row ``trim_keep``: code 31 written, ``out`` shorted through 1 Ohm for 20 us while
        ``vin`` stays, the settled output within 1 mV of its value before. In the sign-off run of
-       ``.ci/run`` on commit dae1713 it reads 0 mV at every corner, with the output at most
-       23 mV during the short. Row
-       ``power_up_code``: code 16 after the 10 us power-up at every corner. The case of
-       ``trim_we`` high as ``out`` returns belongs to the code register's work and is not a row
-       yet.
+       ``.ci/run`` on commit dae1713 (extracted core) it reads 0 mV at every corner, with the
+       output at most 23 mV during the short. Row ``power_up_code``: code 16 after the 10 us
+       power-up at every corner. The case of ``trim_we`` high as ``out`` returns belongs to the
+       code register's work and is not a row yet.
    * - 32
      - With the budget's sigmas, a model that dropped the sinks, the mirror or the divider read
        0.93, 0.88 or 0.95 of the transistors, inside the ratio goal, and the kit draws no
@@ -421,8 +421,8 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
        comes from its own bench of copies.
      - Project row ``model_sensitivity_error`` (at most 10%) at every corner: 3.2% at worst
        (fast_hot), every group but the bias within 0.11% in the sign-off run of ``.ci/run`` on
-       commit dae1713. The planted fault ``model_drops_sinks`` (a patch on a copy of
-       ``nepreg/model.py``) fails it: 100% at every corner in that run.
+       commit dae1713 (model, blocks as extracted core). The planted fault ``model_drops_sinks``
+       (a patch on a copy of ``nepreg/model.py``) fails it: 100% at every corner in that run.
    * - 33
      - One W 1 / L 0.5 switch is 4.65 kOhm at ss -40 C, and the kit gives a fully-on NMOS
        negative thermal noise, so ``poly_resistor_noise`` read through the tree is wrong.
@@ -431,8 +431,9 @@ and 31 to 33 concern the trim hardware, and row 32 the model's checks.
        adds 4kTR of the conducting path, whose resistance the divider's bench measures with a
        test current into ``fb``.
      - Row ``poly_resistor_noise``: 1.128 to 1.130 over the corners in the sign-off run of
-       ``.ci/run`` on commit dae1713. The model prints ``switch_resistance_kohm`` (16.0 kOhm at
-       tt, 37.9 kOhm at worst) and ``noise_switches_uvrms``.
+       ``.ci/run`` on commit dae1713 (model, blocks as extracted core). The model prints
+       ``switch_resistance_kohm`` (16.0 kOhm at tt, 37.9 kOhm at worst) and
+       ``noise_switches_uvrms``.
    * - 34
      - Published figures came from commit de6fcb5's run, before the trim hardware; noise was
        understated 11%.

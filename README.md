@@ -169,12 +169,13 @@ datasheet's curves were made on the design before the trim hardware (commits eb3
 c6f0b20, 2026-12-25) and have not been made again since. On that design the estimated and the
 extracted netlists gave phase margins within 0.6 deg of each other at every corner and load
 (`doc/phase_margins.rst`, `doc/extraction.rst`, with the reasons for the nets that differ in
-`doc/extraction_notes.rst`); 300 fixed-seed samples of the `dc` bench at tt gave for the error
-at 0.05 mA a sigma of 3.86 mV, a 3 sigma of 11.6 mV about the mean and a range of -8.8 to
-13.0 mV (`doc/mismatch300.rst`); and the model's budget by group gave a 3 sigma of 11.88 mV,
-1.025 times those samples' 11.59 mV (`doc/model_mismatch300.rst`). On the present design, the 50
-samples of the sign-off row above give a band of -10.9 to 11.6 mV (a 3 sigma of 11.3 mV about
-the mean), and the model's budget by group gives 11.87 mV, 1.019 times the band's end (goal
+`doc/extraction_notes.rst`); 300 fixed-seed samples of the `dc` bench at tt on the extracted
+core gave for the error at 0.05 mA a sigma of 3.86 mV, a 3 sigma of 11.6 mV about the mean and a
+range of -8.8 to 13.0 mV (`doc/mismatch300.rst`); and the model's budget by group, with blocks
+as extracted core, gave a 3 sigma of 11.88 mV, 1.025 times those samples' 11.59 mV
+(`doc/model_mismatch300.rst`). On the present design, the 50 samples of `mismatch_error` in the
+run above (extracted core) give a band of -10.9 to 11.6 mV (a 3 sigma of 11.3 mV about the
+mean), and the row `model_mismatch_3sigma` is 1.019 times the band's end (goal
 `model_mismatch_ratio`).
 
 In that run `signoff/nepreg_ea.toml`, `signoff/nepreg_comp.toml` and
